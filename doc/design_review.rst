@@ -1,0 +1,287 @@
+.. =============================================================================
+.. design_review.rst
+.. Design review findings, fixes and their tests
+.. =============================================================================
+
+===================
+Undel design review
+===================
+
+1 Design
+========
+
+Undel generates, sizes and characterises clock-path standard cells for
+SKY130, drawn on the 3.33 um row of sky130_fd_sc_hs. The design follows
+Undel architecture, revision 2. Before design work started, that plan and
+the customer's requirements were put through a design review (Design review
+of the architecture), which worked concrete failing cases through the plan
+and recomputed its budgets. Every fix was taken into revision 2, and no
+requirement was eased.
+
+The findings were found by reading. The design review records that the
+figures of DR-05, DR-07, DR-08 and DR-10 were also checked on this machine
+before the plan was fixed. The figures of the other findings come from
+reading and calculation, and have not been simulated.
+
+2 Parts of the work
+===================
+
+A finding is closed by the test or run that covers it, and that test lands
+with one part of the order of work (Undel architecture, section 17). The
+parts are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Part
+     - Content
+   * - 1
+     - Template, technology table, gdstk back end, undel__inv_2,
+       undel__clkbuf_4, undel__tap_1
+   * - 2
+     - Characteriser, Liberty at tt and ss, Verilog specify from Liberty
+   * - 3
+     - Routed block, abutment with hs cells
+   * - 4
+     - undel__dly2_1, undel__dly4_1
+   * - 5
+     - undel__div2_1 and its sequential arcs
+   * - 6
+     - flexcell back end
+   * - 7
+     - Datasheets, hs comparison, independent testbench
+   * - 8
+     - Sizing loop and grid test
+   * - 9
+     - Hold-fix calculator
+   * - 10
+     - undel__dly1_1, undel__buf_8, undel__conb_1, undel__fill_*
+   * - 11
+     - undel__ckmux2_1 and its glitch bench
+   * - 12
+     - Next release: undel__cknov2_1, undel__div3_1, undel__div4_1, ff and
+       sf corners
+
+3 Findings of the design review
+===============================
+
+The findings DR-01 to DR-11 are given in the table below with the failing
+case, the fix, the test or run that covers it and the part that carries
+that test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 5 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Part
+     - Status
+   * - DR-01
+     - Each of the 49 grid points took a layout, an extraction and two
+       9 s model loads (about 18 CPU-minutes), and the grid ran up to four
+       times a run, 36 to 45 min on 2 cores. Variants with equal names
+       overwrote each other's netlist.
+     - high
+     - Distinct variant names, one ``signoff extract`` call and one ngspice
+       session per corner for a batch. The loop, grid test, grid_gap bench
+       and objective fault share one evaluations table.
+     - Grid test in CI, and the measured step times of each landing against
+       the budget table
+     - 8
+     - open
+   * - DR-02
+     - With 1 ps bisection and no margin, DIV2 recovery and removal sit one
+       step apart on one boundary, so a re-simulation a few picoseconds off
+       fails one of them. Within 3.3 ps of zero, 30 % short is less than a
+       step.
+     - high
+     - Bisect to 0.1 ps and write each constraint with a margin of
+       min(2 ps, 0.15 \|b\|) on its safe side. A boundary within 1 ps of
+       zero is a listed miss. Case R2-4 extends the boundary.
+     - signoff arcs on undel__div2_1, and a unit test of the margin rule on
+       both sides of zero
+     - 5
+     - open
+   * - DR-03
+     - DLY4 with 9 variables needs 135 points for the first population of
+       differential_evolution, so a cap of 80 returns a random sample and
+       no optimisation step runs.
+     - medium
+     - differential_evolution with integrality, a fixed seed, population 10
+       per variable and 8 generations. Delay cells have 3 variables and
+       drivers 2, capped at 240 and 160 points, one batch a generation.
+     - Run record in spec/sizing.toml, and the grid test
+     - 8
+     - open
+   * - DR-04
+     - The 14 row cells in both flips give 784 junctions plus 112 for each
+       hs neighbour. An ordinary run lays at most 500, so with three hs
+       neighbours it judges 45 % of 1,120.
+     - medium
+     - CI also runs ``--release --only abutment`` with its time measured if
+       the command accepts it. Otherwise a pending row gives the junctions
+       left out.
+     - signoff abutment items and the CI notes
+     - 10
+     - open
+   * - DR-05
+     - At 0.1 ns and 5 fF, hs dfrtp_1 CLK to Q is 211 / 213 ps, and the
+       plan took the 258 ps clear arc instead, so its 300 ps DIV2 target
+       was 41 % over hs, not 16 %. A reader that matched pin and edge
+       only would also overstate the falling t_ccq by 45 ps.
+     - medium
+     - DIV2 target set to 250 ps. Every Liberty reader selects an arc by
+       related pin and timing type.
+     - A test on an hs dfrtp_1 excerpt in tests/fixtures that must return
+       211 / 213 ps
+     - 2
+     - open
+   * - DR-06
+     - With A0 at 100 MHz and A1 at 37 MHz, S rising at 0 ns and falling
+       at 20 ns lets A0 request again while A1's enable is still in its
+       synchroniser. Both enables are high from 44.7 to 55 ns, and X has a
+       3.2 ns low pulse against a 5 ns half-period.
+     - high
+     - Exclusive hand-over through a grant latch with a metastability
+       filter. A side raises its enable only while granted and gives up the
+       grant once it sees its own enable low.
+     - Double-toggle cases of the glitch bench (ckmux2_runt)
+     - 11
+     - open
+   * - DR-07
+     - The platform sets TAP_CELL_NAME after the design's config.mk, and
+       timing-driven placement and floorplan repair call remove_buffers,
+       which deletes clkbuf_4, buf_8 and the delay cells. With port buffers
+       and ties from hs, signoff routed fails.
+     - high
+     - TAPCELL_TCL, GPL_TIMING_DRIVEN = 0, set_dont_touch on ``undel__``
+       instances, DONT_BUFFER_PORTS = 1, ties from undel__conb_1, hs cells
+       but fill on DONT_USE_CELLS, CTS_BUF_LIST = undel__clkbuf_4.
+     - signoff routed
+     - 3
+     - open
+   * - DR-08
+     - The tap layout joins VPWR to the n-well and VGND to the substrate
+       and extracts to two nets. A schematic written apart with VGND, VNB,
+       VPB and VPWR has four, so netgen fails undel__tap_1.
+     - high
+     - undel__tap_1 has VGND and VPWR only (LEF CLASS CORE WELLTAP), as the
+       kit's tapvpwrvgnd_1 has. The four-pin rule applies to tapless cells.
+     - signoff lvs on undel__tap_1
+     - 1
+     - in part 1
+   * - DR-09
+     - A correct cell passes only unmodified clock pulses, so the runt
+       figure is zero by construction and interpolation noise makes it
+       slightly negative (about -0.1 ps). RESET_B clears X asynchronously,
+       and the planned Liberty had no arc for it.
+     - high
+     - The runt figure is judged against the bench's stated resolution.
+       A RESET_B to X clear arc is characterised at the slower clock-high
+       side state. Case R2-3 changes the fixed 1 ps step.
+     - Glitch bench (ckmux2_runt, ckmux2_dcd), and signoff liberty
+     - 11
+     - open
+   * - DR-10
+     - At W 0.42 um, L 0.15 um and 1.8 V, nfet_01v8 gives 185, 214 and
+       157 uA in tt, sf and fs, and pfet_01v8 76, 57 and 95 uA. The section
+       named sf is fast n and slow p, so an sf Liberty would carry the
+       opposite skew.
+     - medium
+     - A test per model section checks both currents against tt. Skewed
+       corners are named by measured behaviour with the kit's section name
+       beside it, and the README states the swap.
+     - The model section test in CI
+     - 2, 12
+     - open
+   * - DR-11
+     - c4m-flexcell 0.4.7 draws every transistor at its canvas minimum or
+       maximum with one length and one pfet type. A loop-sized 0.60 /
+       1.20 um inverter then fails the 1 % LVS size match, or all 49 grid
+       points give one layout and the objective fault escapes.
+     - medium
+     - The flexcell back end refuses a cell with another width, length or a
+       second pfet type, and says why. Flexcell loop variables are finger
+       counts, and the grid test uses gdstk.
+     - A refusal test for a width between minimum and maximum, and the
+       grid test on gdstk
+     - 6, 8
+     - open
+
+DR-08 is carried by part 1, and its row closes when signoff lvs passes on
+undel__tap_1 in CI. Every other finding stays open until its part lands
+with the test that covers it.
+
+4 Cases of the second reading
+=============================
+
+A second reading of the plan and the specification found four more cases.
+They were found by reading only, and no simulation has been run on any of
+them yet. Each concerns a part that is not built, so each is taken on as a
+rule of that part and kept on the pending list until the part lands. The
+cases are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 36 5 12
+
+   * - ID
+     - Case
+     - Severity
+     - Rule
+     - Part
+     - Status
+   * - R2-1
+     - The toggle feedback of undel__div2_1 has no setup arc, and each
+       minimum CLK width is measured with the other phase long. With both
+       minima at once (90 ps high, 90 ps low) the feedback reaches the
+       master too late and Q misses a toggle, while both width checks pass
+       in OpenSTA.
+     - high
+     - The shortest CLK period that toggles correctly over the allowed duty
+       cycles is measured at each corner and written as min_period on CLK.
+       A bench runs the divider at that period.
+     - 5
+     - not built yet
+   * - R2-2
+     - grid_gap compares the grid with a fresh optimiser rerun, but
+       clkbuf_4 ships the sizes in spec/sizing.toml, which ``make loop``
+       writes outside CI. If a template change moves the least-energy
+       point, the rerun finds it and grid_gap stays 0 while the library
+       ships the old, costlier sizing.
+     - medium
+     - grid_gap is computed from the clkbuf_4 sizes in spec/sizing.toml and
+       fails if they are not on the grid. The optimiser rerun stays as a
+       separate test that catches the objective fault.
+     - 8
+     - not built yet
+   * - R2-3
+     - The 512 single and at least 128 double toggles need about 41 us of
+       simulated time per corner, 82 million points at a 1 ps step for tt
+       and ss. At about 200 us a point that is over 2 hours on 2 cores,
+       against 2640 CPU-seconds for the whole sign-off run.
+     - high
+     - The glitch bench adapts its time step under a coarser cap and
+       interpolates crossings. Its error is measured against one 1 ps run
+       and must stay within the 1 ps the ckmux2_runt limit assumes. Its
+       budget comes from measured time per simulated nanosecond.
+     - 11
+     - not built yet
+   * - R2-4
+     - A DIV2 recovery boundary found by function alone (80 ps) is written
+       as 82 ps, where the master regenerates slowly and Q toggles tens of
+       picoseconds late. Liberty still gives the settled CLK to Q (about
+       210 ps), so STA is optimistic downstream. Minimum CLK high width has
+       the same fault.
+     - high
+     - A constraint boundary is where the cell fails or where CLK to Q
+       leaves its settled value by 5 % or 2 ps, whichever comes first as
+       the constraint is tightened. The margin of DR-02 is added to it,
+       and a point that then misses the 30 % rule is a listed miss.
+     - 5
+     - not built yet

@@ -1,0 +1,23 @@
+# ------------------------------------------------------------------------------
+# __init__.py
+# Registry of the library's cells
+# ------------------------------------------------------------------------------
+
+from undel.cell import Cell, CellError
+from undel.cells import clkbuf_4, inv_2, tap_1
+
+BUILDERS = {
+    "undel__inv_2":    inv_2.build,
+    "undel__clkbuf_4": clkbuf_4.build,
+    "undel__tap_1":    tap_1.build,
+}
+
+CELLS = tuple(BUILDERS)
+
+
+def get(name: str) -> Cell:
+    if name not in BUILDERS:
+        raise CellError(f"no cell named {name}")
+    cell = BUILDERS[name]()
+    cell.check()
+    return cell
