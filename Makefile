@@ -27,17 +27,35 @@ all: views
 # Environment
 # ==============================================================================
 
-$(PYTHON): pyproject.toml
-	$(HOST_PYTHON) -m venv .venv
-	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
-	touch $@
+# Checked while the Makefile is read, so a wrong kit, platform or table stops
+# make with one line before anything is written
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
 
-# Stops before anything is written when the kit, the platform or the table is wrong
-build/platform.ok: $(PYTHON) tech/sky130hs.toml
-	@test -n "$${PDK_ROOT:-}" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
-	@test -f "$(MAGICRC)" || { echo "make: $(MAGICRC) is missing" >&2; exit 1; }
-	@$(PYTHON) -m undel.tech > /dev/null
-	@mkdir -p build && touch $@
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set)
+endif
+ifeq ($(wildcard $(MAGICRC)),)
+$(error $(MAGICRC) is missing)
+endif
+
+VENV_KEY := $(firstword $(shell sha256sum pyproject.toml))
+ifneq ($(shell cat .venv/installed 2> /dev/null),$(VENV_KEY))
+$(info make: setting up .venv)
+VENV_STATUS := $(shell rm -rf .venv && $(HOST_PYTHON) -m venv .venv >&2 \
+    && .venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]' >&2 \
+    && echo $(VENV_KEY) > .venv/installed && echo ok)
+ifneq ($(VENV_STATUS),ok)
+$(error setting up .venv with $(HOST_PYTHON) failed)
+endif
+endif
+
+PLATFORM_ERROR := $(shell message=$$($(PYTHON) -m undel.tech 2>&1 > /dev/null) \
+    || echo "$${message:-undel.tech failed with no message}")
+ifneq ($(strip $(PLATFORM_ERROR)),)
+$(error $(PLATFORM_ERROR))
+endif
+
+endif
 
 # ==============================================================================
 # Views
@@ -45,13 +63,13 @@ build/platform.ok: $(PYTHON) tech/sky130hs.toml
 
 views: $(GDS) $(CDL) $(LEF) $(VERILOG)
 
-build/gds/%.gds: build/platform.ok $(SOURCES)
+build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m undel.build gds $* --out $@
 
-build/cdl/%.cdl: build/platform.ok $(SOURCES)
+build/cdl/%.cdl: $(SOURCES)
 	$(PYTHON) -m undel.build cdl $* --out $@
 
-build/verilog/%.v: build/platform.ok $(SOURCES)
+build/verilog/%.v: $(SOURCES)
 	$(PYTHON) -m undel.build verilog $* --out $@
 
 build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
@@ -73,7 +91,7 @@ update-views: views
 # Checks
 # ==============================================================================
 
-pytest: $(PYTHON)
+pytest:
 	$(PYTHON) -m pytest -q
 
 signoff: views

@@ -172,9 +172,10 @@ that test.
      - high
      - undel__tap_1 has VGND and VPWR only (LEF CLASS CORE WELLTAP), as the
        kit's tapvpwrvgnd_1 has. The four-pin rule applies to tapless cells.
-     - signoff lvs on undel__tap_1
-     - 1
-     - in part 1
+     - signoff lvs on undel__tap_1 (part 1); signoff routed for the ties
+       to the wells (part 3)
+     - 1, 3
+     - lvs passes
    * - DR-09
      - A correct cell passes only unmodified clock pulses, so the runt
        figure is zero by construction and interpolation noise makes it
@@ -213,9 +214,11 @@ that test.
      - 6, 8
      - open
 
-DR-08 is carried by part 1, and its row closes when signoff lvs passes on
-undel__tap_1 in CI. Every other finding stays open until its part lands
-with the test that covers it.
+The sign-off run of part 1 passes lvs on undel__tap_1 with two ports and no
+device. That check does not judge a tap's ties to the wells in its own cell,
+so DR-08 closes only when the routed block of part 3 compares each
+transistor's body. Every other finding stays open until its part lands with
+the test that covers it.
 
 4 Cases of the second reading
 =============================

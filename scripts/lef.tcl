@@ -7,7 +7,8 @@
 # Pin rules
 # ==============================================================================
 
-# Signal pins are written in this order, inputs first
+# Signal pins are written in this order, inputs first. A port in neither list
+# stops the script, because its direction would be a guess.
 set input_pins      {A A0 A1 S CLK RESET_B}
 set output_pins     {Y X Q HI LO}
 
@@ -152,6 +153,35 @@ proc write_lef {} {
             error "Magic wrote no PIN $name for $cell"
         }
     }
+
+    # The hs technology LEF defines no nwell or pwell layer, so OpenROAD warns
+    # on every well shape. Well geometry is dropped and the pins keep their use.
+    # NOWIREEXTENSIONATPIN is obsolete in LEF 5.7 and draws a warning too.
+    set kept {}
+    set in_well 0
+    foreach line $lines {
+        if {[string trim $line] eq "NOWIREEXTENSIONATPIN ON ;"} {
+            continue
+        }
+        if {[regexp {^\s+LAYER (nwell|pwell) ;$} $line]} {
+            set in_well 1
+            continue
+        }
+        if {$in_well && [regexp {^\s+(RECT|POLYGON) } $line]} {
+            continue
+        }
+        set in_well 0
+        lappend kept $line
+    }
+    set lines {}
+    foreach line $kept {
+        if {[string trim $line] eq "END" && [string trim [lindex $lines end]] eq "PORT"} {
+            set lines [lrange $lines 0 end-1]
+            continue
+        }
+        lappend lines $line
+    }
+    set body [join $lines "\n"]
 
     # Generator header
     set channel [open $::partial w]

@@ -73,18 +73,22 @@ def run_script(folder, cell, gds, lef, cell_class="core"):
     environment = dict(os.environ, UNDEL_CELL=cell, UNDEL_GDS=str(gds),
                        UNDEL_LEF=str(lef), UNDEL_CLASS=cell_class)
 
-    # Input stays open to catch a script that falls back to Magic's prompt
-    process = subprocess.Popen(
-        [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)],
-        cwd=folder, env=environment, stdin=subprocess.PIPE,
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    try:
-        output, _ = process.communicate(timeout=60)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.communicate()
-        pytest.fail("Magic waited for input after the script")
-    return process.returncode, output
+    # Input stays open, so a script that falls back to Magic's prompt hangs here
+    log_path = Path(folder) / "magic.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(
+            [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)],
+            cwd=folder, env=environment, stdin=subprocess.PIPE,
+            stdout=log, stderr=subprocess.STDOUT)
+        try:
+            code = process.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            pytest.fail("Magic waited for input after the script")
+        finally:
+            process.stdin.close()
+    return code, log_path.read_text()
 
 
 def pin_lines(text):
@@ -119,6 +123,18 @@ def test_core_cell(tmp_path):
         assert "DIRECTION INOUT ;" in pin_block(text, name)
         assert f"USE {use} ;" in pin_block(text, name)
     assert not list(tmp_path.glob("*.tmp"))
+
+
+def test_wells_have_no_geometry(tmp_path):
+    gds = draw(tmp_path / "probe.gds")
+    lef = tmp_path / "probe.lef"
+    assert run_script(tmp_path, "undel__probe_1", gds, lef)[0] == 0
+    text = lef.read_text()
+    assert "LAYER nwell" not in text and "LAYER pwell" not in text
+    assert "NOWIREEXTENSIONATPIN" not in text
+    for name in ("VNB", "VPB"):
+        assert "PORT" not in pin_block(text, name)
+    assert "LAYER met1 ;" in pin_block(text, "VPWR")
 
 
 def test_rerun_is_byte_equal(tmp_path):
