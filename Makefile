@@ -73,12 +73,10 @@ build/verilog/%.v: $(SOURCES)
 	$(PYTHON) -m undel.build verilog $* --out $@
 
 build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
-	@mkdir -p build/lef/$*.run
-	cd build/lef/$*.run && UNDEL_CELL=$* UNDEL_GDS=../../gds/$*.gds UNDEL_LEF=../$*.lef.partial \
-	    UNDEL_CLASS=$(if $(filter undel__tap_%,$*),welltap,core) \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/lef.tcl < /dev/null > magic.log 2>&1 \
-	    || { tail -5 magic.log >&2; exit 1; }
-	mv build/lef/$*.lef.partial $@
+	@mkdir -p build/lef
+	UNDEL_CELL=$* UNDEL_GDS=$< UNDEL_LEF=$@ UNDEL_CLASS=$(if $(filter undel__tap_%,$*),welltap,core) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) scripts/lef.tcl < /dev/null > build/lef/$*.log 2>&1 \
+	    || { tail -5 build/lef/$*.log >&2; exit 1; }
 
 # Copies freshly built views over the committed ones
 update-views: views

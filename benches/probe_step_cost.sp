@@ -60,8 +60,9 @@ xtfs sf  s    ckb ckd vdd vss probe_tg
 * Two-clock switch stand-in
 * ------------------------------------------------------------------------------
 
-* each side synchronises its request in two flops and is held off by the
-* other side's enable, as the clock switch's hand-over does
+* Each side passes its request through two flops and is held off by the
+* other side's enable. There is no grant latch, because only the size and
+* activity of the clock switch matter here.
 xsel  sel    selb        vdd 0 probe_inv
 xreq0 sel    en1   req0  vdd 0 probe_nor2
 xreq1 selb   en0   req1  vdd 0 probe_nor2
@@ -96,18 +97,22 @@ vsel  sel    0     pwl(0 0 5n 0 5.05n 1.8)
 .control
 set num_threads=1
 
-* step cap, 1 ps unless given with -D tmax=...
+* step cap, 1 ps unless set with -D tmax (100n for none)
 if $?tmax = 0
   set tmax = 1p
 end
-echo "probe: tran 1p 100n 0 $tmax"
+* simulated time in ns, 100 unless set with -D tstop_ns
+if $?tstop_ns = 0
+  set tstop_ns = 100
+end
+echo "probe: tran 1p {$tstop_ns}n 0 $tmax"
 
 save clk0 clk1 sel en0 en1 x
-tran 1p 100n 0 $tmax
+tran 1p {$tstop_ns}n 0 $tmax
 
 * cost
 rusage trantime tranpoints traniter accept rejected
-let points_per_ns = length(time) / 100
+let points_per_ns = length(time) / $tstop_ns
 print points_per_ns
 
 * hand-over from clk0 to clk1

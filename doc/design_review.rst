@@ -224,10 +224,11 @@ the test that covers it.
 =============================
 
 A second reading of the plan and the specification found four more cases.
-They were found by reading only, and no simulation has been run on any of
-them yet. Each concerns a part that is not built, so each is taken on as a
-rule of that part and kept on the pending list until the part lands. The
-cases are given in the table below.
+They were found by reading. R2-3 was then measured on a stand-in deck,
+and R2-1, R2-2 and R2-4 have no simulation yet, because the cells they
+concern are not built. Each is taken on as a rule of its part and kept on
+the pending list until the part lands. The cases are given in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -265,13 +266,21 @@ cases are given in the table below.
      - not built yet
    * - R2-3
      - The 512 single and at least 128 double toggles need about 41 us of
-       simulated time per corner, 82 million points at a 1 ps step for tt
-       and ss. At about 200 us a point that is over 2 hours on 2 cores,
-       against 2640 CPU-seconds for the whole sign-off run.
+       simulated time per corner, 82 us for tt and ss. The stand-in deck
+       benches/probe_step_cost.sp has 106 transistors in four flip-flops
+       and gating, because the switch is not built yet. At a 1 ps cap it
+       took 1,002 points and 0.77 s per simulated ns in tt on one thread,
+       so the bench needs about 63,000 CPU-seconds against 2,640 for the
+       whole sign-off run, and the case holds. A 10 ps cap took 0.09 s per
+       ns (about 7,400 CPU-seconds) and no cap 0.01 s per ns (under 900
+       CPU-seconds).
      - high
-     - The glitch bench adapts its time step under a coarser cap and
-       interpolates crossings. Its error is measured against one 1 ps run
-       and must stay within the 1 ps the ckmux2_runt limit assumes. Its
+     - The glitch bench runs every toggle case of a corner in one ngspice
+       session, lets the time step adapt and interpolates crossings. Its
+       error is measured against one 1 ps run and must stay within the
+       1 ps the ckmux2_runt limit assumes, which neither a 10 ps cap (too
+       slow) nor no cap (2.6 ps off on one stand-in edge) meets as it
+       stands, so the step control is chosen on the switch itself. Its
        budget comes from measured time per simulated nanosecond.
      - 11
      - not built yet
@@ -288,3 +297,8 @@ cases are given in the table below.
        and a point that then misses the 30 % rule is a listed miss.
      - 5
      - not built yet
+
+The stand-in deck is run as ``ngspice -b benches/probe_step_cost.sp``, with
+``-D tmax=10p`` or ``-D tmax=100n`` for the other two step caps. Its
+figures are from runs on this machine's 8 cores, one thread each, and they
+move with the machine's load by up to a fifth.
