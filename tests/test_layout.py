@@ -54,16 +54,21 @@ def test_widths_in_sites():
     assert outline(drawn("undel__tap_1"))[2] == 0.48
 
 
-def covers_crossing(rect):
-    """An mcon-sized square on some li1 and met1 track crossing lies inside rect."""
+def crossings(rect):
+    """li1 and met1 track crossings whose mcon-sized square lies inside rect."""
     x0, y0, x1, y1 = rect
+    count = 0
     for i in range(40):
         x = 0.24 + 0.48 * i
         for j in range(9):
             y = 0.185 + 0.37 * j
             if x0 <= x - 0.085 + 1e-9 and x + 0.085 <= x1 + 1e-9 and y0 <= y - 0.085 + 1e-9 and y + 0.085 <= y1 + 1e-9:
-                return True
-    return False
+                count += 1
+    return count
+
+
+def covers_crossing(rect):
+    return crossings(rect) > 0
 
 
 @pytest.mark.parametrize("name", ["undel__inv_2", "undel__clkbuf_4"])
@@ -74,6 +79,13 @@ def test_signal_pins_on_track_crossings(name):
     cell = cells.get(name)
     assert texts == {port.name for port in cell.signal_ports}
     assert pins and all(covers_crossing(rect) for rect in pins)
+
+
+def test_input_pins_reach_two_crossings():
+    for name in ("undel__inv_2", "undel__clkbuf_4"):
+        library = drawn(name)
+        pad = [rect for rect in shapes(library, "li1_pin") if rect[3] - rect[1] < 1.0]
+        assert len(pad) == 1 and crossings(pad[0]) >= 2
 
 
 def test_crossing_helper_both_ways():

@@ -35,24 +35,14 @@ def write_atomic(path: Path, text: str | None = None, library=None):
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="undel.build")
-    parser.add_argument("view", choices=["gds", "cdl", "verilog", "check", "list"])
-    parser.add_argument("cell", nargs="?")
-    parser.add_argument("--out")
+    parser.add_argument("view", choices=["gds", "cdl", "verilog"])
+    parser.add_argument("cell")
+    parser.add_argument("--out", required=True)
     parser.add_argument("--tech", default="tech/sky130hs.toml")
     parser.add_argument("--sizing", default="spec/sizing.toml")
     args = parser.parse_args(argv)
 
     try:
-        if args.view == "list":
-            print(" ".join(cells.CELLS))
-            return 0
-        if args.view == "check":
-            tech = load_tech(args.tech)
-            for line in check_platform(tech):
-                print(line)
-            return 0
-        if not args.cell or not args.out:
-            parser.error("a cell and --out are needed")
         cell = resolved(args.cell, args.sizing)
         out = Path(args.out)
         if args.view == "gds":

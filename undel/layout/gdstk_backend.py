@@ -21,6 +21,7 @@ PDIFF_TOP     = 3.055
 POLY_CONTACT  = (1.32, 1.49)
 POLY_PAD      = (1.24, 1.57)
 LI_PAD        = (1.21, 1.57)
+PIN_PAD       = (1.21, 1.75)
 LI_LINK       = (1.32, 1.49)
 NPC_BAND      = (1.22, 1.59)
 RAIL_STUB_TOP = 0.96
@@ -331,15 +332,16 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
         high = max(g.x + g.length / 2 for g in gates)
         if net in inputs:
             x = pin_track(cell, net, low, width, band, tech)
-            pad = (x - li_half, LI_PAD[0], x + li_half, LI_PAD[1])
+            pad = (x - li_half, PIN_PAD[0], x + li_half, PIN_PAD[1])
             canvas.rect("li1", *pad)
             band.append((pad[0], pad[2], net))
             pins[net] = (x, pad)
         elif net in strips:
             strip_x = strips[net][-1][0]
             side = 1 if low > strip_x else -1
-            x = snap(strip_x + side * (half + poly_half + rules["poly_space"] - rules["licon_gate_space"]))
-            x = snap(strip_x + side * 0.21)
+            # poly pad clears the gate on the strip's far side
+            offset = rules["poly_space"] + poly_half - half - rules["licon_gate_space"]
+            x = snap(strip_x + side * offset)
             x0, x1 = sorted((strip_x - side * li_half, x + side * li_half))
             canvas.rect("li1", x0, LI_PAD[0], x1, LI_PAD[1])
             band.append((x0, x1, net))
@@ -425,14 +427,14 @@ def draw_tap(cell: Cell, tech) -> gdstk.Library:
     size = rules["licon_size"]
     half = size / 2
     x = width / 2
-    enclosure = rules["implant_diff_enclosure"]
     split = tech.implant_split
-    island = 0.13
+    island = rules["implant_diff_enclosure"]
+    inset = rules["licon_tap_enclosure_end"]
 
     # p tap to VGND, n tap to VPWR
     for (y0, y1), implant, net_y in ((PTAP, "psdm", 0.0), (NTAP, "nsdm", tech.row_height)):
         canvas.rect("tap", x - half, y0, x + half, y1)
-        contacts = contact_stack(y0 + 0.12, y1 - 0.12, size, rules["licon_space"])
+        contacts = contact_stack(y0 + inset, y1 - inset, size, rules["licon_space"])
         if not contacts:
             raise LayoutRefused(f"{cell.name}: no room for a tap contact")
         for c0, c1 in contacts:
@@ -446,9 +448,9 @@ def draw_tap(cell: Cell, tech) -> gdstk.Library:
     # implant bands that meet the neighbours' at the cell's top and bottom
     canvas.rect("nsdm", 0, -tech.nwell_overhang, width, PTAP[0] - island)
     canvas.rect("psdm", 0, NTAP[1] + island, width, tech.nwell_top)
-    if PTAP[1] + island > split - 0.38 + 1e-9 or NTAP[0] - island < split + 0.38 - 1e-9:
+    space = rules["implant_space"]
+    if PTAP[1] + island > split - space + 1e-9 or NTAP[0] - island < split + space - 1e-9:
         raise LayoutRefused(f"{cell.name}: tap implants too near the neighbours' implant split")
-    del enclosure
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(canvas.cell)
