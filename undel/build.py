@@ -14,7 +14,7 @@ from undel import cells
 from undel.cell import CellError, backend_name, load_sizes
 from undel.layout import LayoutRefused, draw
 from undel.schematic import cdl
-from undel.tech import TechError, check_platform, load_tech
+from undel.tech import TechError, load_tech
 from undel.views.verilog import verilog
 
 
@@ -46,9 +46,7 @@ def main(argv=None) -> int:
         cell = resolved(args.cell, args.sizing)
         out = Path(args.out)
         if args.view == "gds":
-            tech = load_tech(args.tech)
-            check_platform(tech)
-            library = draw(cell, tech, backend_name(args.cell, args.sizing))
+            library = draw(cell, load_tech(args.tech), backend_name(args.cell, args.sizing))
             write_atomic(out, library=library)
         elif args.view == "cdl":
             write_atomic(out, cdl(cell))

@@ -331,7 +331,7 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
         low = min(g.x - g.length / 2 for g in gates)
         high = max(g.x + g.length / 2 for g in gates)
         if net in inputs:
-            x = pin_track(cell, net, low, width, band, tech)
+            x = pin_track(cell, net, low, band, tech)
             pad = (x - li_half, PIN_PAD[0], x + li_half, PIN_PAD[1])
             canvas.rect("li1", *pad)
             band.append((pad[0], pad[2], net))
@@ -386,7 +386,7 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
     return library
 
 
-def pin_track(cell: Cell, net: str, first_gate: float, width: float, band, tech) -> float:
+def pin_track(cell: Cell, net: str, first_gate: float, band, tech) -> float:
     """Nearest li1 track left of the net's first gate where its pad fits."""
     rules = tech.rules
     half = rules["licon_size"] / 2
