@@ -10,6 +10,8 @@ SHELL      := /bin/bash
 PYTHON     := .venv/bin/python
 HOST_PYTHON ?= python3
 CELLS       = undel__inv_2 undel__clkbuf_4 undel__tap_1
+LOGIC_CELLS = undel__inv_2 undel__clkbuf_4
+CORNERS     = tt ss
 MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES    := $(shell find undel -name '*.py') tech/sky130hs.toml spec/sizing.toml
 CONFIG     := signoff/undel.toml
@@ -18,8 +20,13 @@ GDS        := $(CELLS:%=build/gds/%.gds)
 CDL        := $(CELLS:%=build/cdl/%.cdl)
 LEF        := $(CELLS:%=build/lef/%.lef)
 VERILOG    := $(CELLS:%=build/verilog/%.v)
+LIBERTY_tt := build/lib/undel__tt_025C_1v80.lib
+LIBERTY_ss := build/lib/undel__ss_100C_1v60.lib
+LIBERTY    := $(foreach corner,$(CORNERS),$(LIBERTY_$(corner)))
+EXTRACTED  := build/extracted/done
+BENCH      := build/targets/delay.sp build/targets/targets.toml
 
-.PHONY: all views test pytest signoff update-views clean
+.PHONY: all views characterise test pytest signoff update-views clean
 
 all: views
 
@@ -61,7 +68,7 @@ endif
 # Views
 # ==============================================================================
 
-views: $(GDS) $(CDL) $(LEF) $(VERILOG)
+views: $(GDS) $(CDL) $(LEF) $(LIBERTY) $(VERILOG) $(BENCH)
 
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m undel.build gds $* --out $@
@@ -69,8 +76,8 @@ build/gds/%.gds: $(SOURCES)
 build/cdl/%.cdl: $(SOURCES)
 	$(PYTHON) -m undel.build cdl $* --out $@
 
-build/verilog/%.v: $(SOURCES)
-	$(PYTHON) -m undel.build verilog $* --out $@
+build/verilog/%.v: $(SOURCES) $(LIBERTY_tt) spec/targets.toml
+	$(PYTHON) -m undel.build verilog $* --liberty $(LIBERTY_tt) --targets spec/targets.toml --out $@
 
 build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
 	@mkdir -p build/lef
@@ -78,12 +85,47 @@ build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) scripts/lef.tcl < /dev/null > build/lef/$*.log 2>&1 \
 	    || { tail -5 build/lef/$*.log >&2; exit 1; }
 
-# Copies freshly built views over the committed ones
-update-views: views
-	for cell in $(CELLS); do \
-	    mkdir -p cells/$$cell; \
-	    cp build/cdl/$$cell.cdl build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; \
-	done
+# ==============================================================================
+# Extraction and characterisation
+# ==============================================================================
+
+# Magic extracts from the committed schematics, so run update-views after a
+# change of sizes and before trusting the tables
+$(EXTRACTED): $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFIG)
+	@mkdir -p build/extracted
+	signoff extract $(CONFIG) $(CELLS) > build/extracted/extract.log 2>&1 \
+	    || { tail -5 build/extracted/extract.log >&2; exit 1; }
+	touch $@
+
+# One ngspice session for each cell and corner, each in its own folder
+define characterisation
+build/char/$(1)/%/result.json: $(EXTRACTED) $(SOURCES) $(CONFIG)
+	$$(PYTHON) -m undel.char run $$* --corner $(1) --netlist build/extracted/$$*.spice \
+	    --folder build/char/$(1)/$$*
+
+$$(LIBERTY_$(1)): $(LOGIC_CELLS:%=build/char/$(1)/%/result.json) $(LEF)
+	$$(PYTHON) -m undel.char liberty --corner $(1) --cells $(CELLS) --out $$@ \
+	    $(LOGIC_CELLS:%=build/char/$(1)/%/result.json)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call characterisation,$(corner))))
+
+characterise: $(LIBERTY)
+
+# Delay bench and specification rows from the targets
+$(BENCH) &: spec/targets.toml $(SOURCES)
+	$(PYTHON) -m undel.delaybench --targets spec/targets.toml \
+	    --deck build/targets/delay.sp --rows build/targets/targets.toml
+
+# Copies freshly built views over the committed ones. The schematics go
+# first, because extraction matches the layout against the committed ones.
+update-views: $(CDL)
+	for cell in $(CELLS); do mkdir -p cells/$$cell; cp build/cdl/$$cell.cdl cells/$$cell/; done
+	$(MAKE) views
+	for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
+	mkdir -p lib
+	cp $(LIBERTY) lib/
+	cp build/targets/delay.sp benches/delay.sp
+	cp build/targets/targets.toml signoff/targets.toml
 
 # ==============================================================================
 # Checks

@@ -12,11 +12,11 @@ Undel design review
 
 Undel generates, sizes and characterises clock-path standard cells for
 SKY130, drawn on the 3.33 um row of sky130_fd_sc_hs. The design follows
-Undel architecture, revision 2. Before design work started, that plan and
+Undel architecture, revision 3. Before design work started, that plan and
 the customer's requirements were put through a design review (Design review
 of the architecture), which worked concrete failing cases through the plan
-and recomputed its budgets. Every fix was taken into revision 2, and no
-requirement was eased.
+and recomputed its budgets. Revision 2 took the fixes of DR-01 to DR-11,
+a review of revision 3 added DR-12 to DR-16, and no requirement was eased.
 
 The findings were found by reading. The design review records that the
 figures of DR-05, DR-07, DR-08 and DR-10 were also checked on this machine
@@ -66,7 +66,7 @@ parts are listed in the table below.
 3 Findings of the design review
 ===============================
 
-The findings DR-01 to DR-11 are given in the table below with the failing
+The findings DR-01 to DR-16 are given in the table below with the failing
 case, the fix, the test or run that covers it and the part that carries
 that test.
 
@@ -140,7 +140,8 @@ that test.
      - A test on an hs dfrtp_1 excerpt in tests/fixtures that must return
        211 / 213 ps
      - 2
-     - open
+     - closed by tests/test_liberty.py, which reads 211 / 213 ps and never
+       the clear arc's 258 ps
    * - DR-06
      - With A0 at 100 MHz and A1 at 37 MHz, S rising at 0 ns and falling
        at 20 ns lets A0 request again while A1's enable is still in its
@@ -199,7 +200,8 @@ that test.
        beside it, and the README states the swap.
      - The model section test in CI
      - 2, 12
-     - open
+     - test in CI (tests/test_model_sections.py measures sf as fast n and
+       slow p); the skewed corners are named with part 12
    * - DR-11
      - c4m-flexcell 0.4.7 draws every transistor at its canvas minimum or
        maximum with one length and one pfet type. A loop-sized 0.60 /
@@ -213,6 +215,64 @@ that test.
        grid test on gdstk
      - 6, 8
      - open
+   * - DR-12
+     - pfet_01v8_hvt at W = 0.42 um and L = 0.5 um stops ngspice at ss
+       ("Dsub = -0.14 is negative") while tt runs it, and nfet_01v8 has no
+       model at W = 0.36 um. One such device in a shared ss session voids
+       every measurement of its batch.
+     - high
+     - A size table, one ngspice session per corner instantiating every
+       size in use or on the loop's grid, records which sizes run. The
+       grid leaves out the rest. The failing size lies on the edge of two
+       hvt bins at L = 0.5 um, where ngspice's pick depends on its
+       compatibility mode, so the table also rejects any size on a bin
+       edge, found from the model cards. W = 0.42 um at L = 0.55 um, inside
+       one bin, still stops ngspice at ss.
+     - tests/test_sizes.py, which fails naming any size in
+       spec/sizing.toml that tt or ss rejects
+     - 2
+     - closed for the committed sizes; the grid's candidates come with
+       part 8
+   * - DR-13
+     - undel__clkbuf_4 in the 6 sites of hs clkbuf_4 needs a diffusion
+       width step at the shared rail column and a route for net_a_b that
+       crosses gate A, which the back end of part 1 can't draw.
+     - high
+     - The 6-site clkbuf_4 moves to part 5 with met1 trunks.
+     - lef and drc of undel__clkbuf_4 at 2.88 um
+     - 5
+     - open
+   * - DR-14
+     - Across a shared contact column an hvt pfet gate lies 0.28 um from a
+       standard one, against 0.36 um that hvtp enclosure and spacing need.
+     - medium
+     - Delay-cell stages are separated by diffusion breaks.
+     - drc and abutment of undel__dly2_1 and undel__dly4_1
+     - 4
+     - open
+   * - DR-15
+     - With li1 trunks and li1 branches, two nets whose terminals
+       interleave need each other's lane above their own, so a left-edge
+       channel router has cyclic constraints.
+     - high
+     - Trunks that span another net's terminal go on met1, branches on
+       li1, assigned by the left-edge algorithm per layer. A net that can't
+       be placed refuses the cell by name.
+     - Router unit tests with the interleaved pair, drc and lvs of
+       undel__div2_1
+     - 5
+     - open
+   * - DR-16
+     - liberty-parser reads the platform's 72 MB hs Liberty in about 55 s,
+       against 1 minute for the whole Liberty, Verilog, datasheet and
+       comparison step.
+     - medium
+     - The hs cells in use are cut from the file by matching the braces of
+       their cell groups, and only that slice is parsed. Tests use an
+       excerpt in tests/fixtures.
+     - Measured step time of the comparison and hold-fix landings
+     - 7, 9
+     - open; the dfrtp_1 excerpt of part 2 is cut this way
 
 The sign-off run of part 1 passes lvs on undel__tap_1 with two ports and no
 device. That check does not judge a tap's ties to the wells in its own cell,

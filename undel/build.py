@@ -13,9 +13,11 @@ from pathlib import Path
 from undel import cells
 from undel.cell import CellError, backend_name, load_sizes
 from undel.layout import LayoutRefused, draw
+from undel.liberty import LibertyError, read_library
 from undel.schematic import cdl
+from undel.targets import TargetError, load_targets
 from undel.tech import TechError, load_tech
-from undel.views.verilog import verilog
+from undel.views.verilog import outputs, verilog
 
 
 def resolved(name: str, sizing: str):
@@ -33,6 +35,20 @@ def write_atomic(path: Path, text: str | None = None, library=None):
     os.replace(partial, path)
 
 
+def timed_verilog(cell, liberty: str, targets: str) -> str:
+    # A cell without outputs (the tap) has no arcs, so it reads neither file
+    if not outputs(cell):
+        return verilog(cell)
+    try:
+        library = read_library(liberty)
+        target = load_targets(targets).get(cell.name)
+    except (LibertyError, TargetError) as error:
+        raise CellError(f"{cell.name}: {error}") from None
+    if target is None:
+        raise CellError(f"{cell.name}: no delay target in {targets}")
+    return verilog(cell, library, target)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="undel.build")
     parser.add_argument("view", choices=["gds", "cdl", "verilog"])
@@ -40,6 +56,8 @@ def main(argv=None) -> int:
     parser.add_argument("--out", required=True)
     parser.add_argument("--tech", default="tech/sky130hs.toml")
     parser.add_argument("--sizing", default="spec/sizing.toml")
+    parser.add_argument("--liberty", default="build/lib/undel__tt_025C_1v80.lib")
+    parser.add_argument("--targets", default="spec/targets.toml")
     args = parser.parse_args(argv)
 
     try:
@@ -51,7 +69,7 @@ def main(argv=None) -> int:
         elif args.view == "cdl":
             write_atomic(out, cdl(cell))
         elif args.view == "verilog":
-            write_atomic(out, verilog(cell))
+            write_atomic(out, timed_verilog(cell, args.liberty, args.targets))
     except (CellError, LayoutRefused, TechError) as error:
         print(f"undel.build: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,17 @@
+# ------------------------------------------------------------------------------
+# stub.toml
+# Targets of the stub cells at 10 fF
+# ------------------------------------------------------------------------------
+
+[condition]
+transition_ns = 0.1
+ss_factor     = 2.5
+
+[undel__inv_2]
+load_ff     = 10
+slow_max_ps = 70
+
+[undel__clkbuf_4]
+load_ff         = 10
+slow_max_ps     = 170
+balance_max_pct = 10

@@ -1,0 +1,226 @@
+# ------------------------------------------------------------------------------
+# liberty_writer.py
+# Liberty library of one corner from characterisation results
+# ------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from undel.cell import Cell
+from undel.char import CharError
+from undel.char.plan import SLEW_HIGH, SLEW_LOW, TRANSITIONS_NS, Corner
+
+DELAY_TEMPLATE = "undel_delay_7x7"
+POWER_TEMPLATE = "undel_power_7x7"
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+PG_TYPES = {"VGND": "primary_ground", "VNB": "primary_ground",
+            "VPB": "primary_power", "VPWR": "primary_power"}
+
+
+def text(value: str) -> EscapedString:
+    return EscapedString(value)
+
+
+def num(value: float) -> str:
+    return f"{value:.8f}"
+
+
+def row(values) -> EscapedString:
+    return EscapedString(", ".join(num(value) for value in values))
+
+
+def attribute(name: str, value) -> Attribute:
+    return Attribute(name, value)
+
+
+def lef_area(path: Path, cell: str) -> float:
+    if not path.is_file():
+        raise CharError(f"{cell}: LEF {path} is missing")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
+    if not match:
+        raise CharError(f"{cell}: no SIZE in {path}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def table(name: str, template: str, index_1, index_2, values) -> Group:
+    if len(values) != len(index_1) or any(len(line) != len(index_2) for line in values):
+        raise CharError(f"{name}: table shape differs from its index")
+    return Group(name, [text(template)], attributes=[
+        attribute("index_1", [row(index_1)]),
+        attribute("index_2", [row(index_2)]),
+        attribute("values", [row(line) for line in values]),
+    ])
+
+
+def templates() -> list[Group]:
+    placeholder = [row(range(1, len(TRANSITIONS_NS) + 1))]
+    groups = []
+    for kind, name, first in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+                              ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
+        groups.append(Group(kind, [text(name)], attributes=[
+            attribute("variable_1", first),
+            attribute("variable_2", "total_output_net_capacitance"),
+            attribute("index_1", placeholder),
+            attribute("index_2", placeholder),
+        ]))
+    return groups
+
+
+def pg_pins(cell: Cell) -> list[Group]:
+    groups = []
+    for port in cell.ports:
+        if port.use == "signal":
+            continue
+        if port.name not in PG_TYPES:
+            raise CharError(f"{cell.name}: supply port {port.name} has no power-ground type")
+        groups.append(Group("pg_pin", [text(port.name)], attributes=[
+            attribute("pg_type", PG_TYPES[port.name]),
+            attribute("voltage_name", text(port.name)),
+        ]))
+    return groups
+
+
+def logic_cell(cell: Cell, result: dict, area: float) -> Group:
+    if result.get("cell") != cell.name:
+        raise CharError(f"{cell.name}: result belongs to {result.get('cell')!r}")
+    index_1, index_2 = result["index_1"], result["index_2"]
+    leakage = result["leakage"]
+
+    group = Group("cell", [text(cell.name)], attributes=[
+        attribute("area", num(area)),
+        attribute("cell_leakage_power", num(sum(item["value"] for item in leakage) / len(leakage))),
+    ])
+    for item in leakage:
+        group.groups.append(Group("leakage_power", [], attributes=[
+            attribute("value", num(item["value"])),
+            attribute("when", text(item["when"])),
+        ]))
+    group.groups += pg_pins(cell)
+
+    for name, capacitance in result["inputs"].items():
+        rise, fall = capacitance["rise_capacitance"], capacitance["fall_capacitance"]
+        group.groups.append(Group("pin", [text(name)], attributes=[
+            attribute("direction", "input"),
+            attribute("capacitance", num((rise + fall) / 2)),
+            attribute("rise_capacitance", num(rise)),
+            attribute("fall_capacitance", num(fall)),
+            attribute("max_transition", num(index_1[-1])),
+            attribute("related_power_pin", text("VPWR")),
+            attribute("related_ground_pin", text("VGND")),
+        ]))
+
+    for arc in result["arcs"]:
+        timing = Group("timing", [], attributes=[
+            attribute("related_pin", text(arc["related_pin"])),
+            attribute("timing_sense", arc["timing_sense"]),
+            attribute("timing_type", "combinational"),
+        ], groups=[table(name, DELAY_TEMPLATE, index_1, index_2, arc[name]) for name in TABLES])
+        power = Group("internal_power", [], attributes=[
+            attribute("related_pin", text(arc["related_pin"])),
+        ], groups=[table(name, POWER_TEMPLATE, index_1, index_2, arc[name]) for name in POWER_TABLES])
+        group.groups.append(Group("pin", [text(arc["pin"])], attributes=[
+            attribute("direction", "output"),
+            attribute("function", text(cell.function[arc["pin"]])),
+            attribute("max_capacitance", num(index_2[-1])),
+            attribute("related_power_pin", text("VPWR")),
+            attribute("related_ground_pin", text("VGND")),
+            attribute("power_down_function", text("(!VPWR + VGND)")),
+        ], groups=[timing, power]))
+    return group
+
+
+def tap_cell(cell: Cell, area: float) -> Group:
+    group = Group("cell", [text(cell.name)], attributes=[
+        attribute("area", num(area)),
+        attribute("cell_leakage_power", num(0.0)),
+    ])
+    group.groups += pg_pins(cell)
+    return group
+
+
+def library(corner: Corner, cells: list[tuple[Cell, dict | None, float]]) -> Group:
+    name = corner.library_name
+    conditions = f"{corner.process}_{corner.temp:03.0f}C_{corner.vdd:.2f}".replace(".", "v")
+    root = Group("library", [text(name)], attributes=[
+        attribute("technology", [text("cmos")]),
+        attribute("delay_model", text("table_lookup")),
+        attribute("time_unit", text("1ns")),
+        attribute("voltage_unit", text("1V")),
+        attribute("current_unit", text("1mA")),
+        attribute("leakage_power_unit", text("1nW")),
+        attribute("pulling_resistance_unit", text("1kohm")),
+        attribute("capacitive_load_unit", [1.0, text("pf")]),
+        attribute("nom_process", num(1.0)),
+        attribute("nom_voltage", num(corner.vdd)),
+        attribute("nom_temperature", num(corner.temp)),
+        attribute("default_operating_conditions", text(conditions)),
+        attribute("input_threshold_pct_rise", num(50)),
+        attribute("input_threshold_pct_fall", num(50)),
+        attribute("output_threshold_pct_rise", num(50)),
+        attribute("output_threshold_pct_fall", num(50)),
+        attribute("slew_lower_threshold_pct_rise", num(100 * SLEW_LOW)),
+        attribute("slew_lower_threshold_pct_fall", num(100 * SLEW_LOW)),
+        attribute("slew_upper_threshold_pct_rise", num(100 * SLEW_HIGH)),
+        attribute("slew_upper_threshold_pct_fall", num(100 * SLEW_HIGH)),
+        attribute("slew_derate_from_library", num(1.0)),
+        attribute("default_max_transition", num(TRANSITIONS_NS[-1])),
+    ])
+    for supply, level in (("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)):
+        root.attributes.append(attribute("voltage_map", [text(supply), num(level)]))
+
+    root.groups.append(Group("operating_conditions", [text(conditions)], attributes=[
+        attribute("process", num(1.0)),
+        attribute("voltage", num(corner.vdd)),
+        attribute("temperature", num(corner.temp)),
+    ]))
+    root.groups += templates()
+
+    for cell, result, area in cells:
+        if cell.role == "logic":
+            if result is None:
+                raise CharError(f"{cell.name}: no characterisation result at {corner.name}")
+            root.groups.append(logic_cell(cell, result, area))
+        elif cell.role == "tap":
+            root.groups.append(tap_cell(cell, area))
+        else:
+            raise CharError(f"{cell.name}: no Liberty view for role {cell.role}")
+    return root
+
+
+def liberty_text(corner: Corner, cells: list[tuple[Cell, dict | None, float]]) -> str:
+    header = (f"/* {corner.library_name}\n"
+              f"   Generated by undel.char from ngspice runs on the netlists of signoff extract,\n"
+              f"   corner {corner.name} (models {corner.process}, {corner.vdd} V, {corner.temp:g} C) */\n")
+    body = str(library(corner, cells))
+    check_read_back(body, cells)
+    return header + body + "\n"
+
+
+def check_read_back(body: str, cells: list[tuple[Cell, dict | None, float]]) -> None:
+    """Parses the text again and compares every table with its source."""
+    try:
+        parsed = parse_liberty(body)
+    except Exception as error:
+        raise CharError(f"the written Liberty does not parse: {error}") from None
+
+    for cell, result, _ in cells:
+        groups = parsed.get_groups("cell", cell.name)
+        if len(groups) != 1:
+            raise CharError(f"{cell.name}: not once in the written Liberty")
+        if result is None:
+            continue
+        for arc in result["arcs"]:
+            pin = groups[0].get_groups("pin", arc["pin"])[0]
+            for kind, names in (("timing", TABLES), ("internal_power", POWER_TABLES)):
+                block = pin.get_groups(kind)[0]
+                for name in names:
+                    read = block.get_groups(name)[0].get_array("values")
+                    if read.shape != (len(arc[name]), len(arc[name][0])) or \
+                            abs(read - arc[name]).max() > 1e-7:
+                        raise CharError(f"{cell.name}: {name} of {arc['pin']} reads back differently")
