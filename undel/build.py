@@ -6,33 +6,18 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from undel import cells
-from undel.cell import CellError, backend_name, load_sizes
+from undel.cell import CellError, backend_name
+from undel.files import write_atomic
 from undel.layout import LayoutRefused, draw
 from undel.liberty import LibertyError, read_library
 from undel.schematic import cdl
 from undel.targets import TargetError, load_targets
 from undel.tech import TechError, load_tech
 from undel.views.verilog import outputs, verilog
-
-
-def resolved(name: str, sizing: str):
-    cell = cells.get(name)
-    return cell.resolve(load_sizes(name, sizing))
-
-
-def write_atomic(path: Path, text: str | None = None, library=None):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    if library is not None:
-        library.write_gds(partial)
-    else:
-        partial.write_text(text)
-    os.replace(partial, path)
 
 
 def timed_verilog(cell, liberty: str, targets: str) -> str:
@@ -61,7 +46,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        cell = resolved(args.cell, args.sizing)
+        cell = cells.resolved(args.cell, args.sizing)
         out = Path(args.out)
         if args.view == "gds":
             library = draw(cell, load_tech(args.tech), backend_name(args.cell, args.sizing))

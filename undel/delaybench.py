@@ -6,7 +6,6 @@
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -14,6 +13,7 @@ from pathlib import Path
 
 from undel import cells
 from undel.cell import CellError
+from undel.files import write_atomic
 from undel.targets import Target, TargetError, load_targets
 
 BENCH = "delay"
@@ -323,13 +323,6 @@ def rows_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="undel.delaybench")

@@ -17,7 +17,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from undel import cells
-from undel.cell import CellError, load_sizes
+from undel.cell import CellError
+from undel.files import write_atomic
 
 LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 SUPPLY  = 1.8
@@ -168,7 +169,7 @@ def sizes_in_use(sizing: str | Path = "spec/sizing.toml") -> list[Size]:
     found = set()
     for name in cells.CELLS:
         try:
-            cell = cells.get(name).resolve(load_sizes(name, sizing))
+            cell = cells.resolved(name, sizing)
         except CellError as error:
             raise SizeError(str(error)) from None
         for device in cell.devices:
@@ -386,11 +387,7 @@ def read_table(path: str | Path) -> tuple[str, dict[Size, str]]:
 
 
 def write_table(path: str | Path, table: dict[Size, str], corner: str) -> None:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(table_text(table, corner))
-    os.replace(partial, path)
+    write_atomic(path, table_text(table, corner))
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # Registry of the library's cells
 # ------------------------------------------------------------------------------
 
-from undel.cell import Cell, CellError
+from undel.cell import Cell, CellError, load_sizes
 from undel.cells import clkbuf_4, inv_2, tap_1
 
 BUILDERS = {
@@ -21,3 +21,8 @@ def get(name: str) -> Cell:
     cell = BUILDERS[name]()
     cell.check()
     return cell
+
+
+def resolved(name: str, sizing="spec/sizing.toml") -> Cell:
+    """The cell with its named sizes replaced by the values in the sizing file."""
+    return get(name).resolve(load_sizes(name, sizing))

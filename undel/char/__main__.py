@@ -11,20 +11,17 @@ import sys
 from pathlib import Path
 
 from undel import cells
-from undel.cell import CellError, load_sizes
+from undel.cell import CellError
 from undel.char import CharError
 from undel.char.liberty_writer import lef_area, liberty_text
 from undel.char.plan import load_corner
-from undel.char.run import characterise, write_atomic
-
-
-def resolved(name: str, sizing: str):
-    return cells.get(name).resolve(load_sizes(name, sizing))
+from undel.char.run import characterise
+from undel.files import write_atomic
 
 
 def run(args) -> None:
     corner = load_corner(args.corner, args.config)
-    cell = resolved(args.cell, args.sizing)
+    cell = cells.resolved(args.cell, args.sizing)
     characterise(cell, corner, Path(args.netlist), Path(args.folder))
 
 
@@ -44,7 +41,7 @@ def liberty(args) -> None:
 
     entries = []
     for name in args.cells:
-        cell = resolved(name, args.sizing)
+        cell = cells.resolved(name, args.sizing)
         area = lef_area(Path(args.lef) / f"{name}.lef", name)
         entries.append((cell, results.pop(name, None), area))
     if results:

@@ -6,7 +6,6 @@
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -16,15 +15,9 @@ from undel.char import CharError
 from undel.char.deck import arc_of, deck
 from undel.char.plan import TRANSITIONS_NS, Corner, loads_ff, model_library
 from undel.char.results import parse_log, tables
+from undel.files import write_atomic
 
 MODEL_LIBRARY_TEXT = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-
-
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 def characterise(cell: Cell, corner: Corner, netlist: Path, folder: Path) -> dict:
