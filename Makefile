@@ -25,10 +25,13 @@ LIBERTY_ss := build/lib/undel__ss_100C_1v60.lib
 LIBERTY    := $(foreach corner,$(CORNERS),$(LIBERTY_$(corner)))
 EXTRACTED  := build/extracted/done
 BENCH      := build/targets/delay.sp build/targets/targets.toml
+CELL_LEF   := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+BLOCK      := build/block/6_final.odb build/block/6_final.gds build/block/6_final.def
+BLOCK_REPORT := build/block/README.md
 
-.PHONY: all views characterise test pytest signoff update-views clean
+.PHONY: all views characterise block test pytest signoff update-views clean
 
-all: views
+all: views block
 
 # ==============================================================================
 # Environment
@@ -116,6 +119,22 @@ $(BENCH) &: spec/targets.toml $(SOURCES)
 	$(PYTHON) -m undel.delaybench --targets spec/targets.toml \
 	    --deck build/targets/delay.sp --rows build/targets/targets.toml
 
+# ==============================================================================
+# Block
+# ==============================================================================
+
+# The block reads the committed LEF and tt Liberty, which the rebuilt check
+# holds equal to the built ones, so it runs beside characterisation
+$(BLOCK) &: $(wildcard block/*.v block/*.sdc block/*.mk block/*.tcl) $(GDS) $(CELL_LEF) \
+        lib/undel__tt_025C_1v80.lib undel/block.py
+	$(PYTHON) -m undel.block run --folder build/block --lef $(CELL_LEF) \
+	    --lib lib/undel__tt_025C_1v80.lib --gds $(GDS)
+
+$(BLOCK_REPORT): $(BLOCK) block/constraint.sdc
+	$(PYTHON) -m undel.block report --folder build/block --out $@
+
+block: $(BLOCK) $(BLOCK_REPORT)
+
 # Copies freshly built views over the committed ones. The schematics go
 # first, because extraction matches the layout against the committed ones.
 update-views: $(CDL)
@@ -126,6 +145,8 @@ update-views: $(CDL)
 	cp $(LIBERTY) lib/
 	cp build/targets/delay.sp benches/delay.sp
 	cp build/targets/targets.toml signoff/targets.toml
+	$(MAKE) block
+	cp $(BLOCK_REPORT) block/README.md
 
 # ==============================================================================
 # Checks
@@ -134,10 +155,10 @@ update-views: $(CDL)
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: views
+signoff: views block
 	signoff run $(CONFIG)
 
-test: views
+test: views block
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 

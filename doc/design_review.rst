@@ -165,7 +165,8 @@ that test.
        but fill on DONT_USE_CELLS, CTS_BUF_LIST = undel__clkbuf_4.
      - signoff routed
      - 3
-     - open
+     - closed by signoff routed on the block of part 3, with the three
+       cases of section 5
    * - DR-08
      - The tap layout joins VPWR to the n-well and VGND to the substrate
        and extracts to two nets. A schematic written apart with VGND, VNB,
@@ -176,7 +177,7 @@ that test.
      - signoff lvs on undel__tap_1 (part 1); signoff routed for the ties
        to the wells (part 3)
      - 1, 3
-     - lvs passes
+     - closed by signoff routed, whose lvs matches every body terminal
    * - DR-09
      - A correct cell passes only unmodified clock pulses, so the runt
        figure is zero by construction and interpolation noise makes it
@@ -276,7 +277,7 @@ that test.
 
 The sign-off run of part 1 passes lvs on undel__tap_1 with two ports and no
 device. That check does not judge a tap's ties to the wells in its own cell,
-so DR-08 closes only when the routed block of part 3 compares each
+so DR-08 closed only when the routed block of part 3 compared each
 transistor's body. Every other finding stays open until its part lands with
 the test that covers it.
 
@@ -362,3 +363,44 @@ The stand-in deck is run as ``ngspice -b benches/probe_step_cost.sp``, with
 ``-D tmax=10p`` or ``-D tmax=100n`` for the other two step caps. Its
 figures are from runs on this machine's 8 cores, one thread each, and they
 move with the machine's load by up to a fifth.
+
+5 Cases of the block run
+========================
+
+The first run of the block through the stock flow met three cases that the
+fix of DR-07 did not name. Each was seen in the flow's logs or in signoff
+routed and is handled in ``block/`` or ``undel/block.py``, as the table
+below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 38 12
+
+   * - ID
+     - Case
+     - Handling
+     - Status
+   * - B-1
+     - global_connect skips every instance marked do not touch
+       (ODB-0383), so the Undel cells had no supply connection and
+       signoff routed found their VGND, VNB, VPB and VPWR pins open.
+     - PRE_PDN_TCL lifts do not touch on the Undel instances and
+       POST_PDN_TCL sets it again.
+     - closed
+   * - B-2
+     - The resizer takes no cell whose name holds clkbuf as a data
+       buffer, so with every hs cell on DONT_USE_CELLS repair_design and
+       clock_tree_synthesis stop with RSZ-0022.
+     - A slew and capacitance count stands in for repair_design, and
+       clock-tree synthesis is left out while the block has no clock sink.
+     - open until the library has a data buffer (pending rows
+       block:repair_design and block:clock_tree_synthesis)
+   * - B-3
+     - The flow's sky130hs KLayout technology file names its LEF/DEF
+       reader keys as an older KLayout did, so KLayout 0.30 wrote every
+       routed wire and via to layers 1 to 12 and the block's LVS found
+       every port open.
+     - ``undel.block`` writes a copy in build/block with the reader
+       options of the flow's sky130hd file and passes it as
+       KLAYOUT_TECH_FILE.
+     - closed

@@ -1,0 +1,54 @@
+// ------------------------------------------------------------------------------
+// block.v
+// Clock distribution block built from Undel row cells
+// ------------------------------------------------------------------------------
+
+`default_nettype none
+
+module undel_block (clk, strobe, clk_out, clkn_out, strobe_out);
+    input clk;
+    input strobe;
+    output [7:0] clk_out;
+    output [3:0] clkn_out;
+    output strobe_out;
+
+    wire root;
+    wire [1:0] trunk;
+    wire [3:0] branch;
+    wire [2:0] strobe_chain;
+
+    // Clock tree, fan-out of two at each level
+    undel__clkbuf_4 u_root (.A(clk), .X(root));
+
+    undel__clkbuf_4 u_trunk_0 (.A(root), .X(trunk[0]));
+    undel__clkbuf_4 u_trunk_1 (.A(root), .X(trunk[1]));
+
+    undel__clkbuf_4 u_branch_0 (.A(trunk[0]), .X(branch[0]));
+    undel__clkbuf_4 u_branch_1 (.A(trunk[0]), .X(branch[1]));
+    undel__clkbuf_4 u_branch_2 (.A(trunk[1]), .X(branch[2]));
+    undel__clkbuf_4 u_branch_3 (.A(trunk[1]), .X(branch[3]));
+
+    // True leaves
+    undel__clkbuf_4 u_leaf_0 (.A(branch[0]), .X(clk_out[0]));
+    undel__clkbuf_4 u_leaf_1 (.A(branch[0]), .X(clk_out[1]));
+    undel__clkbuf_4 u_leaf_2 (.A(branch[1]), .X(clk_out[2]));
+    undel__clkbuf_4 u_leaf_3 (.A(branch[1]), .X(clk_out[3]));
+    undel__clkbuf_4 u_leaf_4 (.A(branch[2]), .X(clk_out[4]));
+    undel__clkbuf_4 u_leaf_5 (.A(branch[2]), .X(clk_out[5]));
+    undel__clkbuf_4 u_leaf_6 (.A(branch[3]), .X(clk_out[6]));
+    undel__clkbuf_4 u_leaf_7 (.A(branch[3]), .X(clk_out[7]));
+
+    // Inverted leaves
+    undel__inv_2 u_invert_0 (.A(branch[0]), .Y(clkn_out[0]));
+    undel__inv_2 u_invert_1 (.A(branch[1]), .Y(clkn_out[1]));
+    undel__inv_2 u_invert_2 (.A(branch[2]), .Y(clkn_out[2]));
+    undel__inv_2 u_invert_3 (.A(branch[3]), .Y(clkn_out[3]));
+
+    // Strobe path, four inversions in a row
+    undel__inv_2 u_strobe_0 (.A(strobe), .Y(strobe_chain[0]));
+    undel__inv_2 u_strobe_1 (.A(strobe_chain[0]), .Y(strobe_chain[1]));
+    undel__inv_2 u_strobe_2 (.A(strobe_chain[1]), .Y(strobe_chain[2]));
+    undel__inv_2 u_strobe_3 (.A(strobe_chain[2]), .Y(strobe_out));
+endmodule
+
+`default_nettype wire
