@@ -61,43 +61,43 @@ def test_routed_block_has_only_undel_cells_and_hs_fill():
 # ==============================================================================
 
 def test_kept_instances_pass():
-    assert problems_of("final_ok.def") == []
+    assert problems_of("final_ok.def.txt") == []
 
 
 def test_lost_instance_fails():
-    assert problems_of("final_missing.def") == ["u_leaf (undel__clkbuf_4) is missing from the routed block"]
+    assert problems_of("final_missing.def.txt") == ["u_leaf (undel__clkbuf_4) is missing from the routed block"]
 
 
 def test_replaced_instance_fails_twice():
-    problems = problems_of("final_replaced.def")
+    problems = problems_of("final_replaced.def.txt")
     assert "u_invert is sky130_fd_sc_hs__inv_4 in the routed block, undel__inv_2 in the source" in problems
     assert "u_invert (sky130_fd_sc_hs__inv_4) is an hs cell with devices" in problems
 
 
 def test_added_hs_buffer_fails():
-    assert problems_of("final_hs_buffer.def") == ["input1 (sky130_fd_sc_hs__buf_1) is an hs cell with devices"]
+    assert problems_of("final_hs_buffer.def.txt") == ["input1 (sky130_fd_sc_hs__buf_1) is an hs cell with devices"]
 
 
 def test_diode_fill_is_past_the_fill_cells():
     # fill_8 passes in every case, fill_diode_8 holds a diode
-    assert problems_of("final_fill_diode.def") == [
+    assert problems_of("final_fill_diode.def.txt") == [
         "FILLER_1_0 (sky130_fd_sc_hs__fill_diode_8) is an hs cell with devices"]
 
 
 def test_hs_tap_fails():
-    assert problems_of("final_hs_tap.def") == ["TAP_1 (sky130_fd_sc_hs__tapvpwrvgnd_1) is an hs cell with devices"]
+    assert problems_of("final_hs_tap.def.txt") == ["TAP_1 (sky130_fd_sc_hs__tapvpwrvgnd_1) is an hs cell with devices"]
 
 
 def test_cell_of_another_library_fails():
     source = block.source_instances(case("source.v"))
-    final = block.def_components(case("final_ok.def")) | {"extra": "nokit__buf_1"}
+    final = block.def_components(case("final_ok.def.txt")) | {"extra": "nokit__buf_1"}
     assert block.instance_problems(source, final) == ["extra (nokit__buf_1) is from neither library"]
 
 
 @pytest.mark.parametrize("name, message", [
-    ("final_no_components.def", "no COMPONENTS section"),
-    ("final_count.def", "declares 7 components and lists 6"),
-    ("final_garbled.def", "unread DEF component line"),
+    ("final_no_components.def.txt", "no COMPONENTS section"),
+    ("final_count.def.txt", "declares 7 components and lists 6"),
+    ("final_garbled.def.txt", "unread DEF component line"),
 ])
 def test_garbled_def_fails(name, message):
     with pytest.raises(BlockError, match=message):
@@ -116,7 +116,7 @@ def test_source_with_a_repeated_instance_fails():
 
 
 def test_cell_counts():
-    counts = block.cell_counts(block.def_components(case("final_ok.def")))
+    counts = block.cell_counts(block.def_components(case("final_ok.def.txt")))
     assert counts == {"sky130_fd_sc_hs__fill_1": 1, "sky130_fd_sc_hs__fill_8": 1,
                       "undel__clkbuf_4": 2, "undel__inv_2": 1, "undel__tap_1": 1}
 
