@@ -25,7 +25,7 @@ export ADDITIONAL_GDS  = $(UNDEL_GDS)
 # The core edges fall on the site grid (0.48 um by 3.33 um).
 export DIE_AREA      = 0 0 40.32 46.62
 export CORE_AREA     = 5.28 6.66 35.04 39.96
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.70
 
 # The platform's config.mk sets TAP_CELL_NAME with a plain assignment after
 # this file is read, so the tap is named in the design's own script

@@ -391,7 +391,8 @@ below gives.
      - The resizer takes no cell whose name holds clkbuf as a data
        buffer, so with every hs cell on DONT_USE_CELLS repair_design and
        clock_tree_synthesis stop with RSZ-0022.
-     - A slew and capacitance count stands in for repair_design, and
+     - A check of the worst slew and capacitance slacks, with the clocks
+       propagated, stands in for repair_design, and
        clock-tree synthesis is left out while the block has no clock sink.
      - open until the library has a data buffer (pending rows
        block:repair_design and block:clock_tree_synthesis)

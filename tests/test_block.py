@@ -5,6 +5,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -265,6 +266,80 @@ def test_report_of_a_missing_folder_fails(tmp_path):
 
 
 # ==============================================================================
+# Flow hooks
+# ==============================================================================
+
+def run_openroad(tmp_path, netlist: str, body: str, hs_cells: bool = False) -> subprocess.CompletedProcess:
+    """Links a case netlist in OpenROAD, then runs the body."""
+    platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hs"
+    lines = [f"read_lef {platform / 'lef' / 'sky130_fd_sc_hs.tlef'}"]
+    if hs_cells:
+        lines += [f"read_lef {platform / 'lef' / 'sky130_fd_sc_hs_merged.lef'}",
+                  f"read_liberty {platform / 'lib' / 'sky130_fd_sc_hs__tt_025C_1v80.lib'}"]
+    lines += [f"read_lef {ROOT / 'cells' / cell / (cell + '.lef')}" for cell in ROW_CELLS]
+    lines += [f"read_liberty {LIBERTY}",
+              f"read_verilog {CASES / netlist}",
+              "link_design undel_block",
+              "create_clock -period 5 [get_ports clk]",
+              "set_load 0.01 [all_outputs]",
+              "set_input_transition 0.1 [all_inputs]",
+              body]
+    script = tmp_path / "hook.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    return subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=300)
+
+
+def limits_run(tmp_path, slew_ns: float, capacitance_pf: float) -> subprocess.CompletedProcess:
+    body = (f"set_max_transition {slew_ns} [current_design]\n"
+            f"set_max_capacitance {capacitance_pf} [current_design]\n"
+            f"source {ROOT / 'block' / 'limits.tcl'}\n"
+            "repair_design_helper\n")
+    return run_openroad(tmp_path, "source.v", body)
+
+
+def test_limits_pass_just_inside_both_limits(tmp_path):
+    # The clk port's 0.1 ns and the 10 fF loads are the worst of the case
+    result = limits_run(tmp_path, 0.101, 0.0101)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "undel: repair_design not run" in result.stdout
+
+
+def test_limits_fail_just_past_the_slew_limit(tmp_path):
+    # The port is a clock net, which only a propagated clock checks
+    result = limits_run(tmp_path, 0.099, 0.0101)
+    assert result.returncode != 0
+    assert "FLW-9001" in result.stdout + result.stderr
+
+
+def test_limits_fail_just_past_the_capacitance_limit(tmp_path):
+    result = limits_run(tmp_path, 0.101, 0.0099)
+    assert result.returncode != 0
+    assert "FLW-9001" in result.stdout + result.stderr
+
+
+CTS_BODY = """source {hook}
+puts "replaced [llength [info commands undel_clock_tree_synthesis]]"
+"""
+
+
+def test_cts_left_out_without_a_clock_sink(tmp_path):
+    body = CTS_BODY.format(hook=ROOT / "block" / "cts.tcl") + "clock_tree_synthesis -buf_list undel__clkbuf_4\n"
+    result = run_openroad(tmp_path, "source.v", body)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "undel: 0 clock sinks" in result.stdout
+    assert "replaced 1" in result.stdout
+    assert "clock_tree_synthesis not run, the block has no clock sink" in result.stdout
+
+
+def test_cts_kept_with_a_clock_sink(tmp_path):
+    result = run_openroad(tmp_path, "registered.v", CTS_BODY.format(hook=ROOT / "block" / "cts.tcl"), hs_cells=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "undel: 1 clock sinks" in result.stdout
+    assert "replaced 0" in result.stdout
+
+
+# ==============================================================================
 # Hand checks of the reported figures
 # ==============================================================================
 
@@ -284,30 +359,47 @@ def test_cell_area_by_hand():
         by_hand / metrics["finish__design__core__area"], rel=1e-3)
 
 
-def test_setup_arrival_by_hand():
-    """Four undel__clkbuf_4 stages on the falling edge, from the tt tables.
+CONNECTION = re.compile(r"^\s*(undel__\w+)\s+(\w+)\s*\(\.A\(([^)]+)\),\s*\.[XY]\(([^)]+)\)\);", re.M)
 
-    Each stage drives the input pins of its fan-out, and a leaf drives the
-    10 fF output load. Wire capacitance is left out and the flow's effective
-    capacitance is below the total, so the two differ by a few percent.
+
+def input_pin(library, cell: str):
+    pins = [group for group in find_cell(library, cell).get_groups("pin") if "A" in str(group.args)]
+    assert len(pins) == 1
+    return pins[0]
+
+
+def test_setup_arrival_by_hand():
+    """The worst setup path stage by stage, from the tt tables on the falling edge.
+
+    The path is traced back through block.v from its endpoint to clk. Each
+    stage drives the input pins of its fan-out, and a stage driving a port
+    also drives the 10 fF of set_load. Wire capacitance is left out and the
+    flow's effective capacitance is below the total, so the two differ by a
+    few percent.
     """
     setup, _ = block.finish_paths((BUILT / "6_finish.rpt").read_text())
-    assert setup.endpoint.startswith("clk_out[")
+    connections = CONNECTION.findall((ROOT / "block" / "block.v").read_text())
+    driver = {output: (cell, net) for cell, _, net, output in connections}
+    fanout: dict[str, list[str]] = {}
+    for cell, _, net, _ in connections:
+        fanout.setdefault(net, []).append(cell)
+
+    stages = []
+    net = setup.endpoint
+    while net != setup.startpoint:
+        cell, source = driver[net]
+        stages.insert(0, (cell, net))
+        net = source
+    assert stages and {cell for cell, _ in stages} == {"undel__clkbuf_4"}
 
     library = read_library(LIBERTY)
-    buffer = find_cell(library, "undel__clkbuf_4")
-    arc = find_timing(buffer, "X", "A")
-    pin = [group for group in buffer.get_groups("pin") if "A" in str(group.args)][0]
-    input_pf = float(attribute(pin, "capacitance"))
-
-    # root and trunk drive two buffers, a branch two buffers and one inverter
-    inverter_pin = [group for group in find_cell(library, "undel__inv_2").get_groups("pin")
-                    if "A" in str(group.args)][0]
-    loads_pf = [2 * input_pf, 2 * input_pf, 2 * input_pf + float(attribute(inverter_pin, "capacitance")), 0.010]
-
+    arc = find_timing(find_cell(library, "undel__clkbuf_4"), "X", "A")
     transition = 0.1
     arrival = 2.5
-    for load in loads_pf:
+    for _, output in stages:
+        load = sum(float(attribute(input_pin(library, cell), "capacitance")) for cell in fanout.get(output, []))
+        if output.startswith(("clk_out", "clkn_out", "strobe_out")):
+            load += 0.010
         arrival += table_value(arc, "cell_fall", transition, load, library)
         transition = table_value(arc, "fall_transition", transition, load, library)
 

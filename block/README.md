@@ -2,12 +2,13 @@
 
 # Undel block
 
-The block distributes one clock through a tree of undel__clkbuf_4 with a fan-out of two at each level,
-to eight true outputs and, through undel__inv_2, to four inverted ones. A strobe input runs through four
-undel__inv_2 to its own output. The netlist, constraints and flow settings are block.v, constraint.sdc and
-config.mk. Every figure below comes from the run of `make block` (python -m undel.block run), which
-takes the netlist through OpenROAD-flow-scripts on the sky130hs platform in build/block, on one core
-with OR_SEED 1, at the typical corner of the flow (tt, 25 C, 1.8 V, the library's tt Liberty).
+The block distributes one clock through a tree of undel__clkbuf_4 with a fan-out of two at each
+level, to true outputs from the last level and, through undel__inv_2, to inverted ones from the
+level before. A strobe input runs through four undel__inv_2 to its own output. The netlist,
+constraints and flow settings are block.v, constraint.sdc and config.mk. Every figure below comes
+from the run of `make block` (python -m undel.block run), which takes the netlist through
+OpenROAD-flow-scripts on the sky130hs platform in build/block, on one core with OR_SEED 1,
+at the typical corner of the flow (tt, 25 C, 1.8 V, the library's tt Liberty).
 
 ## 1 Timing
 
@@ -15,9 +16,9 @@ The table below gives the timing at the end of the flow against the 5 ns clock.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack | 1.024 ns |
+| Worst setup slack | 0.910 ns |
 | Total negative setup slack | 0.000 ns |
-| Worst hold slack | 1.359 ns |
+| Worst hold slack | 1.460 ns |
 | Highest clock frequency | 460.1 MHz |
 | Slew limit violations | 0 |
 | Capacitance limit violations | 0 |
@@ -26,8 +27,8 @@ The worst path of each kind is listed below.
 
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
-| setup | clk | clk_out[7] | 2.98 ns | 4.00 ns | 1.02 ns |
-| hold | clk | clkn_out[1] | 0.36 ns | -1.00 ns | 1.36 ns |
+| setup | clk | clk_out[6] | 3.09 ns | 4.00 ns | 0.91 ns |
+| hold | clk | clkn_out[7] | 0.46 ns | -1.00 ns | 1.46 ns |
 
 ## 2 Area
 
@@ -38,8 +39,8 @@ The table below gives the floorplan and the share of the core that holds cells o
 | Die area | 1879.7 um2 |
 | Core area | 991.0 um2 |
 | Rows | 10 |
-| Cell area without fill | 225.4 um2 |
-| Utilisation | 22.7 % |
+| Cell area without fill | 423.6 um2 |
+| Utilisation | 42.7 % |
 
 ## 3 Cells
 
@@ -47,10 +48,10 @@ The routed block holds the cells below, read from its final DEF.
 
 | Cell | Count |
 |---|---|
-| sky130_fd_sc_hs__fill_1 | 17 |
-| sky130_fd_sc_hs__fill_2 | 15 |
-| sky130_fd_sc_hs__fill_4 | 10 |
-| sky130_fd_sc_hs__fill_8 | 49 |
-| undel__clkbuf_4 | 15 |
-| undel__inv_2 | 8 |
+| sky130_fd_sc_hs__fill_1 | 23 |
+| sky130_fd_sc_hs__fill_2 | 20 |
+| sky130_fd_sc_hs__fill_4 | 11 |
+| sky130_fd_sc_hs__fill_8 | 31 |
+| undel__clkbuf_4 | 31 |
+| undel__inv_2 | 12 |
 | undel__tap_1 | 12 |
