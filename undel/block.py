@@ -30,8 +30,6 @@ RESULTS = ("6_final.odb", "6_final.gds", "6_final.def", "6_final.v", "6_final.sd
 REPORTS = ("6_finish.rpt",)
 METRICS = "6_report.json"
 
-RULE = "-" * 78
-
 
 class BlockError(Exception):
     pass
