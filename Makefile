@@ -9,8 +9,8 @@ SHELL      := /bin/bash
 
 PYTHON     := .venv/bin/python
 HOST_PYTHON ?= python3
-CELLS       = undel__inv_2 undel__clkbuf_4 undel__tap_1
-LOGIC_CELLS = undel__inv_2 undel__clkbuf_4
+CELLS       = undel__inv_2 undel__clkbuf_4 undel__dly2_1 undel__dly4_1 undel__tap_1
+LOGIC_CELLS = undel__inv_2 undel__clkbuf_4 undel__dly2_1 undel__dly4_1
 CORNERS     = tt ss
 MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES    := $(shell find undel -name '*.py') tech/sky130hs.toml spec/sizing.toml
@@ -26,6 +26,7 @@ LIBERTY    := $(foreach corner,$(CORNERS),$(LIBERTY_$(corner)))
 EXTRACTED  := build/extracted/done
 BENCH      := build/targets/delay.sp build/targets/targets.toml
 CELL_LEF   := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+SIZE_TABLES := $(CORNERS:%=build/sizes/%.toml)
 BLOCK      := build/block/6_final.odb build/block/6_final.gds build/block/6_final.def
 BLOCK_REPORT := build/block/README.md
 
@@ -73,14 +74,22 @@ endif
 
 views: $(GDS) $(CDL) $(LEF) $(LIBERTY) $(VERILOG) $(BENCH)
 
-build/gds/%.gds: $(SOURCES)
-	$(PYTHON) -m undel.build gds $* --out $@
+# Every device size run at each corner, so that a cell whose sizes a
+# corner's models reject is refused before any of its views is written
+build/sizes/%.toml: spec/sizing.toml undel/sizes.py undel/handcalc.py undel/cell.py $(wildcard undel/cells/*.py)
+	$(PYTHON) -m undel.sizes --corner $* --out $@ --report-only
 
-build/cdl/%.cdl: $(SOURCES)
-	$(PYTHON) -m undel.build cdl $* --out $@
+SIZES_ARGS := $(SIZE_TABLES:%=--sizes %)
 
-build/verilog/%.v: $(SOURCES) $(LIBERTY_tt) spec/targets.toml
-	$(PYTHON) -m undel.build verilog $* --liberty $(LIBERTY_tt) --targets spec/targets.toml --out $@
+build/gds/%.gds: $(SOURCES) $(SIZE_TABLES)
+	$(PYTHON) -m undel.build gds $* $(SIZES_ARGS) --out $@
+
+build/cdl/%.cdl: $(SOURCES) $(SIZE_TABLES)
+	$(PYTHON) -m undel.build cdl $* $(SIZES_ARGS) --out $@
+
+build/verilog/%.v: $(SOURCES) $(SIZE_TABLES) $(LIBERTY_tt) spec/targets.toml
+	$(PYTHON) -m undel.build verilog $* $(SIZES_ARGS) --liberty $(LIBERTY_tt) \
+	    --targets spec/targets.toml --out $@
 
 build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
 	@mkdir -p build/lef

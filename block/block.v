@@ -16,7 +16,7 @@ module undel_block (clk, strobe, clk_out, clkn_out, strobe_out);
     wire [1:0] trunk;
     wire [3:0] branch;
     wire [7:0] twig;
-    wire [2:0] strobe_chain;
+    wire [4:0] strobe_chain;
 
     // Clock tree, fan-out of two at each level
     undel__clkbuf_4 u_root (.A(clk), .X(root));
@@ -66,11 +66,13 @@ module undel_block (clk, strobe, clk_out, clkn_out, strobe_out);
     undel__inv_2 u_invert_6 (.A(twig[6]), .Y(clkn_out[6]));
     undel__inv_2 u_invert_7 (.A(twig[7]), .Y(clkn_out[7]));
 
-    // Strobe path, four inversions in a row
-    undel__inv_2 u_strobe_0 (.A(strobe), .Y(strobe_chain[0]));
-    undel__inv_2 u_strobe_1 (.A(strobe_chain[0]), .Y(strobe_chain[1]));
-    undel__inv_2 u_strobe_2 (.A(strobe_chain[1]), .Y(strobe_chain[2]));
-    undel__inv_2 u_strobe_3 (.A(strobe_chain[2]), .Y(strobe_out));
+    // Strobe path, four inversions and both delay cells
+    undel__inv_2  u_strobe_0    (.A(strobe), .Y(strobe_chain[0]));
+    undel__dly2_1 u_strobe_dly2 (.A(strobe_chain[0]), .X(strobe_chain[1]));
+    undel__inv_2  u_strobe_1    (.A(strobe_chain[1]), .Y(strobe_chain[2]));
+    undel__dly4_1 u_strobe_dly4 (.A(strobe_chain[2]), .X(strobe_chain[3]));
+    undel__inv_2  u_strobe_2    (.A(strobe_chain[3]), .Y(strobe_chain[4]));
+    undel__inv_2  u_strobe_3    (.A(strobe_chain[4]), .Y(strobe_out));
 endmodule
 
 `default_nettype wire

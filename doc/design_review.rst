@@ -127,8 +127,10 @@ that test.
        the command accepts it. Otherwise a pending row gives the junctions
        left out.
      - signoff abutment items and the CI notes
-     - 10
-     - open
+     - 4
+     - open: signoff refuses ``--release`` with ``--only``, so the
+       pending row requirements:review:dr04_abutment_release gives the
+       count (115 junctions laid for five row cells, none left out)
    * - DR-05
      - At 0.1 ns and 5 fF, hs dfrtp_1 CLK to Q is 211 / 213 ps, and the
        plan took the 258 ps clear arc instead, so its 300 ps DIV2 target
@@ -232,8 +234,9 @@ that test.
      - tests/test_sizes.py, which fails naming any size in
        spec/sizing.toml that tt or ss rejects
      - 2
-     - closed for the committed sizes; the grid's candidates come with
-       part 8
+     - closed for the committed sizes, the delay cells' hvt pull-ups at
+       1.08 and 0.90 um included, and the build refuses a cell whose size
+       a corner rejects; the grid's candidates come with part 8
    * - DR-13
      - undel__clkbuf_4 in the 6 sites of hs clkbuf_4 needs a diffusion
        width step at the shared rail column and a route for net_a_b that
@@ -250,7 +253,8 @@ that test.
      - Delay-cell stages are separated by diffusion breaks.
      - drc and abutment of undel__dly2_1 and undel__dly4_1
      - 4
-     - open
+     - closed: the back end refuses a diffusion run with both pfet types,
+       and both delay cells pass drc and abutment
    * - DR-15
      - With li1 trunks and li1 branches, two nets whose terminals
        interleave need each other's lane above their own, so a left-edge
@@ -405,3 +409,59 @@ below gives.
        options of the flow's sky130hd file and passes it as
        KLAYOUT_TECH_FILE.
      - closed
+
+6 Cases of the delay cells
+==========================
+
+Drawing undel__dly2_1 and undel__dly4_1 met the four cases below. The
+first was seen in signoff abutment, the second in the size table's bin
+check, the third in the command's reply and the fourth in the project's
+test that holds the delay bench to the Liberty tables within 2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 38 12
+
+   * - ID
+     - Case
+     - Handling
+     - Status
+   * - D-1
+     - hvtp drawn 0.18 um past the hvt diffusion reached 3.235 um, and a
+       delay cell in the flipped row above brought its own hvtp to
+       3.425 um, 0.19 um away, so abutment failed hvtp.2 (0.38 um).
+     - hvtp stops 0.19 um inside the cell's top edge. The hvt diffusion
+       ends at 2.96 um to keep the 0.18 um enclosure, so the widest hvt
+       pfet is 1.12 um.
+     - closed
+   * - D-2
+     - The sizing loop's channel lengths 0.25, 0.5 and 1.0 um (Undel
+       architecture, section 9) lie on edges of the kit's model bins,
+       which the size table rejects.
+     - The delay cells use 0.27 and 0.49 um, inside one bin each.
+     - open for part 8 (pending row
+       requirements:review:loop_lengths_on_bin_edges)
+   * - D-3
+     - ``signoff run --release --only abutment`` stops with "a release
+       runs every check: drop --only".
+     - The pending row of DR-04 gives the count of junctions laid.
+     - open
+   * - D-4
+     - The inner node of an off series stack floats and drifts for
+       hundreds of nanoseconds, so a delay cell's delay depends on how long
+       its input held its level. In one-off ngspice runs on the extracted
+       undel__dly4_1 at tt, 0.1 ns and 5 fF (decks not committed), the
+       falling delay was 1159 ps after the input had been high for 3 ns,
+       1176 ps after 200 ns and 1198 ps from the DC state, and the rising
+       delay 1121 ps after 3 ns against 1166 ps from the DC state. For
+       undel__dly2_1 the same runs gave 592 and 567 ps after 3 ns against
+       609 and 585 ps. The characteriser had measured the second edge of
+       each point 5 ns after the first and the delay bench 8 ns after, so
+       the two differed by 2.4 ps.
+     - The characteriser and the delay bench time every edge from the DC
+       state, the steady state that Liberty describes. An input that
+       toggles faster gives a shorter delay than the tables, by up to 4 %
+       at a 3 ns half period, which a hold check with these cells must
+       allow for. Both cells stay inside their windows in every run above.
+     - open for the hold-fix calculator (part 9)
+

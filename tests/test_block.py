@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from undel import block
+from undel import block, cells
 from undel.block import BlockError
 from undel.liberty import attribute, find_cell, find_timing, read_library, table_value
 
@@ -21,7 +21,7 @@ CASES = ROOT / "tests" / "cases" / "block"
 FIXTURES = ROOT / "tests" / "fixtures" / "block"
 BUILT = ROOT / "build" / "block"
 LIBERTY = ROOT / "lib" / "undel__tt_025C_1v80.lib"
-ROW_CELLS = ("undel__inv_2", "undel__clkbuf_4", "undel__tap_1")
+ROW_CELLS = cells.CELLS
 
 
 def case(name: str) -> str:

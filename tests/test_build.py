@@ -3,9 +3,14 @@
 # View writer command line
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import gdstk
+import pytest
 
 from undel.build import main
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_writes_gds_with_one_top_cell(tmp_path):
@@ -31,3 +36,97 @@ def test_missing_sizes_write_nothing(tmp_path, capsys):
     assert main(["verilog", "undel__inv_2", "--out", str(out), "--sizing", str(sizing)]) == 1
     assert "'wp' not given" in capsys.readouterr().err
     assert not out.exists()
+
+
+# ==============================================================================
+# Size tables
+# ==============================================================================
+
+def build_with_tables(tmp_path, cell, *tables, view="cdl"):
+    out = tmp_path / f"{cell}.{view}"
+    argv = [view, cell, "--out", str(out), "--sizing", str(CASES / "build_sizes_sizing.toml")]
+    for table in tables:
+        argv += ["--sizes", str(CASES / table)]
+    return main(argv), out
+
+
+def one_error_line(capsys):
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1
+    return error[0]
+
+
+def test_sizes_accepted_at_every_corner_build(tmp_path):
+    code, out = build_with_tables(tmp_path, "undel__inv_2", "build_sizes_tt.toml", "build_sizes_ss.toml")
+    assert code == 0
+    assert "sky130_fd_pr__pfet_01v8 w=1.2" in out.read_text()
+
+
+def test_size_rejected_at_ss_writes_nothing(tmp_path, capsys):
+    code, out = build_with_tables(tmp_path, "undel__inv_2", "build_sizes_tt.toml",
+                                  "build_sizes_ss_rejected.toml", view="gds")
+    assert code == 1
+    assert one_error_line(capsys) == ("undel.build: undel__inv_2/MP0: sky130_fd_pr__pfet_01v8 W=1.2 "
+                                      "L=0.15 rejected at ss: could not find a valid modelname")
+    assert not out.exists()
+    assert not list(tmp_path.iterdir())
+
+
+def test_size_missing_from_a_table_writes_nothing(tmp_path, capsys):
+    code, out = build_with_tables(tmp_path, "undel__inv_2", "build_sizes_tt_no_pfet.toml",
+                                  "build_sizes_ss.toml")
+    assert code == 1
+    assert one_error_line(capsys) == ("undel.build: undel__inv_2/MP0: sky130_fd_pr__pfet_01v8 W=1.2 "
+                                      "L=0.15 not in the size table of tt")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("table, message", [
+    ("build_sizes_garbled.toml", "build_sizes_garbled.toml: not a size table"),
+    ("nokit_sizes.toml", "nokit_sizes.toml: missing"),
+    ("build_sizes_ss.toml", "build_sizes_ss.toml: a second size table of corner ss"),
+])
+def test_bad_table_writes_nothing(tmp_path, capsys, table, message):
+    code, out = build_with_tables(tmp_path, "undel__tap_1", "build_sizes_ss.toml", table)
+    assert code == 1
+    assert message in one_error_line(capsys)
+    assert not out.exists()
+
+
+def test_tap_needs_no_table_entry(tmp_path):
+    code, out = build_with_tables(tmp_path, "undel__tap_1", "build_sizes_empty.toml", view="verilog")
+    assert code == 0 and out.exists()
+
+
+# ==============================================================================
+# Delay cells refused before any view
+# ==============================================================================
+
+def delay_sizing(tmp_path, **changes):
+    sizes = {"wn_in": 0.42, "wp_in": 0.66, "wn_d1": 0.42, "wp_d1": 1.08, "wn_d2": 0.42,
+             "wp_d2": 0.90, "l_d": 0.27, "wn_out": 0.60, "wp_out": 1.14}
+    sizes.update(changes)
+    text = ", ".join(f"{key} = {value}" for key, value in sizes.items())
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text(f"[undel__dly2_1]\nsizes = {{ {text} }}\n")
+    return sizing
+
+
+@pytest.mark.parametrize("view", ["gds", "cdl", "verilog"])
+@pytest.mark.parametrize("changes, words", [
+    ({"l_d": 0.272}, "undel__dly2_1/MN1_0: L 0.272 um off the 0.005 um grid"),
+    ({"wp_d1": 1.125}, "undel__dly2_1/MP1_0: pfet width 1.125 um exceeds the row"),
+])
+def test_delay_cell_refused_in_every_view(tmp_path, capsys, view, changes, words):
+    out = tmp_path / f"undel__dly2_1.{view}"
+    sizing = delay_sizing(tmp_path, **changes)
+    assert main([view, "undel__dly2_1", "--out", str(out), "--sizing", str(sizing)]) == 1
+    assert words in one_error_line(capsys)
+    assert not out.exists()
+
+
+def test_delay_cell_at_the_hvt_width_limit(tmp_path):
+    out = tmp_path / "undel__dly2_1.cdl"
+    sizing = delay_sizing(tmp_path, wp_d1=1.12)
+    assert main(["cdl", "undel__dly2_1", "--out", str(out), "--sizing", str(sizing)]) == 0
+    assert "w=1.12 l=0.27" in out.read_text()

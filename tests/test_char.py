@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +14,7 @@ import pytest
 from undel import cells
 from undel.cell import Cell, Port
 from undel.char import CharError
-from undel.char.deck import Arc, arc_of, check_netlist, deck
+from undel.char.deck import Arc, arc_of, check_netlist, deck, point_lines
 from undel.char.liberty_writer import liberty_text, table
 from undel.char.plan import (LOADS_FF_DRIVE_1, TRANSITIONS_NS, Corner, Window, drive, load_corner,
                              loads_ff)
@@ -80,10 +81,60 @@ def test_target_conditions_are_table_points():
 
 
 def test_ramp_is_scaled_to_its_20_to_80_time():
-    window = Window(0.3, 10, 2)
+    window = Window(0.3, 10, 2, 0.0)
     assert window.ramp_ns == pytest.approx(0.5)
-    assert window.second_edge_ns - window.first_edge_ns == pytest.approx(window.half_ns)
-    assert window.stop_ns > window.first_edge_ns + 2 * window.half_ns
+    assert window.end_ns - window.edge_ns == pytest.approx(window.half_ns)
+    assert window.stop_ns > window.end_ns
+
+
+def test_driver_window_is_unchanged():
+    # ramp 0.5 + 0.5 + 0.08 * 10 / 2 = 1.4 ns per half
+    for name in ("undel__inv_2", "undel__clkbuf_4"):
+        window = Window(0.3, 10, 2, cells.get(name).settle_ns)
+        assert window.half_ns == pytest.approx(1.4, abs=1e-12)
+        assert window.edge_ns == 0.05
+        assert window.end_ns == pytest.approx(1.45, abs=1e-12)
+        assert window.stop_ns == pytest.approx(1.46, abs=1e-12)
+
+
+def test_settle_time_lengthens_both_halves():
+    base, slow = Window(0.3, 10, 2, 0.0), Window(0.3, 10, 2, 2.0)
+    assert slow.half_ns == pytest.approx(base.half_ns + 2.0)
+    assert slow.edge_ns == base.edge_ns
+    assert slow.end_ns == pytest.approx(base.end_ns + 2.0)
+    assert slow.stop_ns == pytest.approx(base.stop_ns + 2.0)
+    assert slow.max_step_ns == base.max_step_ns
+
+    # the measure at the end of each edge moves with its half
+    def ends(window):
+        lines = point_lines(BUF, 1.8, 0, 0, window)
+        return [float(line.split("at=")[1]) for line in lines if "_end find" in line]
+    assert [b - a for a, b in zip(ends(base), ends(slow))] == pytest.approx([2e-9, 2e-9])
+
+
+def test_each_edge_starts_from_its_dc_state():
+    window = Window(0.1, 5, 1, 4.0)
+    lines = point_lines(BUF, 1.8, 2, 2, window)
+    sources = [line.split("= [")[1].split("]")[0].split() for line in lines if line.startswith("alter @vin")]
+    transients = [line for line in lines if line.startswith("tran ")]
+    assert len(sources) == len(transients) == 2
+    assert [source[:2] for source in sources] == [["0", "1.8"], ["1.8", "0"]]
+    for source in sources:
+        # one edge only: the pulse stays at its second level past the stop time
+        assert float(source[2]) == pytest.approx(window.edge_ns * 1e-9)
+        assert float(source[5]) > window.stop_ns * 1e-9
+    assert sum(line.startswith('echo "RESULT point 2 2') for line in lines) == 2
+
+
+def test_delay_cells_get_their_settle_time():
+    assert cells.get("undel__dly2_1").settle_ns == 2.0
+    assert cells.get("undel__dly4_1").settle_ns == 4.0
+
+
+@pytest.mark.parametrize("settle", [-0.1, math.nan, math.inf, "2"])
+def test_bad_settle_time_is_refused(settle):
+    with pytest.raises(CharError, match="settle time"):
+        Window(0.3, 10, 2, settle)
 
 
 # ==============================================================================
@@ -153,7 +204,7 @@ def test_deck_measures_the_output_edge_that_the_input_edge_causes(tmp_path):
     assert "meas tran fall_delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1" in text
     assert "meas tran rise_delay trig v(in) val=0.9 fall=1 targ v(out) val=0.9 rise=1" in text
     assert "set num_threads=1" in text
-    assert text.count("\ntran ") == 49 and text.count("\nop\n") == 2
+    assert text.count("\ntran ") == 2 * 49 and text.count("\nop\n") == 2
 
     buffer = GOOD.replace("undel__inv_2", "undel__clkbuf_4").replace("A Y VGND", "A X VGND")
     text = deck(cells.get("undel__clkbuf_4"), TT, write_netlist(tmp_path, buffer), "models.lib")
@@ -185,6 +236,27 @@ def test_good_log_parses():
     leakage, points = parse_log(log(), "undel__inv_2", "tt", INV)
     assert leakage == {"!A": 1e-11, "A": 1e-9}
     assert len(points) == 49
+
+
+def test_point_in_one_line_per_edge_parses():
+    lines = []
+    for line in log().splitlines():
+        words = line.split()
+        if words[1] == "point":
+            head = " ".join(words[:4])
+            lines += [" ".join([head] + [w for w in words[4:] if w.startswith(edge)])
+                      for edge in ("rise", "fall")]
+        else:
+            lines.append(line)
+    _, points = parse_log("\n".join(lines) + "\n", "undel__inv_2", "tt", INV)
+    _, whole = parse_log(log(), "undel__inv_2", "tt", INV)
+    assert points == whole
+
+
+def test_measure_given_twice_fails():
+    text = log(extra="\nRESULT point 2 2 rise_delay=3e-11")
+    with pytest.raises(CharError, match="0.1 ns, 10 fF: measure rise_delay given twice"):
+        parse_log(text, "undel__inv_2", "tt", INV)
 
 
 def test_failed_measure_names_cell_corner_and_arc():
@@ -234,12 +306,12 @@ def test_missing_leakage_fails():
 
 def test_energy_and_capacitance_by_hand():
     leakage, points = parse_log(log(), "undel__inv_2", "tt", INV)
-    result = tables("undel__inv_2", "tt", 1.8, INV, leakage, points)
+    result = tables("undel__inv_2", "tt", 1.8, INV, leakage, points, settle_ns=0.0)
     arc = result["arcs"][0]
 
     # rising output at 0.01 ns and 1 fF: 2e-14 C from 1.8 V, less leakage of !A
     # over the half window, less the load's C V^2
-    window = Window(0.01, 1.0, 2)
+    window = Window(0.01, 1.0, 2, 0.0)
     hand = 2e-14 * 1.8 - 1e-11 * window.half_ns * 1e-9 - 1e-15 * 1.8 ** 2
     assert arc["rise_power"][0][0] == pytest.approx(hand * 1e12, rel=1e-9)
     assert arc["rise_power"][0][0] == pytest.approx(0.03276, abs=1e-5)
@@ -258,16 +330,29 @@ def test_energy_and_capacitance_by_hand():
                                  {"when": "A", "value": pytest.approx(1.0)}]
 
 
+def test_settle_time_counts_in_leakage_energy():
+    leakage, points = parse_log(log(), "undel__inv_2", "tt", INV)
+    base = tables("undel__inv_2", "tt", 1.8, INV, leakage, points, settle_ns=0.0)["arcs"][0]
+    slow = tables("undel__inv_2", "tt", 1.8, INV, leakage, points, settle_ns=2.0)["arcs"][0]
+
+    # 2 ns more of leakage of !A (10 pW) after the rising output
+    assert base["rise_power"][0][0] - slow["rise_power"][0][0] == pytest.approx(1e-11 * 2e-9 * 1e12)
+    with pytest.raises(CharError, match="settle time"):
+        tables("undel__inv_2", "tt", 1.8, INV, leakage, points, settle_ns=-1.0)
+
+
 def test_settling_limit():
     # 1 % of 1.8 V is 18 mV
     inside = log(((2, 2), point_line(2, 2, rise_end="1.783")))
-    tables("undel__inv_2", "tt", 1.8, INV, *parse_log(inside, "undel__inv_2", "tt", INV))
+    tables("undel__inv_2", "tt", 1.8, INV, *parse_log(inside, "undel__inv_2", "tt", INV), settle_ns=0.0)
     outside = log(((2, 2), point_line(2, 2, rise_end="1.781")))
     with pytest.raises(CharError, match="did not settle"):
-        tables("undel__inv_2", "tt", 1.8, INV, *parse_log(outside, "undel__inv_2", "tt", INV))
+        tables("undel__inv_2", "tt", 1.8, INV, *parse_log(outside, "undel__inv_2", "tt", INV),
+               settle_ns=0.0)
     outside = log(((2, 2), point_line(2, 2, fall_end="0.019")))
     with pytest.raises(CharError, match="fall did not settle"):
-        tables("undel__inv_2", "tt", 1.8, INV, *parse_log(outside, "undel__inv_2", "tt", INV))
+        tables("undel__inv_2", "tt", 1.8, INV, *parse_log(outside, "undel__inv_2", "tt", INV),
+               settle_ns=0.0)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -279,7 +364,7 @@ def test_settling_limit():
 def test_impossible_values_fail(change, message):
     text = log(((4, 4), point_line(4, 4, **change)))
     with pytest.raises(CharError, match=message):
-        tables("undel__inv_2", "tt", 1.8, INV, *parse_log(text, "undel__inv_2", "tt", INV))
+        tables("undel__inv_2", "tt", 1.8, INV, *parse_log(text, "undel__inv_2", "tt", INV), settle_ns=0.0)
 
 
 # ==============================================================================
@@ -290,7 +375,7 @@ def fake_result():
     leakage, points = parse_log(log(), "undel__inv_2", "tt", INV)
     return {"cell": "undel__inv_2", "corner": "tt", "index_1": list(TRANSITIONS_NS),
             "index_2": [load / 1000 for load in loads_ff("undel__inv_2")],
-            **tables("undel__inv_2", "tt", 1.8, INV, leakage, points)}
+            **tables("undel__inv_2", "tt", 1.8, INV, leakage, points, settle_ns=0.0)}
 
 
 def test_liberty_reads_back_with_its_tables():

@@ -141,7 +141,7 @@ SUMMARY = ("delay tt: undel__inv_2_rise_s=7.6698e-11, undel__inv_2_rise_ps=76.69
 
 
 def test_summary_read():
-    delays = bench_delays(bench_figures(SUMMARY), load_targets(TARGETS))
+    delays = bench_delays(bench_figures(SUMMARY), load_targets(STUB_TARGETS))
     assert delays == {"undel__inv_2": {"rise": 76.698, "fall": 53.027},
                       "undel__clkbuf_4": {"rise": 180.21, "fall": 183.13}}
 
@@ -154,4 +154,4 @@ def test_summary_read():
 ])
 def test_summary_without_figure_fails(output, words):
     with pytest.raises(FigureError, match=words):
-        bench_delays(bench_figures(output), load_targets(TARGETS))
+        bench_delays(bench_figures(output), load_targets(STUB_TARGETS))

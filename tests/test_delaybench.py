@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from undel import delaybench
+from undel import cells, delaybench
 from undel.targets import load_targets
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +24,13 @@ STUB_CELLS = CASES / "delay_stub_cells.spice"
 SLOW_EDGE_PS = 5e3 * 10e-15 * math.log(2) * 1e12
 FAST_EDGE_PS = 2e3 * 10e-15 * math.log(2) * 1e12
 TOLERANCE_PS = 2.0
+
+# Stand-in resistances of the window cells in kohm
+STUB_KOHM = {
+    "inv":  ("undel__inv_2",  {"rise": 5, "fall": 2}),
+    "dly2": ("undel__dly2_1", {"rise": 5, "fall": 2}),
+    "dly4": ("undel__dly4_1", {"rise": 8, "fall": 5}),
+}
 
 
 def generate(tmp_path, targets):
@@ -51,6 +58,9 @@ def test_rows_follow_targets(tmp_path):
         "target_undel__inv_2", "target_undel__inv_2_ss",
         "target_undel__clkbuf_4", "target_undel__clkbuf_4_ss",
         "clkbuf_balance",
+        "target_undel__dly2_1", "target_undel__dly2_1_fast", "target_undel__dly2_1_ss",
+        "target_undel__dly4_1", "target_undel__dly4_1_fast", "target_undel__dly4_1_ss",
+        "dly_monotonic",
     }
     targets = load_targets(TARGETS)
     for cell, target in targets.items():
@@ -70,6 +80,44 @@ def test_rows_follow_targets(tmp_path):
     assert balance["unit"] == "%"
 
 
+def test_window_rows(tmp_path):
+    code, _, rows = generate(tmp_path, TARGETS)
+    assert code == 0
+    found = spec_rows(rows)
+    for cell, fast_min, slow_max in [("undel__dly2_1", 500, 650), ("undel__dly4_1", 1000, 1300)]:
+        typical, fast, slow = found[f"target_{cell}"], found[f"target_{cell}_fast"], found[f"target_{cell}_ss"]
+        assert typical["figure"] == slow["figure"] == f"delay.{cell}_slow_ps"
+        assert fast["figure"] == f"delay.{cell}_fast_ps"
+        assert (typical["max"], fast["min"], slow["max"]) == (slow_max, fast_min, 2.5 * slow_max)
+        assert "min" not in typical and "max" not in fast and "min" not in slow
+        assert (typical["corners"], fast["corners"], slow["corners"]) == (["tt"], ["tt"], ["ss"])
+        assert len(fast["reason"].split()) >= 3
+        assert fast["cell"] == cell and fast["unit"] == "ps"
+
+    step = found["dly_monotonic"]
+    assert step["figure"] == "delay.dly_step_ps"
+    assert step["min"] == 0 and "max" not in step
+    assert step["unit"] == "ps"
+    assert "corners" not in step
+    assert "exceed zero on each edge at every corner" in step["about"]
+
+
+def test_one_window_has_no_step(tmp_path):
+    code, deck, rows = generate(tmp_path, CASES / "delay_targets" / "window.toml")
+    assert code == 0
+    assert set(spec_rows(rows)) == {
+        "target_undel__dly2_1", "target_undel__dly2_1_fast", "target_undel__dly2_1_ss"}
+    assert "dly_step_ps" not in deck.read_text()
+
+
+def test_step_follows_fast_min(tmp_path):
+    _, deck, _ = generate(tmp_path, CASES / "delay_targets" / "steps_rise_least.toml")
+    text = deck.read_text()
+    assert "let dly4_minus_dly2_rise_ps = undel__dly4_1_rise_ps - undel__dly2_1_rise_ps" in text
+    assert "let dly4_minus_dly2_fall_ps = undel__dly4_1_fall_ps - undel__dly2_1_fall_ps" in text
+    assert len(re.findall(r"(?m)^print dly_step_ps$", text)) == 1
+
+
 def test_committed_files_are_current(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     code, deck, rows = generate(tmp_path, "spec/targets.toml")
@@ -86,11 +134,41 @@ def test_deck_shape(tmp_path):
     assert "set num_threads=1" in text
     assert ".lib" not in text.lower()
     assert "vpwr vpwr 0 {vdd}" in text
-    assert "xundel__inv_2 undel__inv_2_a undel__inv_2_y 0 0 vpwr vpwr undel__inv_2" in text
-    assert "cundel__clkbuf_4 undel__clkbuf_4_x 0 40f" in text
+    assert "xundel__inv_2_r undel__inv_2_a_r undel__inv_2_y_r 0 0 vpwr vpwr undel__inv_2" in text
+    assert "xundel__inv_2_f undel__inv_2_a_f undel__inv_2_y_f 0 0 vpwr vpwr undel__inv_2" in text
+    assert "cundel__clkbuf_4_r undel__clkbuf_4_x_r 0 40f" in text
+    assert "cundel__clkbuf_4_f undel__clkbuf_4_x_f 0 40f" in text
     # 0.1 ns from 20 to 80 % is 0.1667 ns from rail to rail
-    assert "pwl(0 0 1n 0 1.166667n {vdd} " in text
+    assert "vundel__inv_2_r undel__inv_2_a_r 0 pwl(0 0 1n 0 1.166667n {vdd})" in text
+    assert "vundel__inv_2_f undel__inv_2_a_f 0 pwl(0 {vdd} 1n {vdd} 1.166667n 0)" in text
     assert len(re.findall(r"(?m)^tran ", text)) == 1
+
+    # One edge, then the settle time of the slowest cell
+    targets = load_targets(TARGETS)
+    settle = max(cells.get(cell).settle_ns for cell in targets)
+    ramp = max(target.transition_ns for target in targets.values()) / 0.6
+    stop = float(re.search(r"(?m)^tran 1p (\S+)n ", text)[1])
+    assert stop == pytest.approx(1.0 + ramp + 4.0 + settle, abs=1e-5)
+
+
+def test_one_rising_and_one_falling_instance(tmp_path):
+    _, deck, _ = generate(tmp_path, TARGETS)
+    text = deck.read_text()
+    found = {}
+    for name, node, points in re.findall(r"(?m)^v(undel__\w+) (\S+) 0 pwl\((.*)\)$", text):
+        cell = re.sub(r"_[rf]$", "", name)
+        values = points.split()
+        times, levels = values[0::2], values[1::2]
+        # Exactly one ramp, from one rail to the other
+        assert levels[0] == levels[1] != levels[2] and len(levels) == 3, name
+        assert len(re.findall(rf"(?m)^x{name} {node} .* {cell}$", text)) == 1, name
+        found.setdefault(cell, []).append((levels[0], times))
+
+    assert set(found) == set(load_targets(TARGETS))
+    for cell, sources in found.items():
+        assert sorted(level for level, _ in sources) == ["0", "{vdd}"], cell
+        assert sources[0][1] == sources[1][1], cell
+        assert len(re.findall(rf"(?m)^x\S+ .* {cell}$", text)) == 2, cell
 
 
 def test_balance_row_only_with_balance_target(tmp_path):
@@ -111,6 +189,13 @@ def test_smallest_values_are_taken(tmp_path):
     assert spec_rows(rows)["target_undel__clkbuf_4"]["max"] == 0.001
 
 
+def test_closed_window_is_taken(tmp_path):
+    code, _, rows = generate(tmp_path, CASES / "delay_targets" / "fast_equal_slow.toml")
+    assert code == 0
+    assert spec_rows(rows)["target_undel__dly2_1_fast"]["min"] == 650
+    assert spec_rows(rows)["target_undel__dly2_1"]["max"] == 650
+
+
 @pytest.mark.parametrize("case, words", [
     ("zero_transition", "transition_ns must be a positive number"),
     ("zero_ss_factor", "ss_factor must be a positive number"),
@@ -121,7 +206,7 @@ def test_smallest_values_are_taken(tmp_path):
     ("nan_slow", "slow_max_ps must be a positive number, not nan"),
     ("inf_load", "load_ff must be a positive number, not inf"),
     ("missing_load", "load_ff is missing"),
-    ("no_limit", "needs slow_max_ps or fast_min_ps"),
+    ("no_limit", "slow_max_ps is missing"),
     ("unknown_key", "unknown key slew_max_ps"),
     ("missing_condition", "[condition] must give"),
     ("extra_condition", "[condition] must give"),
@@ -129,7 +214,12 @@ def test_smallest_values_are_taken(tmp_path):
     ("garbled", "garbled.toml"),
     ("unknown_cell", "no cell named undel__nand9_1"),
     ("tap_cell", "one input and one output"),
-    ("window", "window targets come with the delay cells"),
+    ("window_no_slow", "[undel__dly2_1]: slow_max_ps is missing"),
+    ("window_text_fast", "fast_min_ps must be a positive number, not '500'"),
+    ("window_misspelt", "unknown key fast_min_pss"),
+    ("zero_fast", "fast_min_ps must be a positive number"),
+    ("fast_above_slow", "[undel__dly2_1]: fast_min_ps 650.5 is above slow_max_ps 650"),
+    ("same_fast", "undel__dly4_1: fast_min_ps 500 is also that of undel__dly2_1"),
     ("no_cell", "name no cell"),
     ("absent", "is missing"),
 ])
@@ -140,6 +230,15 @@ def test_refused_targets_write_nothing(tmp_path, capsys, case, words):
     assert error.count("\n") == 1 and error.startswith("undel.delaybench: ")
     assert words in error
     assert not deck.exists() and not rows.exists()
+
+
+def test_shared_step_name_refused(tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(cells.BUILDERS, "undel__dly2_2", cells.BUILDERS["undel__dly2_1"])
+    code, deck, _ = generate(tmp_path, CASES / "delay_targets" / "shared_stem.toml")
+    error = capsys.readouterr().err
+    assert code == 1 and error.count("\n") == 1
+    assert "undel__dly2_1: another window cell shares the step name dly2" in error
+    assert not deck.exists()
 
 
 def test_refused_targets_keep_old_files(tmp_path):
@@ -156,7 +255,7 @@ def test_refused_targets_keep_old_files(tmp_path):
 def test_command_line_exit_code(tmp_path):
     result = subprocess.run(
         [str(ROOT / ".venv" / "bin" / "python"), "-m", "undel.delaybench",
-         "--targets", str(CASES / "delay_targets" / "window.toml"),
+         "--targets", str(CASES / "delay_targets" / "fast_above_slow.toml"),
          "--deck", str(tmp_path / "delay.sp"), "--rows", str(tmp_path / "targets.toml")],
         cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
@@ -235,8 +334,50 @@ def test_flipped_polarity_caught(tmp_path, monkeypatch):
     assert "undel__clkbuf_4_rise_ps" in mismatches(simulate(tmp_path, deck))
 
 
-@pytest.mark.parametrize("cell, trigger", [("undel__inv_2", "fall"), ("undel__clkbuf_4", "rise")])
-def test_rise_measure_edges(tmp_path, cell, trigger):
+@pytest.mark.parametrize("cell, trigger, instance", [
+    ("undel__inv_2", "fall", "f"), ("undel__clkbuf_4", "rise", "r"),
+])
+def test_rise_measure_edges(tmp_path, cell, trigger, instance):
     _, deck, _ = generate(tmp_path, TARGETS)
     line = re.search(rf"(?m)^meas tran {cell}_rise_s (.*)$", deck.read_text())[1]
-    assert re.fullmatch(rf"trig v\(\S+\) val=\$&half {trigger}=1 targ v\(\S+\) val=\$&half rise=1", line)
+    assert re.fullmatch(rf"trig v\({cell}_a_{instance}\) val=\$&half {trigger}=1 "
+                        rf"targ v\({cell}_\w_{instance}\) val=\$&half rise=1", line)
+
+
+# ------------------------------------------------------------------------------
+# Delay cell steps
+# ------------------------------------------------------------------------------
+
+def stub_edge_ps(targets, stem, edge):
+    cell, kohm = STUB_KOHM[stem]
+    return kohm[edge] * 1e3 * targets[cell].load_ff * 1e-15 * math.log(2) * 1e12
+
+
+# Loads in fF and steps in ps, rise then fall:
+#   rise least    dly2 20, dly4 14          dly4 - dly2  8.3, 20.8
+#   fall least    dly2 10, dly4 20          dly4 - dly2  76.2, 55.5
+#   first pair    inv 10, dly2 15, dly4 30  dly2 - inv   17.3, 6.9   dly4 - dly2  114.4, 83.2
+#   second pair   inv 10, dly2 30, dly4 20  dly2 - inv   69.3, 27.7  dly4 - dly2  6.9, 27.7
+@pytest.mark.parametrize("case, pairs, least", [
+    ("steps_rise_least", [("dly4", "dly2")], "dly4_minus_dly2_rise_ps"),
+    ("steps_fall_least", [("dly4", "dly2")], "dly4_minus_dly2_fall_ps"),
+    ("steps_first_pair_least", [("dly2", "inv"), ("dly4", "dly2")], "dly2_minus_inv_fall_ps"),
+    ("steps_second_pair_least", [("dly2", "inv"), ("dly4", "dly2")], "dly4_minus_dly2_rise_ps"),
+])
+def test_stub_steps(tmp_path, case, pairs, least):
+    targets = load_targets(CASES / "delay_targets" / f"{case}.toml")
+    values = simulate(tmp_path, delaybench.deck_text(targets))
+
+    expected = {}
+    for longer, shorter in pairs:
+        for edge in ("rise", "fall"):
+            expected[f"{longer}_minus_{shorter}_{edge}_ps"] = (stub_edge_ps(targets, longer, edge)
+                                                              - stub_edge_ps(targets, shorter, edge))
+    # The least step must stand clear of the others, or picking the wrong one would pass
+    others = [value for name, value in expected.items() if name != least]
+    assert min(others) - expected[least] > 2 * TOLERANCE_PS
+
+    assert {name for name in values if "_minus_" in name} == set(expected)
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, abs=TOLERANCE_PS), name
+    assert values["dly_step_ps"] == pytest.approx(values[least], abs=1e-6)

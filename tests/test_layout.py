@@ -3,12 +3,15 @@
 # gdstk back end: template, pins and refusals
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import pytest
 
 from undel import cells
 from undel.cell import Break, Cell, Device, Diff, Gate, Port, load_sizes
-from undel.cells.stages import LOGIC_SUPPLIES, inverter
+from undel.cells.stages import LOGIC_SUPPLIES, inverter, stacked_inverter
 from undel.layout import LayoutRefused, draw
+from undel.layout.gdstk_backend import check_hvtp
 from undel.tech import load_tech
 
 TECH = load_tech()
@@ -131,7 +134,7 @@ def test_refuses_unequal_widths_in_a_run():
     devices, columns = inverter("0", "A", "Y", 1, 0.42, 0.84)
     other, more = inverter("1", "A", "Y", 1, 0.55, 0.84)
     joined = columns + [more[1], more[0]]
-    with pytest.raises(LayoutRefused, match="unequal nfet widths"):
+    with pytest.raises(LayoutRefused, match="MN1: W 0.55 um differs from the 0.42 um of the other nfets"):
         draw(probe(devices=devices + other, columns=joined), TECH)
 
 
@@ -139,8 +142,10 @@ def test_refuses_column_sequence():
     devices, columns = inverter("0", "A", "Y", 2, 0.42, 0.84)
     with pytest.raises(LayoutRefused, match="start and end"):
         draw(probe(columns=[Break()] + columns), TECH)
-    with pytest.raises(LayoutRefused, match="two gates"):
+    with pytest.raises(LayoutRefused, match="no single node shared with MN0"):
         draw(probe(columns=columns[:2] + [columns[1]] + columns[2:]), TECH)
+    with pytest.raises(LayoutRefused, match="a gate must follow"):
+        draw(probe(columns=columns[:1] + [Break()] + columns[1:]), TECH)
 
 
 def test_refuses_split_gate():
@@ -156,4 +161,164 @@ def test_refuses_unknown_role():
     cell = probe()
     cell.role = "nokit"
     with pytest.raises(LayoutRefused, match="role"):
+        draw(cell, TECH)
+
+
+# ------------------------------------------------------------------------------
+# Series stacks, long channels and hvt pull-ups
+# ------------------------------------------------------------------------------
+
+def stacked(depth=2, wn=0.42, wp=0.84, length=0.5, pfet="pfet_hvt"):
+    devices, columns = stacked_inverter("0", "A", "Y", depth, wn, wp, length, pfet)
+    return Cell(
+        name="undel__probe",
+        ports=[Port("A", "input"), Port("Y", "output")] + LOGIC_SUPPLIES,
+        devices=devices,
+        columns=columns,
+    )
+
+
+def gate_lines(library):
+    """Poly rectangles that cross both diffusion rows."""
+    return sorted(rect for rect in shapes(library, "poly") if rect[3] - rect[1] > 2.5)
+
+
+@pytest.mark.parametrize("name", ["undel__dly2_1", "undel__dly4_1"])
+def test_stack_gates_at_poly_space(name):
+    cell = cells.get(name).resolve(load_sizes(name))
+    lines = gate_lines(drawn(name))
+    length = load_sizes(name)["l_d"]
+    longs = [rect for rect in lines if abs(rect[2] - rect[0] - length) < 1e-6]
+    assert len(longs) == 4
+    gaps = [round(b[0] - a[2], 4) for a, b in zip(longs, longs[1:])]
+    assert gaps[0] == gaps[2] == TECH.rules["poly_space"]
+    assert len(cell.devices) == 12
+
+
+def test_stack_drawn_with_long_channel():
+    library = draw(stacked(length=0.505), TECH)
+    lines = gate_lines(library)
+    assert [round(x1 - x0, 4) for x0, _, x1, _ in lines] == [0.505, 0.505]
+
+
+def test_stack_refuses_unequal_widths():
+    cell = stacked()
+    cell.devices[1] = replace(cell.devices[1], width=0.48)
+    with pytest.raises(LayoutRefused, match=r"undel__probe/MN0_0: W 0.42 um differs from MN0_1's 0.48 um in one series stack"):
+        draw(cell, TECH)
+
+
+def test_stack_refuses_node_with_a_contact_elsewhere():
+    cell = stacked()
+    cell.devices.append(Device("MX", "nfet", "n0_1", "A", "VGND", "VNB", 0.42, 0.15))
+    with pytest.raises(LayoutRefused, match="stack node n0_1"):
+        draw(cell, TECH)
+
+
+def test_stack_refuses_devices_without_a_shared_node():
+    cell = stacked()
+    cell.devices[1] = replace(cell.devices[1], source="n0_2")
+    with pytest.raises(LayoutRefused, match="MN0_0: no single node shared with MN0_1"):
+        draw(cell, TECH)
+
+
+def test_refuses_hvt_device_in_the_nfet_row():
+    cell = stacked()
+    cell.columns[1] = Gate("MP0_0", "MP0_0")
+    with pytest.raises(LayoutRefused, match=r"undel__probe/MP0_0: sky130_fd_pr__pfet_01v8_hvt can't be drawn in the nfet row"):
+        draw(cell, TECH)
+
+
+def test_refuses_mixed_pull_ups_in_one_run():
+    cell = stacked()
+    cell.devices[3] = replace(cell.devices[3], kind="pfet")
+    with pytest.raises(LayoutRefused, match=r"MP0_1: pfet and pfet_hvt in one diffusion run"):
+        draw(cell, TECH)
+
+
+def test_hvt_pfet_width_limit():
+    draw(stacked(wp=1.12), TECH)
+    with pytest.raises(LayoutRefused, match="pfet width"):
+        draw(stacked(wp=1.125), TECH)
+    draw(stacked(wp=1.215, pfet="pfet"), TECH)
+
+
+@pytest.mark.parametrize("name", ["undel__dly2_1", "undel__dly4_1"])
+def test_hvtp_encloses_hvt_gates_and_clears_the_others(name):
+    cell = cells.get(name).resolve(load_sizes(name))
+    library = drawn(name)
+    areas = shapes(library, "hvtp")
+    assert len(areas) == 1
+    x0, y0, x1, y1 = areas[0]
+    assert y1 == round(3.33 - TECH.rules["hvtp_space"] / 2, 4)
+    enclosure = TECH.rules["hvtp_enclosure"]
+    lines = gate_lines(library)
+    hvt = [rect for rect in lines if rect[2] - rect[0] > 0.2]
+    standard = [rect for rect in lines if rect[2] - rect[0] < 0.2]
+    assert len(hvt) == 4 and len(standard) == 2
+    pdiff = [rect for rect in shapes(library, "diff") if rect[1] > 1.66]
+    for gate in hvt:
+        assert gate[0] - x0 >= enclosure - 1e-9 and x1 - gate[2] >= enclosure - 1e-9
+        under = [d for d in pdiff if d[0] <= gate[0] and gate[2] <= d[2]]
+        assert under and under[0][1] - y0 >= enclosure - 1e-9 and y1 - under[0][3] >= enclosure - 1e-9
+    for gate in standard:
+        assert min(abs(gate[2] - x0), abs(gate[0] - x1)) >= TECH.rules["hvtp_gate_space"]
+
+
+def test_hvtp_limits():
+    rules = TECH.rules
+    probe_cell = stacked()
+    check_hvtp(probe_cell, [(0, 0, 0.38, 1.0)], [], rules)
+    with pytest.raises(LayoutRefused, match="narrower"):
+        check_hvtp(probe_cell, [(0, 0, 0.375, 1.0)], [], rules)
+    check_hvtp(probe_cell, [(0, 0, 1, 1), (1.38, 0, 2.5, 1)], [], rules)
+    with pytest.raises(LayoutRefused, match="apart"):
+        check_hvtp(probe_cell, [(0, 0, 1, 1), (1.375, 0, 2.5, 1)], [], rules)
+    for gate, fails in (((1.18, 0, 1.33, 1), False), ((1.175, 0, 1.325, 1), True),
+                        ((-0.33, 0, -0.18, 1), False), ((-0.325, 0, -0.175, 1), True)):
+        if fails:
+            with pytest.raises(LayoutRefused, match="MP9: standard pfet gate"):
+                check_hvtp(probe_cell, [(0, 0, 1, 1)], [("MP9", *gate)], rules)
+        else:
+            check_hvtp(probe_cell, [(0, 0, 1, 1)], [("MP9", *gate)], rules)
+
+
+def contact_on_gate(library, gate):
+    x0, _, x1, _ = gate
+    return [c for c in shapes(library, "licon") if x0 <= c[0] and c[2] <= x1 and 1.3 < c[1] < 1.35]
+
+
+def test_gate_pad_on_a_long_gate_line():
+    # the second stage's contact sits on its first gate when the line holds it
+    for length, on_gate in ((0.27, True), (0.275, True), (0.265, False)):
+        first, first_columns = inverter("0", "A", "B", 1, 0.42, 0.84)
+        second, second_columns = stacked_inverter("1", "B", "Y", 2, 0.42, 0.84, length, "pfet")
+        cell = Cell(
+            name="undel__probe",
+            ports=[Port("A", "input"), Port("Y", "output")] + LOGIC_SUPPLIES,
+            devices=first + second,
+            columns=first_columns + [Break()] + second_columns,
+        )
+        library = draw(cell, TECH)
+        longs = [rect for rect in gate_lines(library) if rect[2] - rect[0] > 0.2]
+        found = contact_on_gate(library, longs[0])
+        assert bool(found) is on_gate
+        for contact in found:
+            enclosure = TECH.rules["licon_poly_enclosure"]
+            assert contact[0] - longs[0][0] >= enclosure - 1e-9
+            assert longs[0][2] - contact[2] >= enclosure - 1e-9
+
+
+def test_refuses_gate_column_of_one_device():
+    cell = stacked()
+    cell.columns[1] = Gate(None, "MP0_0")
+    with pytest.raises(LayoutRefused, match="undel__probe/MP0_0: a gate column with one device"):
+        draw(cell, TECH)
+
+
+def test_refuses_unequal_lengths_in_a_gate_column():
+    cell = stacked()
+    cell.devices[2] = replace(cell.devices[2], length=0.505)
+    cell.devices[3] = replace(cell.devices[3], length=0.505)
+    with pytest.raises(LayoutRefused, match="undel__probe/MP0_0: L differs from MN0_0's"):
         draw(cell, TECH)

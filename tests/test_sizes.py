@@ -132,9 +132,13 @@ def test_missing_ngspice_fails(tmp_path):
 
 def test_sizes_in_use_of_the_cells():
     assert sizes_in_use(CASES / "sizes_sizing.toml") == [
+        Size("sky130_fd_pr__nfet_01v8", 0.42, 0.3),
+        Size("sky130_fd_pr__nfet_01v8", 0.42, 0.6),
         Size("sky130_fd_pr__nfet_01v8", 0.64, 0.15),
         Size("sky130_fd_pr__nfet_01v8", 0.84, 0.15),
         Size("sky130_fd_pr__pfet_01v8", 1.2, 0.15),
+        Size("sky130_fd_pr__pfet_01v8_hvt", 0.84, 0.3),
+        Size("sky130_fd_pr__pfet_01v8_hvt", 0.84, 0.6),
     ]
 
 
@@ -310,3 +314,46 @@ def test_command_line_nokit_corner(tmp_path, capsys):
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and "nokit" in error[0]
     assert not out.exists()
+
+
+def stand_in_run(monkeypatch, result):
+    monkeypatch.setattr("undel.sizes.sizes_in_use", lambda sizing: [HVT_SHORT])
+    monkeypatch.setattr("undel.sizes.size_table", lambda sizes, corner, folder: {HVT_SHORT: result})
+
+
+def test_rejected_size_in_use_fails_by_default(tmp_path, monkeypatch, capsys):
+    stand_in_run(monkeypatch, "Pclm = -0.145303 is not positive (phighvt_model.45)")
+    out = tmp_path / "ss.toml"
+    assert main(["--corner", "ss", "--out", str(out)]) == 1
+    assert "in use but rejected" in capsys.readouterr().err
+    assert read_table(out)[1][HVT_SHORT].startswith("Pclm")
+
+
+def test_report_only_writes_the_table_and_passes(tmp_path, monkeypatch, capsys):
+    stand_in_run(monkeypatch, "Pclm = -0.145303 is not positive (phighvt_model.45)")
+    out = tmp_path / "ss.toml"
+    assert main(["--corner", "ss", "--out", str(out), "--report-only"]) == 0
+    assert capsys.readouterr().err.count("in use but rejected") == 1
+    assert read_table(out) == ("ss", {HVT_SHORT: "Pclm = -0.145303 is not positive (phighvt_model.45)"})
+
+
+def test_report_only_still_fails_without_a_table(tmp_path, capsys):
+    out = tmp_path / "nokit.toml"
+    assert main(["--corner", "nokit", "--out", str(out), "--report-only"]) == 1
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[size]]\nmodel = "x"\nwidth = 1.0\nlength = 0.15\nresult = "ok"\n', "corner"),
+    ('corner = 3\n', "not a name"),
+    ('corner = "tt"\n[[size]]\nmodel = "x"\nwidth = 1.0\nlength = 0.15\nresult = 0\n', "not a text"),
+    ('corner = "tt"\n' + 2 * '[[size]]\nmodel = "x"\nwidth = 1.0\nlength = 0.15\nresult = "ok"\n',
+     "twice"),
+    ('corner = "tt"\n[[size]]\nmodel = "x"\nwidth = -1.0\nlength = 0.15\nresult = "ok"\n', "positive"),
+])
+def test_incomplete_table_fails(tmp_path, text, message):
+    path = tmp_path / "table.toml"
+    path.write_text(text)
+    with pytest.raises(SizeError, match=message):
+        read_table(path)

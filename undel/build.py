@@ -15,6 +15,7 @@ from undel.files import write_atomic
 from undel.layout import LayoutRefused, draw
 from undel.liberty import LibertyError, read_library
 from undel.schematic import cdl
+from undel.sizes import SizeError, device_size, read_table
 from undel.targets import TargetError, load_targets
 from undel.tech import TechError, load_tech
 from undel.views.verilog import outputs, verilog
@@ -34,6 +35,25 @@ def timed_verilog(cell, liberty: str, targets: str) -> str:
     return verilog(cell, library, target)
 
 
+def check_sizes(cell, paths: list[str]) -> None:
+    """Refuse a cell with a device size that the models of a corner reject."""
+    tables = {}
+    for path in paths:
+        corner, table = read_table(path)
+        if corner in tables:
+            raise SizeError(f"{path}: a second size table of corner {corner}")
+        tables[corner] = table
+
+    for corner, table in tables.items():
+        for device in cell.devices:
+            size = device_size(device)
+            result = table.get(size)
+            if result is None:
+                raise CellError(f"{cell.name}/{device.name}: {size} not in the size table of {corner}")
+            if result != "ok":
+                raise CellError(f"{cell.name}/{device.name}: {size} rejected at {corner}: {result}")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="undel.build")
     parser.add_argument("view", choices=["gds", "cdl", "verilog"])
@@ -43,19 +63,25 @@ def main(argv=None) -> int:
     parser.add_argument("--sizing", default="spec/sizing.toml")
     parser.add_argument("--liberty", default="build/lib/undel__tt_025C_1v80.lib")
     parser.add_argument("--targets", default="spec/targets.toml")
+    parser.add_argument("--sizes", action="append", default=[], metavar="TABLE",
+                        help="size table of one corner from undel.sizes, repeated for each corner")
     args = parser.parse_args(argv)
 
     try:
         cell = cells.resolved(args.cell, args.sizing)
+        check_sizes(cell, args.sizes)
+
+        # Every view waits for a layout that can be drawn, so a cell that
+        # the back end refuses leaves no view of its own behind
+        library = draw(cell, load_tech(args.tech), backend_name(args.cell, args.sizing))
         out = Path(args.out)
         if args.view == "gds":
-            library = draw(cell, load_tech(args.tech), backend_name(args.cell, args.sizing))
             write_atomic(out, library=library)
         elif args.view == "cdl":
             write_atomic(out, cdl(cell))
         elif args.view == "verilog":
             write_atomic(out, timed_verilog(cell, args.liberty, args.targets))
-    except (CellError, LayoutRefused, TechError) as error:
+    except (CellError, LayoutRefused, SizeError, TechError) as error:
         print(f"undel.build: {error}", file=sys.stderr)
         return 1
     return 0

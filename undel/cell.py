@@ -21,6 +21,9 @@ DIRECTIONS = ("input", "output", "inout")
 
 USES = ("signal", "power", "ground")
 
+# Drawn sizes sit on the kit's manufacturing grid, in um
+GRID_UM = 0.005
+
 
 class CellError(Exception):
     pass
@@ -90,6 +93,7 @@ class Cell:
     size_names: tuple[str, ...] = ()
     role: str = "logic"
     lef_class: str = "CORE"
+    settle_ns: float = 0.0       # characterisation waits this much longer after each edge
 
     def port(self, name: str) -> Port:
         for port in self.ports:
@@ -127,10 +131,15 @@ class Cell:
                 raise CellError(f"{self.name}/{device.name}: L {length} um under 0.15 um")
             if width < 0.42 - 1e-9:
                 raise CellError(f"{self.name}/{device.name}: W {width} um under 0.42 um")
+            for what, number in (("W", width), ("L", length)):
+                if abs(number / GRID_UM - round(number / GRID_UM)) > 1e-6:
+                    raise CellError(f"{self.name}/{device.name}: {what} {number} um off the "
+                                    f"{GRID_UM} um grid")
             devices.append(Device(device.name, device.kind, device.drain, device.gate,
                                   device.source, device.body, width, length, device.fingers))
         return Cell(self.name, list(self.ports), devices, list(self.columns),
-                    dict(self.function), self.size_names, self.role, self.lef_class)
+                    dict(self.function), self.size_names, self.role, self.lef_class,
+                    self.settle_ns)
 
     def check(self) -> None:
         """Consistency of ports, devices and columns."""

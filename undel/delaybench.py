@@ -17,7 +17,8 @@ from undel.files import write_atomic
 from undel.targets import Target, TargetError, load_targets
 
 BENCH = "delay"
-DECK = "benches/delay.sp"
+DECK  = "benches/delay.sp"
+STEP  = "dly_step_ps"
 
 START_NS  = 1.0
 SETTLE_NS = 4.0
@@ -40,17 +41,23 @@ class Arc:
     input: str
     output: str
     inverting: bool
+    settle_ns: float
 
     @property
     def cell(self) -> str:
         return self.target.cell
 
-    def node(self, port: str) -> str:
+    def node(self, port: str, instance: str) -> str:
         if port in POWER:
             return POWER[port]
         if port in GROUND:
             return GROUND[port]
-        return f"{self.cell}_{port}".lower()
+        return f"{self.cell}_{port}_{instance}".lower()
+
+    def instance(self, output_edge: str) -> str:
+        """Instance whose output makes this edge, r for a rising input and f for a falling one."""
+        rising_input = (output_edge == "rise") != self.inverting
+        return "r" if rising_input else "f"
 
 
 # ------------------------------------------------------------------------------
@@ -88,29 +95,44 @@ def arc(target: Target) -> Arc:
     if unknown:
         raise BenchError(f"{cell.name}: no supply for port {unknown[0]}")
     return Arc(target, tuple(cell.port_names), inputs[0], outputs[0],
-               inverts(cell.name, function, inputs[0]))
+               inverts(cell.name, function, inputs[0]), cell.settle_ns)
 
 
 def arcs(targets: dict[str, Target]) -> list[Arc]:
     if not targets:
         raise BenchError("the targets name no cell")
-    found = []
-    for target in targets.values():
-        if target.fast_min_ps is not None:
-            raise BenchError(f"{target.cell}: fast_min_ps is a window target, "
-                             "and window targets come with the delay cells")
-        found.append(arc(target))
+    found = [arc(target) for target in targets.values()]
 
     balanced = [balance_row(item.cell) for item in found if item.target.balance_max_pct is not None]
     for name in balanced:
         if balanced.count(name) > 1:
             raise BenchError(f"two cells with balance targets would share the row {name}")
+
+    # Window cells
+    ordered = windows(found)
+    stems = [stem(item.cell) for item in ordered]
+    for item, name in zip(ordered, stems):
+        if stems.count(name) > 1:
+            raise BenchError(f"{item.cell}: another window cell shares the step name {name}")
+    for shorter, longer in zip(ordered, ordered[1:]):
+        if shorter.target.fast_min_ps == longer.target.fast_min_ps:
+            raise BenchError(f"{longer.cell}: fast_min_ps {number(longer.target.fast_min_ps)} is also "
+                             f"that of {shorter.cell}, and the delay steps need the cells in order")
     return found
 
 
+def windows(arc_list: list[Arc]) -> list[Arc]:
+    """Cells with window targets, shortest first."""
+    return sorted((item for item in arc_list if item.target.window),
+                  key=lambda item: item.target.fast_min_ps)
+
+
+def stem(cell: str) -> str:
+    return re.sub(r"_\d+$", "", re.sub(r"^undel__", "", cell))
+
+
 def balance_row(cell: str) -> str:
-    stem = re.sub(r"_\d+$", "", re.sub(r"^undel__", "", cell))
-    return f"{stem}_balance"
+    return f"{stem(cell)}_balance"
 
 
 def number(value: float) -> str:
@@ -128,33 +150,32 @@ def ns(value: float) -> str:
 @dataclass(frozen=True)
 class Timing:
     ramp_ns: float
+    settle_ns: float
 
     @property
-    def rise_ns(self) -> float:
+    def start_ns(self) -> float:
         return START_NS
 
     @property
-    def fall_ns(self) -> float:
-        return START_NS + self.ramp_ns + SETTLE_NS
-
-    @property
     def stop_ns(self) -> float:
-        return self.fall_ns + self.ramp_ns + SETTLE_NS
+        return self.start_ns + self.ramp_ns + self.settle_ns
 
 
 def timing(arc_list: list[Arc]) -> Timing:
     # The 20 to 80 % time of a straight ramp is 0.6 of its full swing
-    return Timing(max(item.target.transition_ns for item in arc_list) / 0.6)
+    ramp = max(item.target.transition_ns for item in arc_list) / 0.6
+    # The run waits for the longest extra settle time of any cell, because
+    # the delay cells take far longer to switch than the drivers
+    return Timing(ramp, SETTLE_NS + max(item.settle_ns for item in arc_list))
 
 
-def stimulus(item: Arc, times: Timing) -> str:
+def stimulus(item: Arc, times: Timing, instance: str) -> str:
     ramp = item.target.transition_ns / 0.6
+    first, last = ("0", "{vdd}") if instance == "r" else ("{vdd}", "0")
     points = [
-        (0, "0"),
-        (times.rise_ns, "0"),
-        (times.rise_ns + ramp, "{vdd}"),
-        (times.fall_ns, "{vdd}"),
-        (times.fall_ns + ramp, "0"),
+        (0, first),
+        (times.start_ns, first),
+        (times.start_ns + ramp, last),
     ]
     text = " ".join(f"{ns(time) if time else '0'} {level}" for time, level in points)
     return f"pwl({text})"
@@ -163,30 +184,34 @@ def stimulus(item: Arc, times: Timing) -> str:
 def cell_block(item: Arc, times: Timing) -> list[str]:
     cell = item.cell
     relation = f"!{item.input}" if item.inverting else item.input
-    nodes = " ".join(item.node(port) for port in item.ports)
-    return [
+    load = f"{number(item.target.load_ff)}f"
+    lines = [
         f"* {RULE}",
         f"* {cell}, {item.output} = {relation}, {number(item.target.load_ff)} fF",
         f"* {RULE}",
         "",
-        f"v{cell} {item.node(item.input)} 0 {stimulus(item, times)}",
-        f"x{cell} {nodes} {cell}",
-        f"c{cell} {item.node(item.output)} 0 {number(item.target.load_ff)}f",
-        "",
     ]
+    for instance in ("r", "f"):
+        nodes = " ".join(item.node(port, instance) for port in item.ports)
+        lines += [
+            f"v{cell}_{instance} {item.node(item.input, instance)} 0 {stimulus(item, times, instance)}",
+            f"x{cell}_{instance} {nodes} {cell}",
+            f"c{cell}_{instance} {item.node(item.output, instance)} 0 {load}",
+            "",
+        ]
+    return lines
 
 
 def measures(item: Arc) -> list[str]:
     cell = item.cell
-    input_node, output_node = item.node(item.input), item.node(item.output)
-    # Output edge from input edge, so an inverter's rise is timed from A falling
-    edges = {"rise": "fall" if item.inverting else "rise",
-             "fall": "rise" if item.inverting else "fall"}
     lines = [f"* {cell}"]
     for output_edge in ("rise", "fall"):
+        # An inverter's rise is timed on the instance whose input falls
+        instance = item.instance(output_edge)
+        input_edge = "rise" if instance == "r" else "fall"
         lines.append(f"meas tran {cell}_{output_edge}_s "
-                     f"trig v({input_node}) val=$&half {edges[output_edge]}=1 "
-                     f"targ v({output_node}) val=$&half {output_edge}=1")
+                     f"trig v({item.node(item.input, instance)}) val=$&half {input_edge}=1 "
+                     f"targ v({item.node(item.output, instance)}) val=$&half {output_edge}=1")
     rise, fall = f"{cell}_rise_ps", f"{cell}_fall_ps"
     lines += [
         f"let {rise} = 1e12 * {cell}_rise_s",
@@ -202,6 +227,30 @@ def measures(item: Arc) -> list[str]:
     return lines + [""]
 
 
+def least(terms: list[str]) -> str:
+    if len(terms) == 1:
+        return terms[0]
+    half = len(terms) // 2
+    first, second = least(terms[:half]), least(terms[half:])
+    return f"({first} + {second} - abs({first} - {second})) / 2"
+
+
+def steps(arc_list: list[Arc]) -> list[str]:
+    ordered = windows(arc_list)
+    if len(ordered) < 2:
+        return []
+    lines = ["* Delay cell steps"]
+    names = []
+    for shorter, longer in zip(ordered, ordered[1:]):
+        for edge in ("rise", "fall"):
+            name = f"{stem(longer.cell)}_minus_{stem(shorter.cell)}_{edge}_ps"
+            lines.append(f"let {name} = {longer.cell}_{edge}_ps - {shorter.cell}_{edge}_ps")
+            names.append(name)
+    lines.append(f"let {STEP} = {least(names)}")
+    lines += [f"print {name}" for name in names + [STEP]]
+    return lines + [""]
+
+
 def deck_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> str:
     arc_list = arcs(targets)
     times = timing(arc_list)
@@ -213,10 +262,14 @@ def deck_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
         f"* {RULE}",
         f"* Generated by undel.delaybench from {source}, do not edit",
         "",
-        "* Each input is a straight ramp whose 20 to 80 % time is the target's",
-        "* transition, rising and then falling, with time to settle after each",
-        "* edge. Delays are taken at 50 % of vdd, and the models, temperature, vdd",
-        "* and extracted cells come from the sign-off run.",
+        "* Every cell is placed twice, once with its input starting low and",
+        "* ramping up (suffix _r) and once starting high and ramping down (suffix",
+        "* _f). Both ramps start together and are straight, with a 20 to 80 % time",
+        "* equal to the target's transition. Each edge starts from the DC operating",
+        "* point, because the inner stack nodes of the delay cells drift for",
+        "* hundreds of nanoseconds and a second edge would depend on the wait",
+        "* before it. Delays are taken at 50 % of vdd, and the models, temperature,",
+        "* vdd and extracted cells come from the sign-off run.",
         "",
         f"* {RULE}",
         "* Supplies",
@@ -241,6 +294,7 @@ def deck_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
     ]
     for item in arc_list:
         lines += measures(item)
+    lines += steps(arc_list)
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -297,6 +351,18 @@ def rows_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
             ("reason", f"the specification sets this target at tt, and target_{cell}_ss "
                        "holds the slow corner"),
         ])
+        if target.window:
+            lines += row([
+                ("name", f"target_{cell}_fast"),
+                ("figure", f"{BENCH}.{cell}_fast_ps"),
+                ("cell", cell),
+                ("min", target.fast_min_ps),
+                ("unit", "ps"),
+                ("about", f"{cell} faster edge delay at tt, {condition}"),
+                ("corners", ["tt"]),
+                ("reason", "the specification sets the lower edge of the window at tt only, "
+                           "and ss is the slower corner"),
+            ])
         lines += row([
             ("name", f"target_{cell}_ss"),
             ("figure", f"{BENCH}.{cell}_slow_ps"),
@@ -317,6 +383,17 @@ def rows_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
                 ("unit", "%"),
                 ("about", f"{cell} difference of rise and fall delay over the faster edge, {condition}"),
             ])
+
+    # Delay step
+    if len(windows(arc_list)) > 1:
+        lines += row([
+            ("name", "dly_monotonic"),
+            ("figure", f"{BENCH}.{STEP}"),
+            ("min", 0),
+            ("unit", "ps"),
+            ("about", "least rise or fall delay step from each delay cell to the next longer one, "
+                      "which the specification asks to exceed zero on each edge at every corner"),
+        ])
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

@@ -164,6 +164,11 @@ def bin_edges(sizes, corner: str, library: str | Path | None = None) -> dict[Siz
 # Sizes of the cells
 # ------------------------------------------------------------------------------
 
+def device_size(device) -> Size:
+    """Model, W per finger and L of a resolved device."""
+    return Size(device.model, round(device.width, 6), round(device.length, 6))
+
+
 def sizes_in_use(sizing: str | Path = "spec/sizing.toml") -> list[Size]:
     """Every (model, W per finger, L) that a cell of the library uses."""
     found = set()
@@ -172,8 +177,7 @@ def sizes_in_use(sizing: str | Path = "spec/sizing.toml") -> list[Size]:
             cell = cells.resolved(name, sizing)
         except CellError as error:
             raise SizeError(str(error)) from None
-        for device in cell.devices:
-            found.add(Size(device.model, round(device.width, 6), round(device.length, 6)))
+        found.update(device_size(device) for device in cell.devices)
     return sorted(found)
 
 
@@ -379,11 +383,24 @@ def read_table(path: str | Path) -> tuple[str, dict[Size, str]]:
         raise SizeError(f"{path}: missing")
     try:
         data = tomllib.loads(path.read_text())
-        table = {as_size((entry["model"], entry["width"], entry["length"])): str(entry["result"])
-                 for entry in data.get("size", [])}
-        return str(data["corner"]), table
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise SizeError(f"{path}: not a size table ({error})") from None
+        corner = data["corner"]
+        if not isinstance(corner, str) or not corner:
+            raise TypeError(f"corner {corner!r} is not a name")
+        table = {}
+        for entry in data.get("size", []):
+            size = as_size((entry["model"], entry["width"], entry["length"]))
+            size = Size(size.model, round(size.width, 6), round(size.length, 6))
+            result = entry["result"]
+            if not isinstance(result, str) or not result.strip():
+                raise TypeError(f"{size}: result {result!r} is not a text")
+            if size in table:
+                raise TypeError(f"{size} appears twice")
+            table[size] = " ".join(result.split())
+    except (ValueError, KeyError, TypeError, SizeError) as error:
+        # TOMLDecodeError and UnicodeDecodeError are ValueErrors
+        message = " ".join(str(error).split())
+        raise SizeError(f"{path}: not a size table ({message})") from None
+    return corner, table
 
 
 def write_table(path: str | Path, table: dict[Size, str], corner: str) -> None:
@@ -401,6 +418,8 @@ def main(argv=None) -> int:
     parser.add_argument("--sizing", default="spec/sizing.toml")
     parser.add_argument("--candidates", help="size table whose sizes are run as well")
     parser.add_argument("--folder", help="run folder, by default next to --out, named after the corner")
+    parser.add_argument("--report-only", action="store_true",
+                        help="exit 0 when a size in use is rejected, so each cell's build can refuse it")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
@@ -417,7 +436,7 @@ def main(argv=None) -> int:
     rejected = [size for size in used if table[size] != "ok"]
     for size in rejected:
         print(f"undel.sizes: {args.corner}: {size} in use but rejected: {table[size]}", file=sys.stderr)
-    return 1 if rejected else 0
+    return 1 if rejected and not args.report_only else 0
 
 
 if __name__ == "__main__":

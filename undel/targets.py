@@ -24,14 +24,17 @@ class Target:
     load_ff: float
     transition_ns: float
     ss_factor: float
-    slow_max_ps: float | None = None
+    slow_max_ps: float
     fast_min_ps: float | None = None
     balance_max_pct: float | None = None
 
     @property
+    def window(self) -> bool:
+        return self.fast_min_ps is not None
+
+    @property
     def ss_slow_max_ps(self) -> float:
-        limit = self.slow_max_ps if self.slow_max_ps is not None else 1.3 * self.fast_min_ps
-        return self.ss_factor * limit
+        return self.ss_factor * self.slow_max_ps
 
 
 def positive(where: str, key: str, value) -> float:
@@ -66,8 +69,11 @@ def load_targets(path: str | Path = "spec/targets.toml") -> dict[str, Target]:
             raise TargetError(f"{where}: unknown key {sorted(unknown)[0]}")
         if "load_ff" not in entry:
             raise TargetError(f"{where}: load_ff is missing")
-        if "slow_max_ps" not in entry and "fast_min_ps" not in entry:
-            raise TargetError(f"{where}: needs slow_max_ps or fast_min_ps")
+        if "slow_max_ps" not in entry:
+            raise TargetError(f"{where}: slow_max_ps is missing")
         values = {key: positive(where, key, value) for key, value in entry.items()}
+        if values.get("fast_min_ps", 0) > values["slow_max_ps"]:
+            raise TargetError(f"{where}: fast_min_ps {values['fast_min_ps']:.10g} is above "
+                              f"slow_max_ps {values['slow_max_ps']:.10g}")
         targets[cell] = Target(cell=cell, transition_ns=transition, ss_factor=ss_factor, **values)
     return targets

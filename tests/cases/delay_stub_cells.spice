@@ -8,6 +8,10 @@
 * the 5 kohm edge takes 34.66 ps and the 2 kohm edge 13.86 ps. The inverter
 * is slower rising and the buffer slower falling.
 
+* The delay cell stand-ins are buffers, 5 kohm up and 2 kohm down for dly2
+* and 8 kohm up and 5 kohm down for dly4. The steps between them are set by
+* the loads of each case.
+
 .model stub_switch sw vt=0.9 vh=0 ron=1 roff=1e12
 
 .subckt undel__inv_2 A Y VGND VNB VPB VPWR
@@ -23,3 +27,17 @@ sdn  down VGND VPWR A    stub_switch
 rup  up   X    2k
 rdn  X    down 5k
 .ends undel__clkbuf_4
+
+.subckt undel__dly2_1 A X VGND VNB VPB VPWR
+sup  VPWR up   A    VGND stub_switch
+sdn  down VGND VPWR A    stub_switch
+rup  up   X    5k
+rdn  X    down 2k
+.ends undel__dly2_1
+
+.subckt undel__dly4_1 A X VGND VNB VPB VPWR
+sup  VPWR up   A    VGND stub_switch
+sdn  down VGND VPWR A    stub_switch
+rup  up   X    8k
+rdn  X    down 5k
+.ends undel__dly4_1

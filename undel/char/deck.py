@@ -12,7 +12,7 @@ from liberty.boolean_functions import parse_boolean_function
 
 from undel.cell import Cell
 from undel.char import CharError
-from undel.char.plan import (SETTLED_SHARE, SLEW_HIGH, SLEW_LOW, TRANSITIONS_NS, Corner, Window,
+from undel.char.plan import (SLEW_HIGH, SLEW_LOW, TRANSITIONS_NS, Corner, Window,
                              drive, loads_ff)
 
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -93,35 +93,35 @@ def seconds(ns: float) -> str:
 
 
 def point_lines(arc: Arc, vdd: float, i: int, j: int, window: Window) -> list[str]:
-    half, ramp = window.half_ns, window.ramp_ns
-    period = 4 * window.stop_ns
-    lines = [
-        f"* point {i} {j}: {window.transition_ns} ns, {window.load_ff:g} fF",
-        f"alter @vin[pulse] = [ 0 {vdd} {seconds(window.first_edge_ns)} {seconds(ramp)} "
-        f"{seconds(ramp)} {seconds(half - ramp)} {seconds(period)} ]",
-        f"alter cload = {window.load_ff:g}e-15",
-        f"tran {seconds(window.max_step_ns)} {seconds(window.stop_ns)} 0 {seconds(window.max_step_ns)}",
-    ]
+    # Each input edge gets its own transient, so it starts from the DC state.
+    # Inner nodes of a series stack drift for hundreds of nanoseconds after
+    # an edge, and a second edge in the same run would see that history.
+    ramp = window.ramp_ns
+    step = seconds(window.max_step_ns)
+    start, end = seconds(window.edge_ns), seconds(window.end_ns)
+    lines = [f"* point {i} {j}: {window.transition_ns} ns, {window.load_ff:g} fF",
+             f"alter cload = {window.load_ff:g}e-15"]
 
-    fields = []
-    for input_edge, start in (("rise", window.first_edge_ns), ("fall", window.second_edge_ns)):
+    for input_edge in ("rise", "fall"):
         edge = arc.output_edge(input_edge)
-        end = start + half
+        before, after = (0, vdd) if input_edge == "rise" else (vdd, 0)
         low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
         first, second = (low, high) if edge == "rise" else (high, low)
         lines += [
+            f"alter @vin[pulse] = [ {before:g} {after:g} {start} {seconds(ramp)} {seconds(ramp)} "
+            f"{seconds(4 * window.stop_ns)} {seconds(8 * window.stop_ns)} ]",
+            f"tran {step} {seconds(window.stop_ns)} 0 {step}",
             f"meas tran {edge}_delay trig v(in) val={vdd / 2:g} {input_edge}=1 "
             f"targ v(out) val={vdd / 2:g} {edge}=1",
             f"meas tran {edge}_transition trig v(out) val={first:g} {edge}=1 "
             f"targ v(out) val={second:g} {edge}=1",
-            f"meas tran {edge}_supply integ i(vsupply) from={seconds(start)} to={seconds(end)}",
-            f"meas tran {edge}_input integ i(vin) from={seconds(start)} to={seconds(end)}",
-            f"meas tran {edge}_end find v(out) at={seconds(end)}",
+            f"meas tran {edge}_supply integ i(vsupply) from={start} to={end}",
+            f"meas tran {edge}_input integ i(vin) from={start} to={end}",
+            f"meas tran {edge}_end find v(out) at={end}",
         ]
-        fields += [f"{edge}_{name}=$&{edge}_{name}"
-                   for name in ("delay", "transition", "supply", "input", "end")]
-    lines.append(f'echo "RESULT point {i} {j} {" ".join(fields)}"')
-    lines.append("destroy all")
+        fields = [f"{edge}_{name}=$&{edge}_{name}" for name in ("delay", "transition", "supply", "input", "end")]
+        lines.append(f'echo "RESULT point {i} {j} {" ".join(fields)}"')
+        lines.append("destroy all")
     return lines
 
 
@@ -170,7 +170,8 @@ def deck(cell: Cell, corner: Corner, netlist: Path, model_library: str) -> str:
     # delay, transition, energy and input charge at every table point
     for i, transition in enumerate(TRANSITIONS_NS):
         for j, load in enumerate(loads_ff(cell.name)):
-            lines += point_lines(arc, vdd, i, j, Window(transition, load, drive(cell.name)))
+            window = Window(transition, load, drive(cell.name), cell.settle_ns)
+            lines += point_lines(arc, vdd, i, j, window)
 
     lines += ['echo "RESULT done"', ".endc", ".end", ""]
     return "\n".join(lines)

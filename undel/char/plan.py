@@ -5,6 +5,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import tomllib
@@ -100,10 +101,17 @@ def loads_ff(cell_name: str) -> tuple[float, ...]:
 
 @dataclass(frozen=True)
 class Window:
-    """Timing of one table point: a first input edge, then the opposite one."""
+    """Timing of one input edge of a table point, from the DC state before it."""
     transition_ns: float
     load_ff: float
     drive: int
+    settle_ns: float
+
+    def __post_init__(self):
+        value = self.settle_ns
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise CharError(f"settle time {value!r} ns is negative or not finite")
 
     @property
     def ramp_ns(self) -> float:
@@ -111,19 +119,20 @@ class Window:
 
     @property
     def half_ns(self) -> float:
-        return self.ramp_ns + SETTLE_NS + SETTLE_NS_PER_FF * self.load_ff / self.drive
+        return (self.ramp_ns + SETTLE_NS + SETTLE_NS_PER_FF * self.load_ff / self.drive
+                + self.settle_ns)
 
     @property
-    def first_edge_ns(self) -> float:
+    def edge_ns(self) -> float:
         return START_NS
 
     @property
-    def second_edge_ns(self) -> float:
+    def end_ns(self) -> float:
         return START_NS + self.half_ns
 
     @property
     def stop_ns(self) -> float:
-        return START_NS + 2 * self.half_ns + TAIL_NS
+        return self.end_ns + TAIL_NS
 
     @property
     def max_step_ns(self) -> float:

@@ -6,7 +6,6 @@
 from __future__ import annotations
 
 import math
-import re
 
 from undel.char import CharError
 from undel.char.deck import Arc
@@ -48,17 +47,14 @@ def parse_log(text: str, cell: str, corner: str, arc: Arc) -> tuple[dict, dict]:
             i, j = int(words[2]), int(words[3])
             point = f"{where} {arc.related_pin} to {arc.pin} at {TRANSITIONS_NS[i]} ns, " \
                     f"{loads_ff(cell)[j]:g} fF"
-            values = {}
+            values = points.setdefault((i, j), {})
             for field in words[4:]:
                 key, _, value = field.partition("=")
                 if value == "":
                     raise CharError(f"{point}: measure {key} failed")
+                if key in values:
+                    raise CharError(f"{point}: measure {key} given twice")
                 values[key] = number(value, f"{point} {key}")
-            expected = {f"{edge}_{name}" for edge in ("rise", "fall") for name in MEASURES}
-            if set(values) != expected:
-                missing = sorted(expected - set(values)) or sorted(set(values) - expected)
-                raise CharError(f"{point}: measure {missing[0]} missing or unexpected")
-            points[(i, j)] = values
         else:
             raise CharError(f"{where}: unparsed result line {line.strip()!r}")
 
@@ -71,10 +67,18 @@ def parse_log(text: str, cell: str, corner: str, arc: Arc) -> tuple[dict, dict]:
     if missing:
         i, j = missing[0]
         raise CharError(f"{where}: no result at {TRANSITIONS_NS[i]} ns, {loads_ff(cell)[j]:g} fF")
+    expected = {f"{edge}_{name}" for edge in ("rise", "fall") for name in MEASURES}
+    for (i, j), values in points.items():
+        if set(values) != expected:
+            point = f"{where} {arc.related_pin} to {arc.pin} at {TRANSITIONS_NS[i]} ns, " \
+                    f"{loads_ff(cell)[j]:g} fF"
+            odd = sorted(expected - set(values)) or sorted(set(values) - expected)
+            raise CharError(f"{point}: measure {odd[0]} missing or unexpected")
     return leakage, points
 
 
-def tables(cell: str, corner: str, vdd: float, arc: Arc, leakage: dict, points: dict) -> dict:
+def tables(cell: str, corner: str, vdd: float, arc: Arc, leakage: dict, points: dict, *,
+           settle_ns: float) -> dict:
     """Liberty tables in ns, pF, pJ and nW from the raw measures in SI units."""
     transitions, loads = TRANSITIONS_NS, loads_ff(cell)
     result = {name: [[0.0] * len(loads) for _ in transitions]
@@ -84,7 +88,7 @@ def tables(cell: str, corner: str, vdd: float, arc: Arc, leakage: dict, points: 
 
     for (i, j), values in points.items():
         point = f"{cell} {corner} {arc.related_pin} to {arc.pin} at {transitions[i]} ns, {loads[j]:g} fF"
-        window = Window(transitions[i], loads[j], drive(cell))
+        window = Window(transitions[i], loads[j], drive(cell), settle_ns)
         for edge in ("rise", "fall"):
             delay = values[f"{edge}_delay"]
             slew = values[f"{edge}_transition"]

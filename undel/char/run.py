@@ -51,7 +51,7 @@ def characterise(cell: Cell, corner: Corner, netlist: Path, folder: Path) -> dic
         "temp": corner.temp,
         "index_1": list(TRANSITIONS_NS),
         "index_2": [load / 1000 for load in loads_ff(cell.name)],
-        **tables(cell.name, corner.name, corner.vdd, arc, leakage, points),
+        **tables(cell.name, corner.name, corner.vdd, arc, leakage, points, settle_ns=cell.settle_ns),
     }
     write_atomic(result_path, json.dumps(result, indent=1) + "\n")
     return result

@@ -105,6 +105,7 @@ class Run:
     gates: list = field(default_factory=list)
     wn: float | None = None
     wp: float | None = None
+    pfet_kinds: set = field(default_factory=set)
 
 
 @dataclass
@@ -128,8 +129,8 @@ def plan_columns(cell: Cell) -> tuple[list[Placed], list[Run]]:
                 raise LayoutRefused(f"{cell.name}: a break must follow a contact column")
             runs.append(Run())
         elif isinstance(column, Gate):
-            if not isinstance(previous, Diff):
-                raise LayoutRefused(f"{cell.name}: two gates without a contact column between")
+            if isinstance(previous, Break):
+                raise LayoutRefused(f"{cell.name}: a gate must follow a contact column or a gate")
             placed.append(Placed(column, run=len(runs) - 1))
             runs[-1].gates.append(len(placed) - 1)
         elif isinstance(column, Diff):
@@ -146,16 +147,18 @@ def plan_columns(cell: Cell) -> tuple[list[Placed], list[Run]]:
         column = item.column
         if not isinstance(column, Gate):
             continue
-        left, right = placed[index - 1].column, placed[index + 1].column
         gate_nets, lengths = set(), set()
         for row in ("n", "p"):
             name = getattr(column, row)
             if name is None:
-                raise LayoutRefused(f"{cell.name}: a gate column with one device is not drawn by gdstk")
+                other = column.n or column.p
+                raise LayoutRefused(f"{cell.name}/{other}: a gate column with one device is not drawn by gdstk")
             device = cell.device(name)
             if device.is_pfet != (row == "p"):
-                raise LayoutRefused(f"{cell.name}/{name}: device in the wrong row")
-            if {getattr(left, row), getattr(right, row)} != {device.drain, device.source}:
+                raise LayoutRefused(f"{cell.name}/{name}: {device.model} can't be drawn in the "
+                                    f"{'pfet' if row == 'p' else 'nfet'} row")
+            sides = {side_net(cell, placed, index + step, row, device) for step in (-1, 1)}
+            if sides != {device.drain, device.source}:
                 raise LayoutRefused(f"{cell.name}/{name}: columns beside the gate are not its drain and source")
             gate_nets.add(device.gate)
             lengths.add(device.length)
@@ -163,21 +166,112 @@ def plan_columns(cell: Cell) -> tuple[list[Placed], list[Run]]:
             width = device.width
             current = run.wn if row == "n" else run.wp
             if current is not None and abs(current - width) > 1e-9:
-                raise LayoutRefused(f"{cell.name}: unequal {row}fet widths in one diffusion run")
+                raise LayoutRefused(f"{cell.name}/{name}: W {width:g} um differs from the {current:g} um "
+                                    f"of the other {row}fets in its diffusion run")
             if row == "n":
                 run.wn = width
             else:
                 run.wp = width
+                kinds = run.pfet_kinds
+                kinds.add(device.kind)
+                if len(kinds) > 1:
+                    # hvtp must stay 0.18 um off a standard pfet gate, and a shared
+                    # contact column leaves only 0.28 um between the two gates
+                    raise LayoutRefused(f"{cell.name}/{name}: {' and '.join(sorted(kinds))} in one "
+                                        "diffusion run; pull-ups of different types need a break")
         if len(gate_nets) != 1:
-            raise LayoutRefused(f"{cell.name}: split gates are not drawn by gdstk")
+            raise LayoutRefused(f"{cell.name}/{column.p}: split gates are not drawn by gdstk")
         if len(lengths) != 1:
-            raise LayoutRefused(f"{cell.name}: unequal lengths in one gate column")
+            raise LayoutRefused(f"{cell.name}/{column.p}: L differs from {column.n}'s in one gate column")
         item.length = lengths.pop()
 
     for run in runs:
         if not run.gates:
             raise LayoutRefused(f"{cell.name}: a diffusion run without a gate")
     return placed, runs
+
+
+def side_net(cell: Cell, placed: list[Placed], index: int, row: str, device) -> str | None:
+    """Net of one row beside a gate: a contact column's, or the inner node of a stack."""
+    column = placed[index].column
+    if isinstance(column, Diff):
+        return getattr(column, row)
+    neighbour = cell.device(getattr(column, row))
+    shared = {device.drain, device.source} & {neighbour.drain, neighbour.source}
+    if len(shared) != 1:
+        raise LayoutRefused(f"{cell.name}/{device.name}: no single node shared with "
+                            f"{neighbour.name} in its series stack")
+    node = shared.pop()
+    ports = set(cell.port_names)
+    users = [other.name for other in cell.devices if node in (other.drain, other.source, other.gate)]
+    if node in ports or sorted(users) != sorted((device.name, neighbour.name)):
+        raise LayoutRefused(f"{cell.name}/{device.name}: stack node {node} with {neighbour.name} "
+                            "has no contact, so it must join those two devices only")
+    if abs(device.width - neighbour.width) > 1e-9:
+        raise LayoutRefused(f"{cell.name}/{device.name}: W {device.width:g} um differs from "
+                            f"{neighbour.name}'s {neighbour.width:g} um in one series stack")
+    return node
+
+
+def hvtp_top(tech) -> float:
+    """hvtp stops half its spacing inside the cell, so flipped rows keep clear."""
+    return snap(tech.row_height - tech.rules["hvtp_space"] / 2)
+
+
+def hvt_pdiff_top(tech) -> float:
+    return snap(hvtp_top(tech) - tech.rules["hvtp_enclosure"])
+
+
+def hvtp_areas(cell: Cell, placed: list[Placed], runs: list[Run], tech) -> list[tuple]:
+    """hvtp over each group of neighbouring hvt runs."""
+    rules = tech.rules
+    enclosure = rules["hvtp_enclosure"]
+    groups = []
+    for index, run in enumerate(runs):
+        if run.pfet_kinds != {"pfet_hvt"}:
+            continue
+        if groups and groups[-1][-1] == index - 1:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+
+    areas = []
+    for group in groups:
+        members = [runs[index] for index in group]
+        areas.append((snap(members[0].left - enclosure),
+                      snap(min(run.p_bottom for run in members) - enclosure),
+                      snap(members[-1].right + enclosure),
+                      hvtp_top(tech)))
+    return check_hvtp(cell, areas, standard_gates(cell, placed, runs), rules)
+
+
+def standard_gates(cell: Cell, placed: list[Placed], runs: list[Run]) -> list[tuple]:
+    """Gate areas of the pfets that hvtp must keep clear of."""
+    gates = []
+    for item in placed:
+        if isinstance(item.column, Gate) and cell.device(item.column.p).kind != "pfet_hvt":
+            run = runs[item.run]
+            gates.append((item.column.p, item.x - item.length / 2, run.p_bottom,
+                          item.x + item.length / 2, run.p_top))
+    return gates
+
+
+def check_hvtp(cell: Cell, areas: list[tuple], gates: list[tuple], rules) -> list[tuple]:
+    for x0, y0, x1, y1 in areas:
+        if x1 - x0 < rules["hvtp_width"] - 1e-9 or y1 - y0 < rules["hvtp_width"] - 1e-9:
+            raise LayoutRefused(f"{cell.name}: hvtp at x = {x0:g} um narrower than {rules['hvtp_width']:g} um")
+    for first, second in zip(areas, areas[1:]):
+        if second[0] - first[2] < rules["hvtp_space"] - 1e-9:
+            raise LayoutRefused(f"{cell.name}: hvtp areas {second[0] - first[2]:g} um apart, "
+                                f"under {rules['hvtp_space']:g} um")
+    for name, g0, gy0, g1, gy1 in gates:
+        for x0, y0, x1, y1 in areas:
+            gap_x = max(x0 - g1, g0 - x1)
+            gap_y = max(y0 - gy1, gy0 - y1)
+            if max(gap_x, gap_y) < rules["hvtp_gate_space"] - 1e-9:
+                raise LayoutRefused(f"{cell.name}/{name}: standard pfet gate {max(gap_x, gap_y):g} um "
+                                    f"from hvtp, under {rules['hvtp_gate_space']:g} um")
+    return areas
 
 
 def gate_net(cell: Cell, column: Gate) -> str:
@@ -207,7 +301,12 @@ def place_columns(cell: Cell, placed: list[Placed], tech) -> float:
             continue
         previous = placed[index - 1]
         if isinstance(item.column, Gate):
-            item.x = snap_up(previous.x + to_gate + item.length / 2)
+            # the gate's edges sit on the grid, so an odd length leaves its centre between
+            if isinstance(previous.column, Gate):
+                edge = snap_up(previous.x + previous.length / 2 + rules["poly_space"])
+            else:
+                edge = snap_up(previous.x + to_gate)
+            item.x = round(edge + item.length / 2, 6)
         else:
             if item.run != previous.run:
                 item.x = snap_up(previous.x + 2 * end + rules["diff_space"])
@@ -217,8 +316,10 @@ def place_columns(cell: Cell, placed: list[Placed], tech) -> float:
                 pitch, offset = tech.li1_pitch, tech.li1_offset
                 track = offset + pitch * math.ceil((item.x - offset) / pitch - 1e-6)
                 item.x = snap(track)
-                if item.run == previous.run and index >= 2:
-                    previous.x = snap((placed[index - 2].x + item.x) / 2)
+                if item.run == previous.run and isinstance(placed[index - 2].column, Diff):
+                    middle = (placed[index - 2].x + item.x) / 2
+                    edge = snap(middle - previous.length / 2)
+                    previous.x = round(edge + previous.length / 2, 6)
 
     last = placed[-1].x + end + rules["diff_space"] / 2
     sites = math.ceil(last / tech.site_width - 1e-6)
@@ -261,13 +362,20 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
         left = placed[run.diffs[0]].x - end
         right = placed[run.diffs[-1]].x + end
         if run.wn + NDIFF_BOTTOM > POLY_CONTACT[0] - rules["licon_poly_diff_space"] + 1e-9:
-            raise LayoutRefused(f"{cell.name}: nfet width {run.wn} um exceeds the row")
-        if PDIFF_TOP - run.wp < tech.nwell_bottom + rules["nwell_pdiff_enclosure"] - 1e-9:
-            raise LayoutRefused(f"{cell.name}: pfet width {run.wp} um exceeds the row")
+            raise LayoutRefused(f"{cell.name}/{placed[run.gates[0]].column.n}: nfet width {run.wn} um "
+                                "exceeds the row")
+        run.p_top = hvt_pdiff_top(tech) if run.pfet_kinds == {"pfet_hvt"} else PDIFF_TOP
+        if run.p_top - run.wp < tech.nwell_bottom + rules["nwell_pdiff_enclosure"] - 1e-9:
+            raise LayoutRefused(f"{cell.name}/{placed[run.gates[0]].column.p}: pfet width {run.wp} um "
+                                "exceeds the row")
         run.n_top = snap(NDIFF_BOTTOM + run.wn)
-        run.p_bottom = snap(PDIFF_TOP - run.wp)
+        run.p_bottom = snap(run.p_top - run.wp)
+        run.left, run.right = left, right
         canvas.rect("diff", left, NDIFF_BOTTOM, right, run.n_top)
-        canvas.rect("diff", left, run.p_bottom, right, PDIFF_TOP)
+        canvas.rect("diff", left, run.p_bottom, right, run.p_top)
+
+    for x0, y0, x1, y1 in hvtp_areas(cell, placed, runs, tech):
+        canvas.rect("hvtp", x0, y0, x1, y1)
 
     # gates
     for item in placed:
@@ -285,7 +393,7 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
         net = strip_net(item.column)
         x = item.x
         n_low, n_high = NDIFF_BOTTOM + end_y, run.n_top - end_y
-        p_low, p_high = run.p_bottom + end_y, PDIFF_TOP - end_y
+        p_low, p_high = run.p_bottom + end_y, run.p_top - end_y
         if net is None:
             n_high = min(n_high, RAIL_STUB_TOP - li_end)
             p_low = max(p_low, RAIL_STUB_BOTTOM + li_end)
@@ -339,9 +447,14 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
         elif net in strips:
             strip_x = strips[net][-1][0]
             side = 1 if low > strip_x else -1
-            # poly pad clears the gate on the strip's far side
-            offset = rules["poly_space"] + poly_half - half - rules["licon_gate_space"]
-            x = snap(strip_x + side * offset)
+            nearest = min(gates, key=lambda gate: abs(gate.x - strip_x))
+            if nearest.length >= 2 * poly_half - 1e-9:
+                # a long gate holds the contact on its own line
+                x = round(math.floor(nearest.x / GRID + 1e-6) * GRID, 4)
+            else:
+                # poly pad clears the gate on the strip's far side
+                offset = rules["poly_space"] + poly_half - half - rules["licon_gate_space"]
+                x = snap(strip_x + side * offset)
             x0, x1 = sorted((strip_x - side * li_half, x + side * li_half))
             canvas.rect("li1", x0, LI_PAD[0], x1, LI_PAD[1])
             band.append((x0, x1, net))
@@ -352,12 +465,12 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
         if bar0 < EDGE_POLY - 1e-9 or bar1 > width - EDGE_POLY + 1e-9:
             raise LayoutRefused(f"{cell.name}: poly of {net} too near the cell edge")
         for other0, other1, other in bars:
-            if bar1 + rules["poly_space"] > other0 and bar0 - rules["poly_space"] < other1:
+            if bar1 + rules["poly_space"] > other0 + 1e-9 and bar0 - rules["poly_space"] < other1 - 1e-9:
                 raise LayoutRefused(f"{cell.name}: poly of {net} meets poly of {other}")
         for item in placed:
             if isinstance(item.column, Gate) and gate_net(cell, item.column) != net:
                 edge0, edge1 = item.x - item.length / 2, item.x + item.length / 2
-                if bar1 + rules["poly_space"] > edge0 and bar0 - rules["poly_space"] < edge1:
+                if bar1 + rules["poly_space"] > edge0 + 1e-9 and bar0 - rules["poly_space"] < edge1 - 1e-9:
                     raise LayoutRefused(f"{cell.name}: poly of {net} meets a gate of another net")
         bars.append((bar0, bar1, net))
         canvas.rect("poly", bar0, POLY_PAD[0], bar1, POLY_PAD[1])

@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
 # window.toml
-# Window target of a delay cell
+# Window target of one delay cell
 # ------------------------------------------------------------------------------
 
 [condition]
 transition_ns = 0.1
 ss_factor     = 2.5
 
-[undel__inv_2]
-load_ff     = 10
-fast_min_ps = 300
+[undel__dly2_1]
+load_ff     = 5
+fast_min_ps = 500
+slow_max_ps = 650

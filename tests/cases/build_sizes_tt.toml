@@ -1,0 +1,18 @@
+# ------------------------------------------------------------------------------
+# build_sizes_tt.toml
+# Both inv_2 sizes accepted at tt
+# ------------------------------------------------------------------------------
+
+corner = "tt"
+
+[[size]]
+model  = "sky130_fd_pr__nfet_01v8"
+width  = 0.84
+length = 0.15
+result = "ok"
+
+[[size]]
+model  = "sky130_fd_pr__pfet_01v8"
+width  = 1.2
+length = 0.15
+result = "ok"

@@ -1,0 +1,13 @@
+# ------------------------------------------------------------------------------
+# fast_equal_slow.toml
+# Window closed to a single delay
+# ------------------------------------------------------------------------------
+
+[condition]
+transition_ns = 0.1
+ss_factor     = 2.5
+
+[undel__dly2_1]
+load_ff     = 5
+fast_min_ps = 650
+slow_max_ps = 650

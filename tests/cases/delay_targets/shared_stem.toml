@@ -1,0 +1,18 @@
+# ------------------------------------------------------------------------------
+# shared_stem.toml
+# Two delay cells with one step name
+# ------------------------------------------------------------------------------
+
+[condition]
+transition_ns = 0.1
+ss_factor     = 2.5
+
+[undel__dly2_1]
+load_ff     = 5
+fast_min_ps = 500
+slow_max_ps = 650
+
+[undel__dly2_2]
+load_ff     = 5
+fast_min_ps = 600
+slow_max_ps = 800

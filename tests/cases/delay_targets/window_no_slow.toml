@@ -1,0 +1,12 @@
+# ------------------------------------------------------------------------------
+# window_no_slow.toml
+# Window without its upper edge
+# ------------------------------------------------------------------------------
+
+[condition]
+transition_ns = 0.1
+ss_factor     = 2.5
+
+[undel__dly2_1]
+load_ff     = 5
+fast_min_ps = 500

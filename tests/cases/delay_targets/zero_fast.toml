@@ -1,0 +1,13 @@
+# ------------------------------------------------------------------------------
+# zero_fast.toml
+# Window edge just past its lower limit
+# ------------------------------------------------------------------------------
+
+[condition]
+transition_ns = 0.1
+ss_factor     = 2.5
+
+[undel__dly2_1]
+load_ff     = 5
+fast_min_ps = 0
+slow_max_ps = 650

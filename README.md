@@ -41,7 +41,7 @@ The flow uses the tools below, as installed on the `chip` machine.
 | Magic            | LEF abstracts (`scripts/lef.tcl`), with the kit's `sky130A.magicrc`  |
 | ngspice          | characterisation, one session and one thread for each cell and corner |
 | OpenROAD-flow-scripts | `$FLOW_HOME`, the routed block on the sky130hs platform, with OpenROAD, Yosys and KLayout |
-| `signoff`        | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, rebuilt views and the routed block |
+| `signoff`        | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, specification rows, rebuilt views, the routed block and planted faults |
 | sky130A          | `$PDK_ROOT`, device models and rule decks                            |
 | sky130hs         | `$FLOW_HOME/platforms/sky130hs`, row, tracks, rails and well edges   |
 
@@ -64,6 +64,8 @@ The library holds the cells below at this stage.
 |-----------------|-----------------|-------------------------------|-------|-----------------|
 | undel__inv_2    | Y = !A          | A, Y, VGND, VNB, VPB, VPWR    | 3     | inv_2           |
 | undel__clkbuf_4 | X = A           | A, X, VGND, VNB, VPB, VPWR    | 7     | clkbuf_4        |
+| undel__dly2_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 12    | dlygate4sd2_1   |
+| undel__dly4_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 14    | dlygate4sd3_1   |
 | undel__tap_1    | well tap        | VGND, VPWR                    | 1     | tapvpwrvgnd_1   |
 
 Device sizes are in `spec/sizing.toml`. They are starting values until the
@@ -71,6 +73,45 @@ sizing loop has run, and the inv_2 nfet was narrowed by hand toward its delay
 target. The nfets are the regular-threshold nfet_01v8, whereas
 the hs cells use the low-threshold nfet, so delay and leakage comparisons with
 hs carry that difference.
+
+A delay cell is an input inverter, two delay stages and an output inverter
+of drive 1, each stage in its own diffusion run. A delay stage is an inverter
+whose nfet and pfet are each two devices in series with long channels, and
+whose pull-up is pfet_01v8_hvt under hvtp, because the stage idles between
+clock edges and leaks less that way. Both cells use the same structure and
+differ in channel length, which is kept inside one model bin of the kit.
+
+| Cell          | Stack depth | Channel length | Window at tt (faster, slower edge) | Measured at tt (fast, slow) | Slower edge at ss |
+|---------------|-------------|----------------|------------------------------------|-----------------------------|-------------------|
+| undel__dly2_1 | 2           | 0.27 um        | at least 500 ps, at most 650 ps    | 584.7 ps, 608.9 ps          | 930.7 ps          |
+| undel__dly4_1 | 2           | 0.49 um        | at least 1000 ps, at most 1300 ps  | 1165.9 ps, 1197.6 ps        | 1923.2 ps         |
+
+The measured figures above are from the delay bench of `signoff run
+signoff/undel.toml` on the committed views, at 0.1 ns input transition and
+5 fF. The step from DLY2 to DLY4 was 581.3 ps on the nearer edge at tt and
+898.2 ps at ss in the same run. A planted fault,
+`tests/faults/dly4_inner_node_cut.patch`, removes the li1 link between the
+two delay stages of undel__dly4_1, and the sign-off run must catch it in lvs.
+
+The inner node of an off series stack drifts for hundreds of nanoseconds
+after each edge, so a delay cell is faster when its input toggles quickly.
+Liberty and the delay bench time every edge from the DC state. With the
+input held for only 3 ns the delays were up to 4 % shorter in one-off
+ngspice runs (design review, case D-4), and both cells stayed in their
+windows.
+
+The gdstk back end lays a series stack as gates 0.21 um apart (poly spacing)
+with no contact between them, and puts the contact of a gate net on its
+nearest gate line when that line is at least 0.27 um long. hvtp encloses
+each hvt diffusion run by 0.18 um and stops 0.19 um inside the top edge, so
+that a flipped row keeps the 0.38 um hvtp spacing. The hvt diffusion
+therefore ends at 2.96 um instead of 3.055 um, and the widest hvt pfet is
+1.12 um. A run whose pull-ups differ in type, a stack whose devices differ
+in width, a length or width off the 0.005 um grid, a device in the wrong
+row and a size that a corner's models reject are refused with one line
+naming the cell and device, before any view of that cell is written. The
+size tables are written by `python -m undel.sizes --report-only` into
+`build/sizes/` at the start of every build.
 
 ## 4 Characterisation
 
@@ -86,6 +127,9 @@ cell is written into Liberty with its area and power pins only.
 The tables are 7 input transitions by 7 loads. Transitions run from 0.01 to
 1.5 ns. Loads run from 0.5 to 120 fF for a drive of 1 and scale with the
 drive, so undel__inv_2 takes 1 to 240 fF and undel__clkbuf_4 2 to 480 fF.
+The delay cells are characterised with a longer wait after each edge (2 ns
+for DLY2 and 4 ns for DLY4), so that their output settles within each
+simulated window at ss.
 The input is a straight ramp whose 20 to 80 % time is the index value. Delays
 are taken at 50 % of VDD, transitions between 20 and 80 %. Internal energy is
 the charge drawn from VPWR times VDD over the event, less leakage over the
@@ -101,8 +145,8 @@ condition in `spec/targets.toml`. The same file feeds the delay bench
 ## 5 Block
 
 `block/` holds a clock-distribution block built from every row cell: a tree of
-undel__clkbuf_4, inverted outputs and a strobe path through undel__inv_2, and
-undel__tap_1 in every row. `make block` runs it through OpenROAD-flow-scripts
+undel__clkbuf_4, inverted outputs, a strobe path through undel__inv_2,
+undel__dly2_1 and undel__dly4_1, and undel__tap_1 in every row. `make block` runs it through OpenROAD-flow-scripts
 on the sky130hs platform in `build/block/` (`python -m undel.block run`), with
 one core and OR_SEED 1, and `signoff run` judges the routed block's DRC, LVS
 and use of every row cell. The run checks that every instance of `block/block.v`
@@ -147,6 +191,6 @@ The repository is laid out as follows.
 | `block/`             | routed block: netlist, constraints, flow settings and its report |
 | `signoff/`           | sign-off configuration, generated target rows and pending list |
 | `doc/`               | design review table                                      |
-| `tests/`             | pytest suite; own inputs in `tests/cases/`, taken files in `tests/fixtures/` |
+| `tests/`             | pytest suite; own inputs in `tests/cases/`, taken files in `tests/fixtures/`, planted faults in `tests/faults/` |
 
 GDS, extraction output, waveforms, SPEF, DEF and logs are never committed.
