@@ -76,7 +76,7 @@ views: $(GDS) $(CDL) $(LEF) $(LIBERTY) $(VERILOG) $(BENCH)
 
 # Every device size run at each corner, so that a cell whose sizes a
 # corner's models reject is refused before any of its views is written
-build/sizes/%.toml: spec/sizing.toml undel/sizes.py undel/handcalc.py undel/cell.py $(wildcard undel/cells/*.py)
+build/sizes/%.toml: spec/sizing.toml undel/sizes.py undel/models.py undel/cell.py $(wildcard undel/cells/*.py)
 	$(PYTHON) -m undel.sizes --corner $* --out $@ --report-only
 
 SIZES_ARGS := $(SIZE_TABLES:%=--sizes %)

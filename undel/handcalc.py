@@ -6,222 +6,20 @@
 from __future__ import annotations
 
 import argparse
-import ast
-import math
 import re
 import sys
-from dataclasses import dataclass, field
-from functools import lru_cache
+from dataclasses import dataclass
 from pathlib import Path
 
-from undel.sizes import SizeError, corner_lines, model_library
+from undel.models import MICRON, ModelError, bin_card, load_kit, model_library, spice_lines, spice_number
 
 EPSILON_0 = 8.8541878128e-12   # F/m
-MICRON    = 1e-6               # the kit sets .option scale=1.0u
 SUPPLIES  = ("VGND", "VNB", "VPB", "VPWR")
 CARD_KEYS = ("toxe", "epsrox", "cgso", "cgdo")
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class HandcalcError(Exception):
     pass
-
-
-def spice_number(text: str) -> float:
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-zA-Z]*",
-                         text.strip().strip("'\""), re.I)
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
-def spice_lines(text: str) -> list[tuple[int, str]]:
-    """Logical lines with continuations joined and comments dropped."""
-    lines: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-        else:
-            lines.append((number, stripped))
-    return lines
-
-
-ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s=]+)")
-
-
-# ------------------------------------------------------------------------------
-# Model cards of one corner
-# ------------------------------------------------------------------------------
-
-@dataclass
-class Card:
-    name: str
-    file: str
-    line: int
-    values: dict[str, str]
-
-
-@dataclass
-class Kit:
-    library: Path
-    corner: str
-    params: dict[str, str] = field(default_factory=dict)
-    # subcircuit name: (model called by its M line, cards defined inside)
-    subckts: dict[str, tuple[str | None, list[Card]]] = field(default_factory=dict)
-    cards: list[Card] = field(default_factory=list)
-
-    def value(self, text: str, seen: tuple[str, ...] = ()) -> float:
-        text = text.strip()
-        if (text.startswith("{") and text.endswith("}")) or text.startswith("'"):
-            return self.evaluate(text.strip("{}'"), seen)
-        try:
-            return spice_number(text)
-        except ValueError:
-            return self.evaluate(text, seen)
-
-    def parameter(self, name: str, seen: tuple[str, ...]) -> float:
-        key = name.lower()
-        if key in seen:
-            raise HandcalcError(f"corner {self.corner}: parameter {name} depends on itself")
-        if key not in self.params:
-            raise HandcalcError(f"corner {self.corner}: parameter {name} is not defined")
-        return self.value(self.params[key], seen + (key,))
-
-    def evaluate(self, expression: str, seen: tuple[str, ...]) -> float:
-        functions = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "abs": abs,
-                     "min": min, "max": max}
-        operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
-                     ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b,
-                     ast.Pow: lambda a, b: a ** b}
-
-        def walk(node):
-            if isinstance(node, ast.Expression):
-                return walk(node.body)
-            if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-                return float(node.value)
-            if isinstance(node, ast.Name):
-                return self.parameter(node.id, seen)
-            if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
-                operand = walk(node.operand)
-                return -operand if isinstance(node.op, ast.USub) else operand
-            if isinstance(node, ast.BinOp) and type(node.op) in operators:
-                return operators[type(node.op)](walk(node.left), walk(node.right))
-            if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name)
-                    and node.func.id.lower() in functions and not node.keywords):
-                return functions[node.func.id.lower()](*[walk(argument) for argument in node.args])
-            raise HandcalcError(f"corner {self.corner}: cannot evaluate {expression!r}")
-
-        try:
-            tree = ast.parse(expression.replace("^", "**"), mode="eval")
-        except SyntaxError:
-            raise HandcalcError(f"corner {self.corner}: cannot evaluate {expression!r}") from None
-        try:
-            return walk(tree)
-        except (ArithmeticError, TypeError, ValueError) as error:
-            raise HandcalcError(f"corner {self.corner}: {expression!r}: {error}") from None
-
-
-def read_kit_file(kit: Kit, path: Path, lines: list[tuple[int, str]]) -> None:
-    name = str(path.relative_to(kit.library.parent)) if path.is_relative_to(kit.library.parent) else path.name
-    subckt = None
-    for number, line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1:
-            subckt = words[1]
-            kit.subckts[subckt] = (None, [])
-        elif keyword == ".ends":
-            subckt = None
-        elif keyword == ".param" and subckt is None:
-            for key, value in ASSIGNMENT.findall(line[len(words[0]):]):
-                kit.params[key.lower()] = value
-        elif keyword == ".model" and len(words) > 2:
-            body = line.split(None, 3)[3] if len(words) > 3 else ""
-            values = {key.lower(): value for key, value in ASSIGNMENT.findall(body.replace("(", " ").replace(")", " "))}
-            card = Card(words[1], name, number, values)
-            (kit.subckts[subckt][1] if subckt else kit.cards).append(card)
-        elif keyword.startswith("m") and subckt is not None and len(words) > 5:
-            called, cards = kit.subckts[subckt]
-            if called is None:
-                kit.subckts[subckt] = (words[5], cards)
-
-
-@lru_cache(maxsize=8)
-def load_kit(library: Path, corner: str) -> Kit:
-    """Parameters and cards of one corner: the section and the files it includes."""
-    try:
-        section = corner_lines(library, corner)
-    except SizeError as error:
-        raise HandcalcError(str(error)) from None
-    kit = Kit(library, corner)
-    for number, line in spice_lines("\n".join(section)):
-        words = line.split()
-        if words[0].lower() == ".include":
-            path = library.parent / words[1].strip("'\"")
-            if not path.is_file():
-                raise HandcalcError(f"{library.name}: section {corner} includes a missing file {words[1]}")
-            read_kit_file(kit, path, spice_lines(path.read_text(errors="replace")))
-        elif words[0].lower() == ".lib":
-            raise HandcalcError(f"{library.name}: section {corner} calls another section, not handled")
-        else:
-            read_kit_file(kit, library, [(number, line)])
-    return kit
-
-
-def model_cards(kit: Kit, model: str) -> tuple[str, list[Card]]:
-    """The MOSFET model a device calls and every card of its bins."""
-    if model in kit.subckts:
-        called, cards = kit.subckts[model]
-        if called is None:
-            raise HandcalcError(f"corner {kit.corner}: subcircuit {model} calls no MOSFET")
-        cards = cards + kit.cards
-    else:
-        called, cards = model, kit.cards
-    family = [card for card in cards if card.name.lower().rsplit(".", 1)[0] == called.lower()]
-    if not family:
-        raise HandcalcError(f"corner {kit.corner}: no model cards for {model}")
-    return called, family
-
-
-def bin_card(kit: Kit, model: str, width: float, length: float) -> tuple[Card, list[str]]:
-    """The card ngspice bins a device into, from the drawn W and L in um.
-
-    A size on the edge between two bins is held by both. ngspice's pick
-    between them depends on its compatibility mode, so the edge is accepted
-    only when the two cards agree on every value the hand sum reads.
-    """
-    called, family = model_cards(kit, model)
-
-    held = []
-    for card in family:
-        try:
-            limits = [kit.value(card.values[key]) for key in ("lmin", "lmax", "wmin", "wmax")]
-        except KeyError:
-            if card.name.lower() == called.lower():
-                held.append(card)
-            continue
-        tolerance = 1e-9 * MICRON
-        lmin, lmax, wmin, wmax = limits
-        if (lmin - tolerance <= length * MICRON <= lmax + tolerance
-                and wmin - tolerance <= width * MICRON <= wmax + tolerance):
-            held.append(card)
-    if not held:
-        raise HandcalcError(f"corner {kit.corner}: no bin of {model} holds W={width:g} L={length:g}")
-
-    first = held[0]
-    for other in held[1:]:
-        for key in CARD_KEYS:
-            if first.values.get(key) != other.values.get(key):
-                raise HandcalcError(f"corner {kit.corner}: {model} W={width:g} L={length:g} sits on the "
-                                    f"edge of {first.name} and {other.name}, which differ in {key}")
-    return first, [card.name for card in held[1:]]
 
 
 # ------------------------------------------------------------------------------
@@ -300,7 +98,7 @@ def input_cap_parts(extracted_netlist: str | Path, pin: str = "A", corner: str =
         raise HandcalcError(f"{path}: missing")
     try:
         kit_path = model_library(library)
-    except SizeError as error:
+    except ModelError as error:
         raise HandcalcError(str(error)) from None
     # '=' split off its neighbours so that "w = 1" reads as "w=1"
     text = re.sub(r"\s*=\s*", "=", path.read_text(errors="replace"))
@@ -342,7 +140,11 @@ def input_cap_parts(extracted_netlist: str | Path, pin: str = "A", corner: str =
     if pin not in ports:
         raise HandcalcError(f"{path}: no pin {pin}")
 
-    kit = load_kit(kit_path, corner)
+    try:
+        kit = load_kit(kit_path, corner)
+    except ModelError as error:
+        raise HandcalcError(str(error)) from None
+
     gates = []
     for number, (name, drain, gate, source, _body, model), values in devices:
         if base_net(gate) != pin:
@@ -356,11 +158,16 @@ def input_cap_parts(extracted_netlist: str | Path, pin: str = "A", corner: str =
         if fingers != 1:
             raise HandcalcError(f"{path}:{number}: nf={fingers:g} not handled, one finger a device")
 
-        card, edge = bin_card(kit, model, width, length)
+        try:
+            card, edge = bin_card(kit, model, width, length, CARD_KEYS)
+        except ModelError as error:
+            raise HandcalcError(str(error)) from None
         try:
             toxe, epsrox, cgso, cgdo = (kit.value(card.values[key]) for key in CARD_KEYS)
         except KeyError as error:
             raise HandcalcError(f"{card.file}: card {card.name} has no {error.args[0]}") from None
+        except ModelError as error:
+            raise HandcalcError(str(error)) from None
 
         # Extraction names drain and source in no particular order, so the
         # overlap on the side that is not a supply is the one doubled.

@@ -19,11 +19,11 @@ from pathlib import Path
 from undel import cells
 from undel.cell import CellError
 from undel.files import write_atomic
+from undel.models import (LIBRARY, MICRON, Bin, ModelError, corner_lines, load_kit, model_bins,
+                          model_library)
 
-LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
-SUPPLY  = 1.8
-MICRON  = 1e-6
-EDGE    = 1e-9   # m, distance from a shared bin limit that counts as on it
+SUPPLY = 1.8
+EDGE   = 1e-9   # m, distance from a shared bin limit that counts as on it
 
 
 class SizeError(Exception):
@@ -41,71 +41,8 @@ class Size:
 
 
 # ------------------------------------------------------------------------------
-# Model library
-# ------------------------------------------------------------------------------
-
-def model_library(library: str | Path | None = None) -> Path:
-    """The combined model library, by default the one under $PDK_ROOT."""
-    if library is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise SizeError("PDK_ROOT is not set")
-        library = Path(root) / LIBRARY
-    library = Path(library)
-    if not library.is_file():
-        raise SizeError(f"model library missing: {library}")
-    return library
-
-
-def corner_lines(library: Path, corner: str) -> list[str]:
-    """Lines of the library's .lib section for one corner."""
-    inside = False
-    lines = []
-    for line in library.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".lib" and words[1] == corner:
-            inside = True
-            continue
-        if inside and len(words) >= 1 and words[0].lower() == ".endl":
-            return lines
-        if inside:
-            lines.append(line)
-    if inside:
-        raise SizeError(f"{library.name}: section {corner} has no .endl")
-    raise SizeError(f"{library.name}: no corner {corner!r}")
-
-
-# ------------------------------------------------------------------------------
 # Bin edges
 # ------------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Bin:
-    card: str
-    lmin: float
-    lmax: float
-    wmin: float
-    wmax: float
-
-
-def model_bins(kit, model: str) -> list[Bin]:
-    """Bin limits in m of every card that ngspice can pick for a model."""
-    from undel.handcalc import HandcalcError, model_cards
-    try:
-        _, family = model_cards(kit, model)
-    except HandcalcError as error:
-        raise SizeError(str(error)) from None
-
-    bins = []
-    for card in family:
-        missing = [key for key in ("lmin", "lmax", "wmin", "wmax") if key not in card.values]
-        if missing:
-            raise SizeError(f"{card.file} line {card.line}: card {card.name} of {model} "
-                            f"has no bin limit {', '.join(missing)}")
-        bins.append(Bin(card.name, *(kit.value(card.values[key])
-                                     for key in ("lmin", "lmax", "wmin", "wmax"))))
-    return bins
-
 
 def shared_range(value: float, first: tuple[float, float], second: tuple[float, float]) -> bool:
     """Value within both ranges, which overlap by more than a point."""
@@ -142,15 +79,12 @@ def bin_edges(sizes, corner: str, library: str | Path | None = None) -> dict[Siz
     characterisation and in a later simulation. The cards are read from the
     files that the corner's section includes, and no session is run.
     """
-    # handcalc imports this module, so its card reader is imported here
-    from undel.handcalc import HandcalcError, load_kit
-
-    path = model_library(library)
-    checked = sorted({as_size(item) for item in sizes})
     try:
+        path = model_library(library)
+        checked = sorted({as_size(item) for item in sizes})
         kit = load_kit(path, corner)
         bins = {model: model_bins(kit, model) for model in {size.model for size in checked}}
-    except HandcalcError as error:
+    except ModelError as error:
         raise SizeError(str(error)) from None
     edges = {}
     for size in checked:
@@ -304,8 +238,11 @@ def size_table(sizes, corner: str, folder: str | Path, library: str | Path | Non
     halved. The count of sessions is capped at the number of sizes run plus
     one, and a table left incomplete at the cap raises SizeError.
     """
-    path = model_library(library)
-    corner_lines(path, corner)
+    try:
+        path = model_library(library)
+        corner_lines(path, corner)
+    except ModelError as error:
+        raise SizeError(str(error)) from None
     if library is None and Path(os.environ["PDK_ROOT"]).is_absolute():
         deck_library = f"$PDK_ROOT/{LIBRARY}"
     else:
