@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from undel import cells, delaybench
+from undel.models import spice_number
 from undel.targets import load_targets
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,10 +97,33 @@ def test_window_rows(tmp_path):
 
     step = found["dly_monotonic"]
     assert step["figure"] == "delay.dly_step_ps"
-    assert step["min"] == 0 and "max" not in step
+    assert step["min"] == delaybench.RESOLUTION_PS and "max" not in step
     assert step["unit"] == "ps"
     assert "corners" not in step
     assert "exceed zero on each edge at every corner" in step["about"]
+
+
+def passes_min(figure, row):
+    return figure >= row["min"]
+
+
+@pytest.mark.parametrize("step_ps, passed", [
+    (0.0,                                False),
+    (-0.001,                             False),
+    (delaybench.RESOLUTION_PS - 0.001,   False),
+    (delaybench.RESOLUTION_PS + 0.001,   True),
+    (500.0,                              True),
+])
+def test_step_limit_excludes_zero(tmp_path, step_ps, passed):
+    _, _, rows = generate(tmp_path, TARGETS)
+    assert passes_min(step_ps, spec_rows(rows)["dly_monotonic"]) is passed
+
+
+def test_resolution_is_the_largest_time_step(tmp_path):
+    _, deck, _ = generate(tmp_path, TARGETS)
+    words = re.search(r"(?m)^tran (.*)$", deck.read_text())[1].split()
+    assert len(words) == 4 and words[3] == delaybench.MAX_STEP
+    assert spice_number(words[3]) * 1e12 == pytest.approx(delaybench.RESOLUTION_PS)
 
 
 def test_one_window_has_no_step(tmp_path):

@@ -20,9 +20,10 @@ BENCH = "delay"
 DECK  = "benches/delay.sp"
 STEP  = "dly_step_ps"
 
-START_NS  = 1.0
-SETTLE_NS = 4.0
-MAX_STEP  = "1p"
+START_NS      = 1.0
+SETTLE_NS     = 4.0
+MAX_STEP      = "1p"
+RESOLUTION_PS = 1.0   # ps, meas finds each crossing on a time grid as coarse as MAX_STEP
 
 POWER  = {"VPWR": "vpwr", "VPB": "vpwr"}
 GROUND = {"VGND": "0", "VNB": "0"}
@@ -389,10 +390,11 @@ def rows_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
         lines += row([
             ("name", "dly_monotonic"),
             ("figure", f"{BENCH}.{STEP}"),
-            ("min", 0),
+            ("min", RESOLUTION_PS),
             ("unit", "ps"),
             ("about", "least rise or fall delay step from each delay cell to the next longer one, "
-                      "which the specification asks to exceed zero on each edge at every corner"),
+                      "which the specification asks to exceed zero on each edge at every corner, "
+                      f"so by at least the bench's resolution of {number(RESOLUTION_PS)} ps"),
         ])
     return "\n".join(lines).rstrip("\n") + "\n"
 
