@@ -12,16 +12,19 @@ Undel design review
 
 Undel generates, sizes and characterises clock-path standard cells for
 SKY130, drawn on the 3.33 um row of sky130_fd_sc_hs. The design follows
-Undel architecture, revision 3. Before design work started, that plan and
+Undel architecture, revision 4. Before design work started, that plan and
 the customer's requirements were put through a design review (Design review
 of the architecture), which worked concrete failing cases through the plan
 and recomputed its budgets. Revision 2 took the fixes of DR-01 to DR-11,
-a review of revision 3 added DR-12 to DR-16, and no requirement was eased.
+a review of revision 3 added DR-12 to DR-16, and a review of revision 4
+added DR-17 to DR-21. No requirement was eased.
 
 The findings were found by reading. The design review records that the
-figures of DR-05, DR-07, DR-08 and DR-10 were also checked on this machine
-before the plan was fixed. The figures of the other findings come from
-reading and calculation, and have not been simulated.
+figures of DR-05, DR-07, DR-08, DR-10 and DR-12 were also checked on this
+machine before the plan was fixed, that DR-13 and DR-16 were shown by the
+reader's own runs, and that DR-17, DR-20 and, in part, DR-21 were confirmed
+by runs on hs layouts extracted by Magic. The figures of the other findings
+come from reading and calculation.
 
 2 Parts of the work
 ===================
@@ -66,7 +69,8 @@ parts are listed in the table below.
 3 Findings of the design review
 ===============================
 
-The findings DR-01 to DR-16 are given in the table below with the failing
+The findings DR-01 to DR-16, and DR-18, DR-19 and DR-21 of the review of
+revision 4, are given in the table below with the failing
 case, the fix, the test or run that covers it and the part that carries
 that test.
 
@@ -245,7 +249,11 @@ that test.
      - The 6-site clkbuf_4 moves to part 5 with met1 trunks.
      - lef and drc of undel__clkbuf_4 at 2.88 um
      - 5
-     - open
+     - closed by part 5a: the back end draws the shared rail column, the
+       width step and net_a_b on met1, and the 6-site drawing passed drc,
+       lvs and lef in its sign-off run. It missed the 170 ps target
+       (186.3 ps), so the 7-site drawing of DR-21 ships; the grid's 49
+       points come with part 8
    * - DR-14
      - Across a shared contact column an hvt pfet gate lies 0.28 um from a
        standard one, against 0.36 um that hvtp enclosure and spacing need.
@@ -266,7 +274,9 @@ that test.
      - Router unit tests with the interleaved pair, drc and lvs of
        undel__div2_1
      - 5
-     - open
+     - router part in CI (tests/test_route.py, the interleaved pair with
+       and without its band items); drc and lvs of undel__div2_1 open for
+       part 5b
    * - DR-16
      - liberty-parser reads the platform's 72 MB hs Liberty in about 55 s,
        against 1 minute for the whole Liberty, Verilog, datasheet and
@@ -278,6 +288,56 @@ that test.
      - Measured step time of the comparison and hold-fix landings
      - 7, 9
      - open; the dfrtp_1 excerpt of part 2 is cut this way
+   * - DR-18
+     - At the least contacted pitch two contact columns' li1 strips leave
+       0.26 um against the 0.51 um an li1 branch needs, so a gate pad
+       reaches only the tracks over the band. A flop's clock phases and
+       reset have pads in both latches.
+     - high
+     - The router asks the planner to open a branch channel beside a pad
+       (or to take a split column's strip into the band), the planner
+       widens the gap and plans again, limited by count. The router's
+       tests include the divider's own terminal list.
+     - tests/test_route.py (a pad that needs a branch channel, and the
+       divider's terminal list); tests/test_plan.py (both neighbours of an
+       opened pad 0.34 um away); drc and lvs of undel__div2_1 in part 5b
+     - 5
+     - open: the draft divider's terminal list does not route (listed
+       misses test_divider_terminal_list_routes and
+       test_divider_draft_is_drawn). Split gates put each clock net's pads
+       in a lower and an upper pad row, so each clock net needs two trunks
+       and the latch boundary needs eight against seven tracks and the
+       band row
+   * - DR-19
+     - The DLY4 fault patch is a hunk at the code that joins net mid, and
+       part 5a moves that code, so the patch stops applying and faults
+       fails.
+     - medium
+     - A change that moves the code a patch applies to rewrites the patch
+       in the same commit. A fault that lvs catches rebuilds only the
+       cell's GDS.
+     - faults 1 of 1 in the sign-off run of part 5a, 2 of 2 in part 5b's
+     - 5
+     - closed for the DLY4 fault: the patch now removes the band-row trunk
+       of net mid in the painter, and signoff faults caught it in lvs in
+       the run of make test of part 5a
+   * - DR-21
+     - Zero source resistance leaves undel__inv_2 at 73.6 ps against
+       70 ps, and the hs layouts take 73.4 to 79.3 ps (inv_2) and 175.7 to
+       189.3 ps (clkbuf_4) in the same deck, so the 6-site clkbuf_4 and the
+       3-site inv_2 were likely to miss their targets.
+     - medium
+     - The targets stay. A driver takes another finger, and the sites it
+       needs, only to meet its target, with its area against hs stated.
+     - The delay bench rows target_undel__inv_2 and
+       target_undel__clkbuf_4 in every run, and the table of drawings in
+       part 5a's closing note
+     - 5
+     - closed for both drivers in the sign-off run of part 5a:
+       undel__inv_2 takes a third finger in 4 sites (hs inv_2 has 3) and
+       undel__clkbuf_4 a second input finger in 7 sites (hs clkbuf_4 has
+       6). More output fingers behind one input finger made clkbuf_4
+       slower, not faster. The two-stage grid of part 8 is still open
 
 The sign-off run of part 1 passes lvs on undel__tap_1 with two ports and no
 device. That check does not judge a tap's ties to the wells in its own cell,

@@ -298,22 +298,26 @@ def limits_run(tmp_path, slew_ns: float, capacitance_pf: float) -> subprocess.Co
     return run_openroad(tmp_path, "source.v", body)
 
 
+# The clk port's 0.1 ns is the worst slew of the case, and 12.24 fF the
+# worst net load: a 10 fF output load beside the three-finger undel__inv_2 input
+WORST_LOAD_PF = 0.01224
+
+
 def test_limits_pass_just_inside_both_limits(tmp_path):
-    # The clk port's 0.1 ns and the 10 fF loads are the worst of the case
-    result = limits_run(tmp_path, 0.101, 0.0101)
+    result = limits_run(tmp_path, 0.101, WORST_LOAD_PF + 0.0001)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "undel: repair_design not run" in result.stdout
 
 
 def test_limits_fail_just_past_the_slew_limit(tmp_path):
     # The port is a clock net, which only a propagated clock checks
-    result = limits_run(tmp_path, 0.099, 0.0101)
+    result = limits_run(tmp_path, 0.099, WORST_LOAD_PF + 0.0001)
     assert result.returncode != 0
     assert "FLW-9001" in result.stdout + result.stderr
 
 
 def test_limits_fail_just_past_the_capacitance_limit(tmp_path):
-    result = limits_run(tmp_path, 0.101, 0.0099)
+    result = limits_run(tmp_path, 0.101, WORST_LOAD_PF - 0.0001)
     assert result.returncode != 0
     assert "FLW-9001" in result.stdout + result.stderr
 

@@ -8,7 +8,12 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from undel import cells
 from undel.build import main
+from undel.cell import Cell, Diff, Port
+from undel.cells.stages import LOGIC_SUPPLIES, inverter
+from undel.layout import gdstk_backend
+from undel.layout.terminals import load_cell
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -130,3 +135,60 @@ def test_delay_cell_at_the_hvt_width_limit(tmp_path):
     sizing = delay_sizing(tmp_path, wp_d1=1.12)
     assert main(["cdl", "undel__dly2_1", "--out", str(out), "--sizing", str(sizing)]) == 0
     assert "w=1.12 l=0.27" in out.read_text()
+
+
+# ==============================================================================
+# Layouts the back end refuses
+# ==============================================================================
+
+@pytest.fixture
+def probe_cell(monkeypatch, tmp_path):
+    """Registers a cell under a probe name with an empty size entry."""
+    sizing = tmp_path / "sizing.toml"
+
+    def register(name, builder):
+        monkeypatch.setitem(cells.BUILDERS, name, builder)
+        sizing.write_text(f"[{name}]\nsizes = {{}}\n")
+        return sizing
+    return register
+
+
+def refused_build(tmp_path, capsys, name, sizing):
+    out = tmp_path / "gds" / f"{name}.gds"
+    assert main(["gds", name, "--out", str(out), "--sizing", str(sizing)]) == 1
+    assert not out.exists() and not list(out.parent.glob("*.partial"))
+    return one_error_line(capsys)
+
+
+def probe_inverter(columns=None, strap=False):
+    devices, stage = inverter("0", "A", "Y", 2, 0.42, 0.84, strap=strap)
+    return Cell("undel__probe", [Port("A", "input"), Port("Y", "output")] + LOGIC_SUPPLIES,
+                devices, columns or stage, {"Y": "!A"}, ("wn", "wp"))
+
+
+def test_column_plan_that_cannot_be_drawn(tmp_path, capsys, probe_cell):
+    def builder():
+        cell = probe_inverter()
+        cell.columns = cell.columns[:1] + [Diff("Y", "Y")] + cell.columns[1:]
+        return cell
+    line = refused_build(tmp_path, capsys, "undel__probe", probe_cell("undel__probe", builder))
+    assert "undel__probe" in line and "columns 0 and 1" in line
+
+
+def test_net_the_router_cannot_place(tmp_path, capsys, probe_cell):
+    sizing = probe_cell("undel__div2_1", lambda: load_cell(CASES / "div2_columns.py"))
+    line = refused_build(tmp_path, capsys, "undel__div2_1", sizing)
+    assert "undel__div2_1" in line and "net " in line
+
+
+def test_strap_that_cuts_a_pin(tmp_path, capsys, probe_cell, monkeypatch):
+    # a strap drawn over the output column's full height leaves pin Y no crossing
+    real = gdstk_backend.strap_shapes
+
+    def cutting(plan, tech):
+        column = next(column for column in plan.columns if not column.is_gate and column.nets["n"] == "Y")
+        return real(plan, tech) + [("met1", column.x - 0.1, 0.3, column.x + 0.1, 3.0)]
+    monkeypatch.setattr(gdstk_backend, "strap_shapes", cutting)
+    line = refused_build(tmp_path, capsys, "undel__probe",
+                         probe_cell("undel__probe", lambda: probe_inverter(strap=True)))
+    assert "undel__probe" in line and "net Y" in line and "crossing" in line

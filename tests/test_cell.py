@@ -68,8 +68,8 @@ def test_fingers_must_match_columns():
     cell = cells.get("undel__inv_2")
     device = cell.devices[0]
     cell.devices[0] = Device(device.name, device.kind, device.drain, device.gate,
-                             device.source, device.body, device.width, device.length, 3)
-    with pytest.raises(CellError, match="3 fingers but 2"):
+                             device.source, device.body, device.width, device.length, 4)
+    with pytest.raises(CellError, match="4 fingers but 3"):
         cell.check()
 
 

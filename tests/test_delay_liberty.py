@@ -83,8 +83,6 @@ def simulation():
                           cwd=ROOT, capture_output=True, text=True)
 
 
-@pytest.mark.xfail(strict=True, reason="signoff sim exits 1 while target_undel__inv_2 and "
-                   "target_undel__clkbuf_4 are missed at tt, with the figures in signoff/pending")
 def test_simulation_exit_code(simulation):
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
 

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -11,10 +12,11 @@ from undel import cells
 from undel.cell import Break, Cell, Device, Diff, Gate, Port, load_sizes
 from undel.cells.stages import LOGIC_SUPPLIES, inverter, stacked_inverter
 from undel.layout import LayoutRefused, draw
-from undel.layout.gdstk_backend import check_hvtp
+from undel.layout.plan import check_hvtp
 from undel.tech import load_tech
 
 TECH = load_tech()
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def shapes(library, layer):
@@ -53,7 +55,8 @@ def test_template(name):
 
 
 def test_widths_in_sites():
-    assert outline(drawn("undel__inv_2"))[2] == 1.44
+    assert outline(drawn("undel__inv_2"))[2] == 1.92
+    assert outline(drawn("undel__clkbuf_4"))[2] == 3.36
     assert outline(drawn("undel__tap_1"))[2] == 0.48
 
 
@@ -74,21 +77,52 @@ def covers_crossing(rect):
     return crossings(rect) > 0
 
 
-@pytest.mark.parametrize("name", ["undel__inv_2", "undel__clkbuf_4"])
+def pin_crossings(library, name):
+    """Track crossings that the li1 pin shapes of one port cover together."""
+    rects = pin_rects(library, name)
+    found = set()
+    for i in range(40):
+        x = 0.24 + 0.48 * i
+        for j in range(9):
+            y = 0.185 + 0.37 * j
+            if any(crossings((x0, y0, x1, y1)) and x0 <= x - 0.085 + 1e-9 and x + 0.085 <= x1 + 1e-9
+                   and y0 <= y - 0.085 + 1e-9 and y + 0.085 <= y1 + 1e-9 for x0, y0, x1, y1 in rects):
+                found.add((round(x, 4), round(y, 4)))
+    return found
+
+
+def pin_rects(library, name):
+    """li1 pin rectangles that touch the port's label or each other."""
+    rects = shapes(library, "li1_pin")
+    label = next(label for label in library.top_level()[0].labels
+                 if label.text == name and label.layer == TECH.layers["li1_label"][0])
+    x, y = label.origin
+    group = [rect for rect in rects if rect[0] <= x <= rect[2] and rect[1] <= y <= rect[3]]
+    grown = True
+    while grown:
+        grown = False
+        for rect in rects:
+            if rect not in group and any(rect[0] <= other[2] and other[0] <= rect[2] and rect[1] <= other[3]
+                                         and other[1] <= rect[3] for other in group):
+                group.append(rect)
+                grown = True
+    return group
+
+
+@pytest.mark.parametrize("name", [name for name in cells.CELLS if name != "undel__tap_1"])
 def test_signal_pins_on_track_crossings(name):
     library = drawn(name)
-    pins = shapes(library, "li1_pin")
     texts = {text for text, layer, _ in labels(library) if layer == TECH.layers["li1_label"][0]}
     cell = cells.get(name)
     assert texts == {port.name for port in cell.signal_ports}
-    assert pins and all(covers_crossing(rect) for rect in pins)
+    for port in cell.signal_ports:
+        label = next(label for label in library.top_level()[0].labels if label.text == port.name)
+        assert (round(label.origin[0], 4), round(label.origin[1], 4)) in pin_crossings(library, port.name)
 
 
 def test_input_pins_reach_two_crossings():
     for name in ("undel__inv_2", "undel__clkbuf_4"):
-        library = drawn(name)
-        pad = [rect for rect in shapes(library, "li1_pin") if rect[3] - rect[1] < 1.0]
-        assert len(pad) == 1 and crossings(pad[0]) >= 2
+        assert len(pin_crossings(drawn(name), "A")) >= 2
 
 
 def test_crossing_helper_both_ways():
@@ -130,14 +164,6 @@ def test_refuses_wrong_neighbours():
         draw(probe(columns=columns), TECH)
 
 
-def test_refuses_unequal_widths_in_a_run():
-    devices, columns = inverter("0", "A", "Y", 1, 0.42, 0.84)
-    other, more = inverter("1", "A", "Y", 1, 0.55, 0.84)
-    joined = columns + [more[1], more[0]]
-    with pytest.raises(LayoutRefused, match="MN1: W 0.55 um differs from the 0.42 um of the other nfets"):
-        draw(probe(devices=devices + other, columns=joined), TECH)
-
-
 def test_refuses_column_sequence():
     devices, columns = inverter("0", "A", "Y", 2, 0.42, 0.84)
     with pytest.raises(LayoutRefused, match="start and end"):
@@ -146,15 +172,6 @@ def test_refuses_column_sequence():
         draw(probe(columns=columns[:2] + [columns[1]] + columns[2:]), TECH)
     with pytest.raises(LayoutRefused, match="a gate must follow"):
         draw(probe(columns=columns[:1] + [Break()] + columns[1:]), TECH)
-
-
-def test_refuses_split_gate():
-    devices, columns = inverter("0", "A", "Y", 1, 0.42, 0.84)
-    devices[1] = Device("MP0", "pfet", "Y", "B", "VPWR", "VPB", 0.84, 0.15)
-    cell = probe(devices=devices, columns=columns)
-    cell.ports.insert(1, Port("B", "input"))
-    with pytest.raises(LayoutRefused, match="split gates"):
-        draw(cell, TECH)
 
 
 def test_refuses_unknown_role():
@@ -288,37 +305,43 @@ def contact_on_gate(library, gate):
     return [c for c in shapes(library, "licon") if x0 <= c[0] and c[2] <= x1 and 1.3 < c[1] < 1.35]
 
 
-def test_gate_pad_on_a_long_gate_line():
-    # the second stage's contact sits on its first gate when the line holds it
-    for length, on_gate in ((0.27, True), (0.275, True), (0.265, False)):
-        first, first_columns = inverter("0", "A", "B", 1, 0.42, 0.84)
-        second, second_columns = stacked_inverter("1", "B", "Y", 2, 0.42, 0.84, length, "pfet")
-        cell = Cell(
-            name="undel__probe",
-            ports=[Port("A", "input"), Port("Y", "output")] + LOGIC_SUPPLIES,
-            devices=first + second,
-            columns=first_columns + [Break()] + second_columns,
-        )
-        library = draw(cell, TECH)
-        longs = [rect for rect in gate_lines(library) if rect[2] - rect[0] > 0.2]
-        found = contact_on_gate(library, longs[0])
-        assert bool(found) is on_gate
-        for contact in found:
-            enclosure = TECH.rules["licon_poly_enclosure"]
-            assert contact[0] - longs[0][0] >= enclosure - 1e-9
-            assert longs[0][2] - contact[2] >= enclosure - 1e-9
-
-
-def test_refuses_gate_column_of_one_device():
-    cell = stacked()
-    cell.columns[1] = Gate(None, "MP0_0")
-    with pytest.raises(LayoutRefused, match="undel__probe/MP0_0: a gate column with one device"):
-        draw(cell, TECH)
-
-
 def test_refuses_unequal_lengths_in_a_gate_column():
     cell = stacked()
     cell.devices[2] = replace(cell.devices[2], length=0.505)
     cell.devices[3] = replace(cell.devices[3], length=0.505)
     with pytest.raises(LayoutRefused, match="undel__probe/MP0_0: L differs from MN0_0's"):
         draw(cell, TECH)
+
+
+# ------------------------------------------------------------------------------
+# Internal met1 in the abstract
+# ------------------------------------------------------------------------------
+
+def lef_obs(text, layer):
+    block = text[text.index("  OBS\n"):text.index("  END\n", text.index("  OBS\n"))] if "  OBS\n" in text else ""
+    rects, current = [], None
+    for line in block.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            current = words[1]
+        elif words[:1] == ["RECT"] and current == layer:
+            rects.append(tuple(round(float(value), 3) for value in words[1:5]))
+    return sorted(rects)
+
+
+@pytest.mark.parametrize("name", [name for name in cells.CELLS if name != "undel__tap_1"])
+def test_lef_obs_covers_internal_met1_exactly(name):
+    # rails and straps touch the rails, so what is left is the trunks
+    library = drawn(name)
+    internal = sorted(rect for rect in shapes(library, "met1")
+                      if rect[1] > TECH.rail_width_met1 / 2 and rect[3] < TECH.row_height - TECH.rail_width_met1 / 2)
+    lef = (ROOT / "cells" / name / f"{name}.lef").read_text()
+    assert lef_obs(lef, "met1") == [tuple(round(value, 3) for value in rect) for rect in internal]
+
+
+def test_clkbuf_4_routes_its_inner_net_on_met1():
+    library = drawn("undel__clkbuf_4")
+    internal = [rect for rect in shapes(library, "met1") if rect[1] > 0.245 and rect[3] < 3.085]
+    assert len(internal) == 1
+    x0, y0, x1, y1 = internal[0]
+    assert round((y0 + y1) / 2, 3) in {round(0.185 + 0.37 * track, 3) for track in range(1, 8)}

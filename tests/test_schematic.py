@@ -20,8 +20,8 @@ def test_inv_2():
     text = netlist("undel__inv_2")
     assert ".SUBCKT undel__inv_2 A Y VGND VNB VPB VPWR" in text
     assert device_lines(text) == [
-        "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 m=2",
-        "XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 m=2",
+        "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 m=3",
+        "XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 m=3",
     ]
     assert text.rstrip().endswith(".ENDS undel__inv_2")
 

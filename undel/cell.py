@@ -69,6 +69,7 @@ class Diff:
     """Source/drain contact column: net in the nfet row and in the pfet row."""
     n: str | None
     p: str | None
+    strap: bool = False          # met1 over the rail stubs, for a lower source resistance
 
 
 @dataclass(frozen=True)

@@ -16,7 +16,7 @@ module undel__dly2_1 (A, X, VGND, VNB, VPB, VPWR);
     assign X = A;
 
     specify
-        (A => X) = (0.585, 0.609);
+        (A => X) = (0.582, 0.607);
     endspecify
 endmodule
 

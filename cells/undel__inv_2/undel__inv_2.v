@@ -16,7 +16,7 @@ module undel__inv_2 (A, Y, VGND, VNB, VPB, VPWR);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.075, 0.067);
+        (A => Y) = (0.066, 0.060);
     endspecify
 endmodule
 

@@ -8,7 +8,8 @@ from undel.cells.stages import LOGIC_SUPPLIES, inverter
 
 
 def build() -> Cell:
-    devices, columns = inverter("0", "A", "Y", 2, "wn", "wp")
+    # Three fingers: two missed the 70 ps target at 10 fF even with strapped sources
+    devices, columns = inverter("0", "A", "Y", 3, "wn", "wp", strap=True)
     return Cell(
         name="undel__inv_2",
         ports=[Port("A", "input"), Port("Y", "output")] + LOGIC_SUPPLIES,

@@ -13,12 +13,12 @@ LOGIC_SUPPLIES = [
 ]
 
 
-def inverter(tag, input_net, output_net, fingers, wn, wp, length=0.15, pfet="pfet"):
+def inverter(tag, input_net, output_net, fingers, wn, wp, length=0.15, pfet="pfet", strap=False):
     """Devices and columns of one inverter stage with rail-side sources first."""
     nfet = Device(f"MN{tag}", "nfet", output_net, input_net, "VGND", "VNB", wn, length, fingers)
     pfet = Device(f"MP{tag}", pfet, output_net, input_net, "VPWR", "VPB", wp, length, fingers)
 
-    rail = Diff("VGND", "VPWR")
+    rail = Diff("VGND", "VPWR", strap)
     out = Diff(output_net, output_net)
     gate = Gate(nfet.name, pfet.name)
     columns = [rail]

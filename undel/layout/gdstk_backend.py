@@ -1,41 +1,21 @@
 # ------------------------------------------------------------------------------
 # gdstk_backend.py
-# Row-template layout drawn with gdstk
+# Row-template layout painted with gdstk
 # ------------------------------------------------------------------------------
 
 from __future__ import annotations
 
-import math
-from dataclasses import dataclass, field
-
 import gdstk
 
-from undel.cell import Break, Cell, Diff, Gate
+from undel.cell import Cell
 from undel.layout import LayoutRefused
+from undel.layout.plan import (BAND, LOWER, MAIN, NDIFF_BOTTOM, NPC_BAND, UPPER, Plan,
+                               contact_stack, crossings, is_split, li1_tracks, make_plan, pad_x,
+                               pin_shapes, reached, signal_tracks, snap, track_y)
+from undel.layout.route import ChannelRequest, RouteRefused, Rules, route
 
-GRID = 0.005
-
-# Vertical plan of a logic cell, um from the cell's bottom edge
-NDIFF_BOTTOM  = 0.275
-PDIFF_TOP     = 3.055
-POLY_CONTACT  = (1.32, 1.49)
-POLY_PAD      = (1.24, 1.57)
-LI_PAD        = (1.21, 1.57)
-PIN_PAD       = (1.21, 1.75)
-LI_LINK       = (1.32, 1.49)
-NPC_BAND      = (1.22, 1.59)
-RAIL_STUB_TOP = 0.96
-RAIL_STUB_BOTTOM = 1.82
-EDGE_CONTACT  = 0.26
-EDGE_POLY     = 0.105
-
-
-def snap(value: float) -> float:
-    return round(round(value / GRID) * GRID, 4)
-
-
-def snap_up(value: float) -> float:
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
+# Plans tried while the router asks for branch channels, beyond the first
+CHANNEL_ROUNDS = 8
 
 
 class Canvas:
@@ -96,430 +76,210 @@ def label_bodies(canvas: Canvas, width: float, tech):
 
 
 # ------------------------------------------------------------------------------
-# Column plan
+# Straps and routes
 # ------------------------------------------------------------------------------
 
-@dataclass
-class Run:
-    diffs: list = field(default_factory=list)   # indices into the column plan
-    gates: list = field(default_factory=list)
-    wn: float | None = None
-    wp: float | None = None
-    pfet_kinds: set = field(default_factory=set)
-
-
-@dataclass
-class Placed:
-    column: object
-    x: float = 0.0
-    length: float = 0.0
-    run: int = 0
-
-
-def plan_columns(cell: Cell) -> tuple[list[Placed], list[Run]]:
-    columns = cell.columns
-    if not columns or not isinstance(columns[0], Diff) or not isinstance(columns[-1], Diff):
-        raise LayoutRefused(f"{cell.name}: columns must start and end with a contact column")
-
-    placed, runs = [], [Run()]
-    previous = None
-    for column in columns:
-        if isinstance(column, Break):
-            if not isinstance(previous, Diff):
-                raise LayoutRefused(f"{cell.name}: a break must follow a contact column")
-            runs.append(Run())
-        elif isinstance(column, Gate):
-            if isinstance(previous, Break):
-                raise LayoutRefused(f"{cell.name}: a gate must follow a contact column or a gate")
-            placed.append(Placed(column, run=len(runs) - 1))
-            runs[-1].gates.append(len(placed) - 1)
-        elif isinstance(column, Diff):
-            if isinstance(previous, Diff):
-                raise LayoutRefused(f"{cell.name}: two contact columns without a gate between")
-            placed.append(Placed(column, run=len(runs) - 1))
-            runs[-1].diffs.append(len(placed) - 1)
-        else:
-            raise LayoutRefused(f"{cell.name}: unknown column {column!r}")
-        previous = column
-
-    # nets beside each gate must be the device's drain and source
-    for index, item in enumerate(placed):
-        column = item.column
-        if not isinstance(column, Gate):
-            continue
-        gate_nets, lengths = set(), set()
-        for row in ("n", "p"):
-            name = getattr(column, row)
-            if name is None:
-                other = column.n or column.p
-                raise LayoutRefused(f"{cell.name}/{other}: a gate column with one device is not drawn by gdstk")
-            device = cell.device(name)
-            if device.is_pfet != (row == "p"):
-                raise LayoutRefused(f"{cell.name}/{name}: {device.model} can't be drawn in the "
-                                    f"{'pfet' if row == 'p' else 'nfet'} row")
-            sides = {side_net(cell, placed, index + step, row, device) for step in (-1, 1)}
-            if sides != {device.drain, device.source}:
-                raise LayoutRefused(f"{cell.name}/{name}: columns beside the gate are not its drain and source")
-            gate_nets.add(device.gate)
-            lengths.add(device.length)
-            run = runs[item.run]
-            width = device.width
-            current = run.wn if row == "n" else run.wp
-            if current is not None and abs(current - width) > 1e-9:
-                raise LayoutRefused(f"{cell.name}/{name}: W {width:g} um differs from the {current:g} um "
-                                    f"of the other {row}fets in its diffusion run")
-            if row == "n":
-                run.wn = width
-            else:
-                run.wp = width
-                kinds = run.pfet_kinds
-                kinds.add(device.kind)
-                if len(kinds) > 1:
-                    # hvtp must stay 0.18 um off a standard pfet gate, and a shared
-                    # contact column leaves only 0.28 um between the two gates
-                    raise LayoutRefused(f"{cell.name}/{name}: {' and '.join(sorted(kinds))} in one "
-                                        "diffusion run; pull-ups of different types need a break")
-        if len(gate_nets) != 1:
-            raise LayoutRefused(f"{cell.name}/{column.p}: split gates are not drawn by gdstk")
-        if len(lengths) != 1:
-            raise LayoutRefused(f"{cell.name}/{column.p}: L differs from {column.n}'s in one gate column")
-        item.length = lengths.pop()
-
-    for run in runs:
-        if not run.gates:
-            raise LayoutRefused(f"{cell.name}: a diffusion run without a gate")
-    return placed, runs
-
-
-def side_net(cell: Cell, placed: list[Placed], index: int, row: str, device) -> str | None:
-    """Net of one row beside a gate: a contact column's, or the inner node of a stack."""
-    column = placed[index].column
-    if isinstance(column, Diff):
-        return getattr(column, row)
-    neighbour = cell.device(getattr(column, row))
-    shared = {device.drain, device.source} & {neighbour.drain, neighbour.source}
-    if len(shared) != 1:
-        raise LayoutRefused(f"{cell.name}/{device.name}: no single node shared with "
-                            f"{neighbour.name} in its series stack")
-    node = shared.pop()
-    ports = set(cell.port_names)
-    users = [other.name for other in cell.devices if node in (other.drain, other.source, other.gate)]
-    if node in ports or sorted(users) != sorted((device.name, neighbour.name)):
-        raise LayoutRefused(f"{cell.name}/{device.name}: stack node {node} with {neighbour.name} "
-                            "has no contact, so it must join those two devices only")
-    if abs(device.width - neighbour.width) > 1e-9:
-        raise LayoutRefused(f"{cell.name}/{device.name}: W {device.width:g} um differs from "
-                            f"{neighbour.name}'s {neighbour.width:g} um in one series stack")
-    return node
-
-
-def hvtp_top(tech) -> float:
-    """hvtp stops half its spacing inside the cell, so flipped rows keep clear."""
-    return snap(tech.row_height - tech.rules["hvtp_space"] / 2)
-
-
-def hvt_pdiff_top(tech) -> float:
-    return snap(hvtp_top(tech) - tech.rules["hvtp_enclosure"])
-
-
-def hvtp_areas(cell: Cell, placed: list[Placed], runs: list[Run], tech) -> list[tuple]:
-    """hvtp over each group of neighbouring hvt runs."""
+def strap_shapes(plan: Plan, tech) -> list[tuple]:
+    """met1 and mcon of each strapped rail column: (layer, x0, y0, x1, y1)."""
     rules = tech.rules
-    enclosure = rules["hvtp_enclosure"]
-    groups = []
-    for index, run in enumerate(runs):
-        if run.pfet_kinds != {"pfet_hvt"}:
-            continue
-        if groups and groups[-1][-1] == index - 1:
-            groups[-1].append(index)
+    half = rules["mcon_size"] / 2
+    side = half + rules["met1_mcon_enclosure"]
+    end = rules["met1_mcon_enclosure_end"]
+    pitch = rules["mcon_size"] + rules["mcon_space"]
+    first = half + rules["mcon_space"]
+    shapes = []
+    for index, row in plan.straps:
+        column = plan.columns[index]
+        net = column.nets[row]
+        y0, y1 = next((y0, y1) for strip_net, y0, y1 in column.strips if strip_net == net)
+        if row == "n":
+            tops = [first + rules["mcon_size"] + i * pitch for i in range(8)]
+            places = [(top - rules["mcon_size"], top) for top in tops if top <= y1 + 1e-9]
+            metal = (0.0, places[-1][1] + end) if places else None
         else:
-            groups.append([index])
-
-    areas = []
-    for group in groups:
-        members = [runs[index] for index in group]
-        areas.append((snap(members[0].left - enclosure),
-                      snap(min(run.p_bottom for run in members) - enclosure),
-                      snap(members[-1].right + enclosure),
-                      hvtp_top(tech)))
-    return check_hvtp(cell, areas, standard_gates(cell, placed, runs), rules)
-
-
-def standard_gates(cell: Cell, placed: list[Placed], runs: list[Run]) -> list[tuple]:
-    """Gate areas of the pfets that hvtp must keep clear of."""
-    gates = []
-    for item in placed:
-        if isinstance(item.column, Gate) and cell.device(item.column.p).kind != "pfet_hvt":
-            run = runs[item.run]
-            gates.append((item.column.p, item.x - item.length / 2, run.p_bottom,
-                          item.x + item.length / 2, run.p_top))
-    return gates
+            bottoms = [tech.row_height - first - rules["mcon_size"] - i * pitch for i in range(8)]
+            places = [(bottom, bottom + rules["mcon_size"]) for bottom in bottoms if bottom >= y0 - 1e-9]
+            metal = (places[-1][0] - end, tech.row_height) if places else None
+        if not places:
+            raise LayoutRefused(f"{plan.cell.name}: no room for a strap mcon in column {index}")
+        for m0, m1 in places:
+            shapes.append(("mcon", column.x - half, m0, column.x + half, m1))
+        shapes.append(("met1", column.x - side, metal[0], column.x + side, metal[1]))
+    return shapes
 
 
-def check_hvtp(cell: Cell, areas: list[tuple], gates: list[tuple], rules) -> list[tuple]:
-    for x0, y0, x1, y1 in areas:
-        if x1 - x0 < rules["hvtp_width"] - 1e-9 or y1 - y0 < rules["hvtp_width"] - 1e-9:
-            raise LayoutRefused(f"{cell.name}: hvtp at x = {x0:g} um narrower than {rules['hvtp_width']:g} um")
-    for first, second in zip(areas, areas[1:]):
-        if second[0] - first[2] < rules["hvtp_space"] - 1e-9:
-            raise LayoutRefused(f"{cell.name}: hvtp areas {second[0] - first[2]:g} um apart, "
-                                f"under {rules['hvtp_space']:g} um")
-    for name, g0, gy0, g1, gy1 in gates:
-        for x0, y0, x1, y1 in areas:
-            gap_x = max(x0 - g1, g0 - x1)
-            gap_y = max(y0 - gy1, gy0 - y1)
-            if max(gap_x, gap_y) < rules["hvtp_gate_space"] - 1e-9:
-                raise LayoutRefused(f"{cell.name}/{name}: standard pfet gate {max(gap_x, gap_y):g} um "
-                                    f"from hvtp, under {rules['hvtp_gate_space']:g} um")
-    return areas
+def track_spans(shapes: list[tuple], tech) -> list[tuple]:
+    """met1 tracks that fixed met1 shapes cover: (track, x0, x1, net)."""
+    half = tech.rules["mcon_size"] / 2 + tech.rules["met1_mcon_enclosure"]
+    gap = tech.rules["met1_space"]
+    spans = []
+    for layer, x0, y0, x1, y1 in shapes:
+        if layer != "met1":
+            continue
+        for index in signal_tracks(tech):
+            y = track_y(tech, index)
+            if y0 < y + half + gap - 1e-9 and y1 > y - half - gap + 1e-9:
+                spans.append((index, round(x0, 4), round(x1, 4), "rail"))
+    return spans
 
 
-def gate_net(cell: Cell, column: Gate) -> str:
-    return cell.device(column.n).gate
-
-
-def strip_net(column: Diff) -> str | None:
-    """Net of a contact column joined across the rows, or None for rail columns."""
-    if column.n == "VGND" and column.p == "VPWR":
-        return None
-    if column.n != column.p:
-        raise LayoutRefused(f"contact column {column.n}/{column.p}: only rail or joined columns are drawn")
-    return column.n
-
-
-def place_columns(cell: Cell, placed: list[Placed], tech) -> float:
+def route_rules(tech) -> Rules:
     rules = tech.rules
-    contact = rules["licon_size"] / 2
-    to_gate = contact + rules["licon_gate_space"]
-    end = contact + rules["licon_diff_enclosure"]
-    outputs = {port.name for port in cell.ports if port.direction == "output"}
+    end = rules["mcon_size"] / 2 + rules["met1_mcon_enclosure_end"]
+    return Rules(li1_gap=rules["li1_space"], met1_gap=rules["met1_space"], met1_end=end,
+                 access=end + rules["met1_space"])
 
-    x = EDGE_CONTACT
-    for index, item in enumerate(placed):
-        if index == 0:
-            item.x = x
+
+def routed_plan(cell: Cell, tech):
+    """Plan and route, opening branch channels for as long as the router asks."""
+    channels = set()
+    for _ in range(CHANNEL_ROUNDS + 1):
+        plan = make_plan(cell, tech, channels)
+        straps = strap_shapes(plan, tech)
+        shapes = pin_shapes(cell, plan.columns, plan.pads, plan.extensions)
+        pins = {net: crossings(places, tech, plan.width) for net, places in shapes.items()}
+        try:
+            trunks = route(plan.terminals, plan.band, pins, signal_tracks(tech),
+                           reached(tech, *BAND), li1_tracks(tech, plan.width), route_rules(tech),
+                           track_spans(straps, tech), tech.rules["mcon_size"] / 2)
+        except ChannelRequest as request:
+            fresh = set(request.keys) - channels
+            if not fresh:
+                raise LayoutRefused(f"{cell.name}: {request}") from None
+            channels |= fresh
             continue
-        previous = placed[index - 1]
-        if isinstance(item.column, Gate):
-            # the gate's edges sit on the grid, so an odd length leaves its centre between
-            if isinstance(previous.column, Gate):
-                edge = snap_up(previous.x + previous.length / 2 + rules["poly_space"])
-            else:
-                edge = snap_up(previous.x + to_gate)
-            item.x = round(edge + item.length / 2, 6)
-        else:
-            if item.run != previous.run:
-                item.x = snap_up(previous.x + 2 * end + rules["diff_space"])
-            else:
-                item.x = snap_up(previous.x + previous.length / 2 + to_gate)
-            if strip_net(item.column) in outputs:
-                pitch, offset = tech.li1_pitch, tech.li1_offset
-                track = offset + pitch * math.ceil((item.x - offset) / pitch - 1e-6)
-                item.x = snap(track)
-                if item.run == previous.run and isinstance(placed[index - 2].column, Diff):
-                    middle = (placed[index - 2].x + item.x) / 2
-                    edge = snap(middle - previous.length / 2)
-                    previous.x = round(edge + previous.length / 2, 6)
-
-    last = placed[-1].x + end + rules["diff_space"] / 2
-    sites = math.ceil(last / tech.site_width - 1e-6)
-    return round(sites * tech.site_width, 4)
+        except RouteRefused as error:
+            raise LayoutRefused(f"{cell.name}: {error}") from None
+        return plan, trunks, straps, shapes
+    raise LayoutRefused(f"{cell.name}: still asking for branch channels after {CHANNEL_ROUNDS} plans")
 
 
 # ------------------------------------------------------------------------------
 # Logic cell
 # ------------------------------------------------------------------------------
 
-def contact_stack(bottom: float, top: float, size: float, space: float, from_top=False):
-    """Contacts of one column between two limits, packed from one end."""
-    count = int((top - bottom + space) / (size + space) + 1e-6)
-    if count < 1:
-        return []
-    if from_top:
-        return [(top - size - i * (size + space), top - i * (size + space)) for i in range(count)][::-1]
-    return [(bottom + i * (size + space), bottom + size + i * (size + space)) for i in range(count)]
-
-
 def draw_logic(cell: Cell, tech) -> gdstk.Library:
     rules = tech.rules
-    placed, runs = plan_columns(cell)
-    width = place_columns(cell, placed, tech)
+    plan, trunks, straps, pin_li1 = routed_plan(cell, tech)
+    columns, width = plan.columns, plan.width
     canvas = Canvas(cell.name, tech)
     draw_template(canvas, width, tech)
     label_bodies(canvas, width, tech)
 
-    size = rules["licon_size"]
-    space = rules["licon_space"]
-    end = size / 2 + rules["licon_diff_enclosure"]
-    end_y = rules["licon_diff_enclosure_end"]
-    li_end = rules["li1_licon_enclosure_end"]
-    half = size / 2
+    half = rules["licon_size"] / 2
     li_half = rules["li1_width"] / 2
-    poly_end = rules["poly_endcap"]
+    poly_half = half + rules["licon_poly_enclosure"]
+    endcap = rules["poly_endcap"]
+    mcon_half = rules["mcon_size"] / 2
 
-    # diffusion runs
-    for run in runs:
-        left = placed[run.diffs[0]].x - end
-        right = placed[run.diffs[-1]].x + end
-        if run.wn + NDIFF_BOTTOM > POLY_CONTACT[0] - rules["licon_poly_diff_space"] + 1e-9:
-            raise LayoutRefused(f"{cell.name}/{placed[run.gates[0]].column.n}: nfet width {run.wn} um "
-                                "exceeds the row")
-        run.p_top = hvt_pdiff_top(tech) if run.pfet_kinds == {"pfet_hvt"} else PDIFF_TOP
-        if run.p_top - run.wp < tech.nwell_bottom + rules["nwell_pdiff_enclosure"] - 1e-9:
-            raise LayoutRefused(f"{cell.name}/{placed[run.gates[0]].column.p}: pfet width {run.wp} um "
-                                "exceeds the row")
-        run.n_top = snap(NDIFF_BOTTOM + run.wn)
-        run.p_bottom = snap(run.p_top - run.wp)
-        run.left, run.right = left, right
-        canvas.rect("diff", left, NDIFF_BOTTOM, right, run.n_top)
-        canvas.rect("diff", left, run.p_bottom, right, run.p_top)
+    for rect in plan.diffusion:
+        canvas.rect("diff", *rect)
+    for rect in plan.hvtp:
+        canvas.rect("hvtp", *rect)
 
-    for x0, y0, x1, y1 in hvtp_areas(cell, placed, runs, tech):
-        canvas.rect("hvtp", x0, y0, x1, y1)
+    # gate lines
+    pads_at = {}
+    for pad in plan.pads:
+        for index in pad.gates:
+            pads_at.setdefault(index, []).append(pad)
+    for column in columns:
+        if not column.is_gate:
+            continue
+        gate0, gate1 = column.x - column.length / 2, column.x + column.length / 2
+        if len(column.devices) == 2 and not is_split(column):
+            canvas.rect("poly", gate0, NDIFF_BOTTOM - endcap, gate1, column.top["p"] + endcap)
+            continue
+        for row, device in column.devices.items():
+            pad = next(pad for pad in pads_at[column.index]
+                       if not is_split(column) or pad.row is (LOWER if row == "n" else UPPER))
+            if row == "n":
+                canvas.rect("poly", gate0, NDIFF_BOTTOM - endcap, gate1, pad.row.poly[1])
+            else:
+                canvas.rect("poly", gate0, pad.row.poly[0], gate1, column.top["p"] + endcap)
 
-    # gates
-    for item in placed:
-        if isinstance(item.column, Gate):
-            half_length = item.length / 2
-            canvas.rect("poly", item.x - half_length, NDIFF_BOTTOM - poly_end,
-                        item.x + half_length, PDIFF_TOP + poly_end)
+    # pads, and the bar that joins a group's gates to its pad
+    npc = [NPC_BAND]
+    for pad in plan.pads:
+        x = pad_x(columns, pad)
+        row = pad.row
+        gates = [columns[index] for index in pad.gates]
+        bar0 = min([x - poly_half] + [g.x - g.length / 2 for g in gates])
+        bar1 = max([x + poly_half] + [g.x + g.length / 2 for g in gates])
+        canvas.rect("poly", bar0, row.poly[0], bar1, row.poly[1])
+        canvas.rect("licon", x - half, row.licon[0], x + half, row.licon[1])
+        canvas.rect("li1", x - li_half, row.li1[0], x + li_half, row.li1[1])
+        if row is not MAIN:
+            npc.append((row.licon[0] - rules["npc_licon_enclosure"], row.licon[1] + rules["npc_licon_enclosure"],
+                        x - half - rules["npc_licon_enclosure"], x + half + rules["npc_licon_enclosure"]))
+    canvas.rect("npc", 0, NPC_BAND[0], width, NPC_BAND[1])
+    for y0, y1, x0, x1 in merged_npc(npc[1:], rules):
+        canvas.rect("npc", x0, y0, x1, y1)
 
     # contact columns
-    band = []          # li1 in the middle band: (x0, x1, net)
-    strips = {}
-    for index in (i for run in runs for i in run.diffs):
-        item = placed[index]
-        run = runs[item.run]
-        net = strip_net(item.column)
-        x = item.x
-        n_low, n_high = NDIFF_BOTTOM + end_y, run.n_top - end_y
-        p_low, p_high = run.p_bottom + end_y, run.p_top - end_y
-        if net is None:
-            n_high = min(n_high, RAIL_STUB_TOP - li_end)
-            p_low = max(p_low, RAIL_STUB_BOTTOM + li_end)
-        n_contacts = contact_stack(n_low, n_high, size, space)
-        p_contacts = contact_stack(p_low, p_high, size, space, from_top=True)
-        if not n_contacts or not p_contacts:
-            raise LayoutRefused(f"{cell.name}: no room for a contact at x = {x}")
-        for y0, y1 in n_contacts + p_contacts:
-            canvas.rect("licon", x - half, y0, x + half, y1)
-        n_li = (n_contacts[0][0] - li_end, n_contacts[-1][1] + li_end)
-        p_li = (p_contacts[0][0] - li_end, p_contacts[-1][1] + li_end)
-        if net is None:
-            canvas.rect("li1", x - li_half, 0, x + li_half, n_li[1])
-            canvas.rect("li1", x - li_half, p_li[0], x + li_half, tech.row_height)
-        else:
-            canvas.rect("li1", x - li_half, n_li[0], x + li_half, p_li[1])
-            band.append((x - li_half, x + li_half, net))
-            strips.setdefault(net, []).append((x, (x - li_half, n_li[0], x + li_half, p_li[1])))
-
-    # joined strips of one net
-    for net, members in strips.items():
-        if len(members) < 2:
+    for column in columns:
+        if column.is_gate:
             continue
-        x0 = members[0][0] - li_half
-        x1 = members[-1][0] + li_half
-        for other0, other1, other in band:
-            if other != net and other1 > x0 and other0 < x1:
-                raise LayoutRefused(f"{cell.name}: net {net} can't be joined past {other}")
-        canvas.rect("li1", x0, LI_LINK[0], x1, LI_LINK[1])
-        band.append((x0, x1, net))
+        for y0, y1 in column.contacts.get("n", []) + column.contacts.get("p", []):
+            canvas.rect("licon", column.x - half, y0, column.x + half, y1)
+        for net, y0, y1 in column.strips:
+            canvas.rect("li1", column.x - li_half, y0, column.x + li_half, y1)
 
-    # gate nets: poly bar, contact and li1 pad
-    canvas.rect("npc", 0, NPC_BAND[0], width, NPC_BAND[1])
-    gates_of = {}
-    for item in placed:
-        if isinstance(item.column, Gate):
-            gates_of.setdefault(gate_net(cell, item.column), []).append(item)
-    inputs = {port.name for port in cell.ports if port.direction == "input"}
-    poly_half = half + rules["licon_poly_enclosure"]
-    bars = []
-    pins = {}
-    for net, gates in gates_of.items():
-        low = min(g.x - g.length / 2 for g in gates)
-        high = max(g.x + g.length / 2 for g in gates)
-        if net in inputs:
-            x = pin_track(cell, net, low, band, tech)
-            pad = (x - li_half, PIN_PAD[0], x + li_half, PIN_PAD[1])
-            canvas.rect("li1", *pad)
-            band.append((pad[0], pad[2], net))
-            pins[net] = (x, pad)
-        elif net in strips:
-            strip_x = strips[net][-1][0]
-            side = 1 if low > strip_x else -1
-            nearest = min(gates, key=lambda gate: abs(gate.x - strip_x))
-            if nearest.length >= 2 * poly_half - 1e-9:
-                # a long gate holds the contact on its own line
-                x = round(math.floor(nearest.x / GRID + 1e-6) * GRID, 4)
-            else:
-                # poly pad clears the gate on the strip's far side
-                offset = rules["poly_space"] + poly_half - half - rules["licon_gate_space"]
-                x = snap(strip_x + side * offset)
-            x0, x1 = sorted((strip_x - side * li_half, x + side * li_half))
-            canvas.rect("li1", x0, LI_PAD[0], x1, LI_PAD[1])
-            band.append((x0, x1, net))
-        else:
-            raise LayoutRefused(f"{cell.name}: gate net {net} is neither an input nor a joined column")
-        bar0 = min(low, x - poly_half)
-        bar1 = max(high, x + poly_half)
-        if bar0 < EDGE_POLY - 1e-9 or bar1 > width - EDGE_POLY + 1e-9:
-            raise LayoutRefused(f"{cell.name}: poly of {net} too near the cell edge")
-        for other0, other1, other in bars:
-            if bar1 + rules["poly_space"] > other0 + 1e-9 and bar0 - rules["poly_space"] < other1 - 1e-9:
-                raise LayoutRefused(f"{cell.name}: poly of {net} meets poly of {other}")
-        for item in placed:
-            if isinstance(item.column, Gate) and gate_net(cell, item.column) != net:
-                edge0, edge1 = item.x - item.length / 2, item.x + item.length / 2
-                if bar1 + rules["poly_space"] > edge0 + 1e-9 and bar0 - rules["poly_space"] < edge1 - 1e-9:
-                    raise LayoutRefused(f"{cell.name}: poly of {net} meets a gate of another net")
-        bars.append((bar0, bar1, net))
-        canvas.rect("poly", bar0, POLY_PAD[0], bar1, POLY_PAD[1])
-        canvas.rect("licon", x - half, POLY_CONTACT[0], x + half, POLY_CONTACT[1])
+    # pin extensions, trunks and branches
+    for x0, x1, net, y0, y1 in plan.extensions:
+        canvas.rect("li1", x0, y0, x1, y1)
+    met1 = []
+    for trunk in trunks:
+        if trunk.layer == "li1":
+            canvas.rect("li1", trunk.x0, BAND[0], trunk.x1, BAND[1])
+            continue
+        y = track_y(tech, trunk.track)
+        enclosure = rules["met1_mcon_enclosure"]
+        canvas.rect("met1", trunk.x0, y - mcon_half - enclosure, trunk.x1, y + mcon_half + enclosure)
+        met1.append((trunk.x0, trunk.x1, trunk.track))
+        for x in trunk.taps:
+            canvas.rect("mcon", x - mcon_half, y - mcon_half, x + mcon_half, y + mcon_half)
+            for pad in plan.pads:
+                if pad.net == trunk.net and pad.channel and abs(pad_x(columns, pad) - x) < 1e-6:
+                    low = min(pad.row.li1[0], y - mcon_half)
+                    high = max(pad.row.li1[1], y + mcon_half)
+                    canvas.rect("li1", x - li_half, low, x + li_half, high)
+    for layer, x0, y0, x1, y1 in straps:
+        canvas.rect(layer, x0, y0, x1, y1)
 
-    check_band(cell, band, rules)
-
-    # signal pins
-    crossing = tech.met1_offset + tech.met1_pitch * 3
+    # signal pins, each labelled at a crossing that no internal met1 covers
+    blocked = met1 + [(x0, x1, track) for track, x0, x1, _ in track_spans(straps, tech)]
+    access = route_rules(tech).access
     for port in cell.signal_ports:
-        if port.name in pins:
-            x, pad = pins[port.name]
-            canvas.rect("li1_pin", *pad)
-            canvas.label("li1_label", port.name, x, crossing)
-        elif port.name in strips:
-            x, rect = strips[port.name][0]
-            canvas.rect("li1_pin", *rect)
-            canvas.label("li1_label", port.name, x, crossing)
-            for x, rect in strips[port.name][1:]:
-                canvas.rect("li1_pin", *rect)
-        else:
+        shapes = list(pin_li1[port.name])
+        shapes += [(t.x0, BAND[0], t.x1, BAND[1]) for t in trunks if t.net == port.name and t.layer == "li1"]
+        if not shapes:
             raise LayoutRefused(f"{cell.name}: port {port.name} has no pin shape")
+        free = [(x, index) for x, index in crossings(shapes, tech, width)
+                if not any(x0 < x + access and x1 > x - access and track == index
+                           for x0, x1, track in blocked)]
+        if not free:
+            raise LayoutRefused(f"{cell.name}: pin {port.name} has no met1 track crossing free")
+        for rect in shapes:
+            canvas.rect("li1_pin", *rect)
+        x, index = free[0]
+        canvas.label("li1_label", port.name, x, track_y(tech, index))
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(canvas.cell)
     return library
 
 
-def pin_track(cell: Cell, net: str, first_gate: float, band, tech) -> float:
-    """Nearest li1 track left of the net's first gate where its pad fits."""
-    rules = tech.rules
-    half = rules["licon_size"] / 2
-    poly_half = half + rules["licon_poly_enclosure"]
-    li_half = rules["li1_width"] / 2
-    track = tech.li1_offset + tech.li1_pitch * math.floor((first_gate - tech.li1_offset) / tech.li1_pitch)
-    while track - poly_half >= EDGE_POLY - 1e-9:
-        clear = all(x1 + rules["li1_space"] <= track - li_half + 1e-9 or
-                    x0 - rules["li1_space"] >= track + li_half - 1e-9 for x0, x1, _ in band)
-        if clear:
-            return snap(track)
-        track -= tech.li1_pitch
-    raise LayoutRefused(f"{cell.name}: no li1 track free for pin {net}")
-
-
-def check_band(cell: Cell, band, rules):
-    ordered = sorted(band)
-    for (a0, a1, net_a), (b0, b1, net_b) in zip(ordered, ordered[1:]):
-        if net_a != net_b and b0 - a1 < rules["li1_space"] - 1e-9:
-            raise LayoutRefused(f"{cell.name}: li1 of {net_a} and {net_b} too close in the middle band")
+def merged_npc(pieces: list[tuple], rules) -> list[tuple]:
+    """npc pieces of split pads, merged where a gap would be under the npc spacing."""
+    space = rules.get("npc_space", 0.27)
+    merged = []
+    for piece in sorted(pieces, key=lambda item: (item[0], item[2])):
+        if merged and merged[-1][0] == piece[0] and piece[2] - merged[-1][3] < space - 1e-9:
+            last = merged[-1]
+            merged[-1] = (last[0], last[1], last[2], max(last[3], piece[3]))
+        else:
+            merged.append(piece)
+    return merged
 
 
 # ------------------------------------------------------------------------------

@@ -60,19 +60,42 @@ back end, which stays behind the same `draw(cell, tech)` interface.
 
 The library holds the cells below at this stage.
 
-| Cell            | Function        | Pins                          | Sites | Nearest hs cell |
-|-----------------|-----------------|-------------------------------|-------|-----------------|
-| undel__inv_2    | Y = !A          | A, Y, VGND, VNB, VPB, VPWR    | 3     | inv_2           |
-| undel__clkbuf_4 | X = A           | A, X, VGND, VNB, VPB, VPWR    | 7     | clkbuf_4        |
-| undel__dly2_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 12    | dlygate4sd2_1   |
-| undel__dly4_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 14    | dlygate4sd3_1   |
-| undel__tap_1    | well tap        | VGND, VPWR                    | 1     | tapvpwrvgnd_1   |
+| Cell            | Function        | Pins                          | Sites | Nearest hs cell | hs sites |
+|-----------------|-----------------|-------------------------------|-------|-----------------|----------|
+| undel__inv_2    | Y = !A          | A, Y, VGND, VNB, VPB, VPWR    | 4     | inv_2           | 3        |
+| undel__clkbuf_4 | X = A           | A, X, VGND, VNB, VPB, VPWR    | 7     | clkbuf_4        | 6        |
+| undel__dly2_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 11    | dlygate4sd2_1   | 8        |
+| undel__dly4_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 13    | dlygate4sd3_1   | 8        |
+| undel__tap_1    | well tap        | VGND, VPWR                    | 1     | tapvpwrvgnd_1   | 1        |
 
 Device sizes are in `spec/sizing.toml`. They are starting values until the
-sizing loop has run, and the inv_2 nfet was narrowed by hand toward its delay
-target. The nfets are the regular-threshold nfet_01v8, whereas
+sizing loop has run. The nfets are the regular-threshold nfet_01v8, whereas
 the hs cells use the low-threshold nfet, so delay and leakage comparisons with
 hs carry that difference.
+
+### 3.1 Drivers
+
+Each driver takes the fingers and sites it needs to meet its target, and no
+more. The figures below are from the delay bench of `signoff run
+signoff/undel.toml` on the committed views, at 0.1 ns input transition.
+
+| Cell            | Stages and fingers | Load  | Target at tt | Rise, fall at tt   | Slower edge at ss |
+|-----------------|--------------------|-------|--------------|--------------------|-------------------|
+| undel__inv_2    | 1 stage, 3 fingers | 10 fF | 70 ps        | 66.2 ps, 60.1 ps   | 80.9 ps           |
+| undel__clkbuf_4 | 2 and 4 fingers    | 40 fF | 170 ps       | 156.4 ps, 156.1 ps | 205.3 ps          |
+
+Two fingers of undel__inv_2 missed 70 ps even with strapped sources (74.5 ps),
+so the cell takes a third finger and 4 sites, one more than hs inv_2. In
+undel__clkbuf_4 the two stages share a rail column, where the diffusion
+steps from the input fingers' width to the output fingers', and net_a_b
+reaches the output gates on a met1 trunk. With one input finger the cell
+fits the 6 sites of hs clkbuf_4 but took 186.3 ps, and more output fingers
+behind that one input finger only made it slower. A second input finger
+meets the target in 7 sites. The rail columns of both drivers carry met1
+straps, which took 0.5 ps off inv_2 and 1.1 to 1.2 ps off clkbuf_4 in
+characterisation of the extracted drawings.
+
+### 3.2 Delay cells
 
 A delay cell is an input inverter, two delay stages and an output inverter
 of drive 1, each stage in its own diffusion run. A delay stage is an inverter
@@ -80,18 +103,18 @@ whose nfet and pfet are each two devices in series with long channels, and
 whose pull-up is pfet_01v8_hvt under hvtp, because the stage idles between
 clock edges and leaks less that way. Both cells use the same structure and
 differ in channel length, which is kept inside one model bin of the kit.
+The figures below come from the same run at 0.1 ns input transition and 5 fF.
 
 | Cell          | Stack depth | Channel length | Window at tt (faster, slower edge) | Measured at tt (fast, slow) | Slower edge at ss |
 |---------------|-------------|----------------|------------------------------------|-----------------------------|-------------------|
-| undel__dly2_1 | 2           | 0.27 um        | at least 500 ps, at most 650 ps    | 584.7 ps, 608.9 ps          | 930.7 ps          |
-| undel__dly4_1 | 2           | 0.49 um        | at least 1000 ps, at most 1300 ps  | 1165.9 ps, 1197.6 ps        | 1923.2 ps         |
+| undel__dly2_1 | 2           | 0.27 um        | at least 500 ps, at most 650 ps    | 581.9 ps, 606.7 ps          | 926.7 ps          |
+| undel__dly4_1 | 2           | 0.49 um        | at least 1000 ps, at most 1300 ps  | 1160.5 ps, 1192.2 ps        | 1914.0 ps         |
 
-The measured figures above are from the delay bench of `signoff run
-signoff/undel.toml` on the committed views, at 0.1 ns input transition and
-5 fF. The step from DLY2 to DLY4 was 581.3 ps on the nearer edge at tt and
-898.2 ps at ss in the same run. A planted fault,
-`tests/faults/dly4_inner_node_cut.patch`, removes the li1 link between the
-two delay stages of undel__dly4_1, and the sign-off run must catch it in lvs.
+The step from DLY2 to DLY4 was 578.6 ps on the nearer edge at tt and
+893.9 ps at ss, against a limit of 1 ps, the resolution of the bench's time
+step. A planted fault, `tests/faults/dly4_inner_node_cut.patch`, drops the
+li1 trunk that joins the two delay stages of undel__dly4_1, and the sign-off
+run must catch it in lvs.
 
 The inner node of an off series stack drifts for hundreds of nanoseconds
 after each edge, so a delay cell is faster when its input toggles quickly.
@@ -100,18 +123,50 @@ input held for only 3 ns the delays were up to 4 % shorter in one-off
 ngspice runs (design review, case D-4), and both cells stayed in their
 windows.
 
-The gdstk back end lays a series stack as gates 0.21 um apart (poly spacing)
-with no contact between them, and puts the contact of a gate net on its
-nearest gate line when that line is at least 0.27 um long. hvtp encloses
-each hvt diffusion run by 0.18 um and stops 0.19 um inside the top edge, so
-that a flipped row keeps the 0.38 um hvtp spacing. The hvt diffusion
-therefore ends at 2.96 um instead of 3.055 um, and the widest hvt pfet is
-1.12 um. A run whose pull-ups differ in type, a stack whose devices differ
-in width, a length or width off the 0.005 um grid, a device in the wrong
-row and a size that a corner's models reject are refused with one line
-naming the cell and device, before any view of that cell is written. The
-size tables are written by `python -m undel.sizes --report-only` into
-`build/sizes/` at the start of every build.
+### 3.3 Layout back end
+
+The gdstk back end draws what the cell's columns place, in three steps
+behind `draw(cell, tech)`. `undel/layout/plan.py` turns the columns into
+diffusion, gate lines, contact strips and gate pads, places them from left
+to right at the least spacing that the kit's rules in `tech/sky130hs.toml`
+allow, and lists each net's terminals with the met1 tracks they reach.
+`undel/layout/route.py` joins the terminals of each net and knows nothing of
+devices. `undel/layout/gdstk_backend.py` paints the result.
+
+The cell has three li1 pad rows in the band between the diffusions. Whole
+gates, gates with a device in one row and pads placed over a rail column use
+the main row, whose li1 reaches the two met1 tracks over the band. A split
+gate, whose two rows take different gate nets, is cut between the rows and
+puts its nfet half's pad in the lower row and its pfet half's pad in the
+upper row, each reaching one track. A contact column whose rows hold
+different nets keeps both strips 0.17 um clear of the band, so a pad may
+sit beside it.
+
+The router takes the nets in order of their left ends. A net takes an li1
+trunk in the band when no other net's li1 lies within its span, and
+otherwise the lowest free met1 track that all its terminals reach, or two
+tracks joined at a terminal that reaches both. A search with backtracking,
+limited to 20,000 choices, finds an assignment. When a net fits only
+through a terminal that reaches too few tracks, the router asks the planner
+to open a branch channel over that pad's gate or to take a split column's
+strip into the band, and the planner widens the gap and plans again, at most
+8 times. Every signal pin keeps a met1 track crossing that no internal met1
+covers, and a pin whose li1 covers no crossing is joined in the band to its
+nearest li1 track. A rail column may carry a met1 strap over its li1, with
+mcon at the kit's pitch.
+
+A series stack is laid as gates 0.21 um apart (poly spacing) with no contact
+between them. hvtp encloses each hvt diffusion run by 0.18 um and stops
+0.19 um inside the top edge, so that a flipped row keeps the 0.38 um hvtp
+spacing. The hvt diffusion therefore ends at 2.96 um instead of 3.055 um,
+and the widest hvt pfet is 1.12 um. Where a shared contact column joins
+devices of different widths, the wider diffusion stops 0.25 um past its own
+gate and 0.075 um from the other, which puts the two gates 0.475 um apart.
+A column plan that can't be drawn, a net that can't be routed, a pin left
+without a free crossing and a size that a corner's models reject are
+refused with one line naming the cell and the column, device or net, before
+any view of that cell is written. The size tables are written by `python -m
+undel.sizes --report-only` into `build/sizes/` at the start of every build.
 
 ## 4 Characterisation
 

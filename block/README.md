@@ -16,10 +16,10 @@ The table below gives the timing at the end of the flow against the 5 ns clock.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack | 0.909 ns |
+| Worst setup slack | 1.002 ns |
 | Total negative setup slack | 0.000 ns |
-| Worst hold slack | 1.460 ns |
-| Highest clock frequency | 255.0 MHz |
+| Worst hold slack | 1.405 ns |
+| Highest clock frequency | 253.1 MHz |
 | Slew limit violations | 0 |
 | Capacitance limit violations | 0 |
 
@@ -27,8 +27,8 @@ The worst path of each kind is listed below.
 
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
-| setup | clk | clk_out[10] | 3.09 ns | 4.00 ns | 0.91 ns |
-| hold | clk | clkn_out[6] | 0.46 ns | -1.00 ns | 1.46 ns |
+| setup | clk | clk_out[13] | 3.00 ns | 4.00 ns | 1.00 ns |
+| hold | clk | clkn_out[2] | 0.41 ns | -1.00 ns | 1.41 ns |
 
 ## 2 Area
 
@@ -39,8 +39,8 @@ The table below gives the floorplan and the share of the core that holds cells o
 | Die area | 1879.7 um2 |
 | Core area | 991.0 um2 |
 | Rows | 10 |
-| Cell area without fill | 465.1 um2 |
-| Utilisation | 46.9 % |
+| Cell area without fill | 481.1 um2 |
+| Utilisation | 48.5 % |
 
 ## 3 Cells
 
@@ -48,9 +48,9 @@ The routed block holds the cells below, read from its final DEF.
 
 | Cell | Count |
 |---|---|
-| sky130_fd_sc_hs__fill_1 | 25 |
+| sky130_fd_sc_hs__fill_1 | 27 |
 | sky130_fd_sc_hs__fill_2 | 24 |
-| sky130_fd_sc_hs__fill_4 | 14 |
+| sky130_fd_sc_hs__fill_4 | 11 |
 | sky130_fd_sc_hs__fill_8 | 25 |
 | undel__clkbuf_4 | 31 |
 | undel__dly2_1 | 1 |
