@@ -97,7 +97,6 @@ class Pad:
     host: int                      # column index the pad sits on
     gates: list[int]               # gate columns it joins
     group: str
-    pin: bool = False
     channel: bool = False
     reach: bool = False            # li1 room beside the pad for the pin to reach a track
 
@@ -443,7 +442,6 @@ def gate_groups(cell: Cell, columns: list[Column]) -> list[list[int]]:
 
 
 def choose_pads(cell: Cell, columns: list[Column], channels: set[str], reaches: set[str]) -> list[Pad]:
-    inputs = {port.name for port in cell.ports if port.direction == "input"}
     pads, hosts = [], set()
 
     def in_line_free(index):
@@ -476,9 +474,8 @@ def choose_pads(cell: Cell, columns: list[Column], channels: set[str], reaches: 
     for group in gate_groups(cell, columns):
         net = gate_net(columns[group[0]], "n")
         name = f"pad:{net}:{group[0]}"
-        pin = net in inputs
         if name in channels:
-            pads.append(Pad(net, MAIN, group[0], group, name, pin, channel=True))
+            pads.append(Pad(net, MAIN, group[0], group, name, channel=True))
             continue
         choice = next((index for index in group if in_line_free(index)), None)
         if choice is None:
@@ -489,7 +486,7 @@ def choose_pads(cell: Cell, columns: list[Column], channels: set[str], reaches: 
                     break
         if choice is None:
             choice = group[0]
-        pads.append(Pad(net, MAIN, choice, group, name, pin))
+        pads.append(Pad(net, MAIN, choice, group, name))
 
     for column in columns:
         if not column.is_gate or (len(column.devices) == 2 and not is_split(column)):
@@ -498,13 +495,13 @@ def choose_pads(cell: Cell, columns: list[Column], channels: set[str], reaches: 
             for row, pad_row in (("n", LOWER), ("p", UPPER)):
                 net = gate_net(column, row)
                 name = f"pad:{net}:{column.index}{row}"
-                pads.append(Pad(net, pad_row, column.index, [column.index], name, net in inputs,
+                pads.append(Pad(net, pad_row, column.index, [column.index], name,
                                 channel=name in channels))
         else:
             row = next(iter(column.devices))
             net = gate_net(column, row)
             name = f"pad:{net}:{column.index}"
-            pads.append(Pad(net, MAIN, column.index, [column.index], name, net in inputs,
+            pads.append(Pad(net, MAIN, column.index, [column.index], name,
                             channel=name in channels))
 
     for pad in pads:
@@ -796,7 +793,7 @@ def terminals(columns: list[Column], pads: list[Pad], tech) -> list[Terminal]:
     return found
 
 
-def band_items(columns: list[Column], pads: list[Pad], extensions: list[tuple], tech,
+def band_items(columns: list[Column], extensions: list[tuple], tech,
                heights=False) -> list[tuple]:
     """li1 that a trunk in the band row must clear: (x0, x1, net), with its y span if asked."""
     space = tech.rules["li1_space"]
@@ -876,7 +873,7 @@ def extend_pins(cell: Cell, columns: list[Column], pads: list[Pad], width: float
     for port in cell.signal_ports:
         if crossings(shapes[port.name], tech, width):
             continue
-        others = [item for item in band_items(columns, pads, extensions, tech, heights=True)
+        others = [item for item in band_items(columns, extensions, tech, heights=True)
                   if item[2] != port.name]
         options = []
         for x0, y0, x1, y1 in shapes[port.name]:
@@ -981,5 +978,5 @@ def plan_once(cell: Cell, tech, channels: set[str], reaches: set[str]) -> Plan:
         short.plan = (columns, pads)
         raise
     return Plan(cell, columns, pads, width, diffusion(columns, tech), hvtp_areas(cell, columns, tech),
-                terminals(columns, pads, tech), band_items(columns, pads, extensions, tech),
+                terminals(columns, pads, tech), band_items(columns, extensions, tech),
                 extensions, straps)
