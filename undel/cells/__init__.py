@@ -4,13 +4,14 @@
 # ------------------------------------------------------------------------------
 
 from undel.cell import Cell, CellError, load_sizes
-from undel.cells import clkbuf_4, dly2_1, dly4_1, inv_2, tap_1
+from undel.cells import clkbuf_4, div2_1, dly2_1, dly4_1, inv_2, tap_1
 
 BUILDERS = {
     "undel__inv_2":    inv_2.build,
     "undel__clkbuf_4": clkbuf_4.build,
     "undel__dly2_1":   dly2_1.build,
     "undel__dly4_1":   dly4_1.build,
+    "undel__div2_1":   div2_1.build,
     "undel__tap_1":    tap_1.build,
 }
 
