@@ -67,5 +67,6 @@ def build() -> Cell:
         devices=devices(),
         columns=columns(),
         function={"Q": "IQ"},
+        flop={"clocked_on": "CLK", "next_state": "IQN", "clear": "!RESET_B"},
         size_names=("wn", "wp", "wn_ck", "wp_ck", "wn_q", "wp_q"),
     )
