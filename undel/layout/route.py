@@ -128,7 +128,12 @@ def candidates(group, board: Board, tracks, reach, rules: Rules):
     x0, x1 = min(t.x0 for t in group), max(t.x1 for t in group)
     if all(t.lane for t in group):
         yield ("li1", x0, x1)
-    for choice in options(group, tracks, reach):
+
+    # Choices that open fewer branch channels come first, so the cell
+    # widens as little as the routing allows
+    def opens(choice):
+        return sum(1 for t in group for track, taps in choice if t.x in taps and track not in t.tracks)
+    for choice in sorted(options(group, tracks, reach), key=opens):
         yield ("met1", choice)
 
 
