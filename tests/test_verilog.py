@@ -4,12 +4,13 @@
 # ------------------------------------------------------------------------------
 
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from undel import cells
-from undel.build import main
+from undel.build import main, timed_verilog
 from undel.cell import CellError
 from undel.liberty import read_library
 from undel.targets import load_targets
@@ -135,3 +136,175 @@ def test_build_failure_writes_nothing(tmp_path, capsys, liberty, targets, messag
     assert status == 1
     assert len(error) == 1 and re.search(message, error[0])
     assert not out.exists() and not list(tmp_path.glob("*.partial"))
+
+
+# ==============================================================================
+# Divider
+# ==============================================================================
+
+DIV2 = "undel__div2_1"
+DIV2_TARGETS = CASES / "verilog_targets_div2.toml"
+BENCH = CASES / "verilog_div2_bench.v"
+
+# Grid point (0.1 ns, 0.005 pF) of verilog_div2.lib
+CLOCK_RISE_PS = 187
+CLOCK_FALL_PS = 205
+CLEAR_PS      = 162
+
+
+def divider_model(library="verilog_div2.lib"):
+    target = load_targets(DIV2_TARGETS)[DIV2]
+    return verilog(cells.get(DIV2), read_library(CASES / library), target)
+
+
+def flop_cell(**flop):
+    cell = cells.get(DIV2)
+    cell.flop = flop
+    return cell
+
+
+def test_divider_model_shape():
+    text = divider_model()
+    assert "module undel__div2_1 (CLK, RESET_B, Q, VGND, VNB, VPB, VPWR);" in text
+    assert ("    reg IQ;\n    wire IQN;\n\n    assign IQN = ~IQ;\n\n"
+            "    always @(posedge CLK or negedge RESET_B)\n"
+            "        if (~RESET_B)\n"
+            "            IQ <= 1'b0;\n"
+            "        else\n"
+            "            IQ <= IQN;\n\n"
+            "    assign Q = IQ;\n") in text
+    assert "// Path delays in ns from the tt Liberty at 0.1 ns input transition into 5 fF\n" in text
+
+
+def test_divider_arcs_by_type_not_order():
+    # The clear arc comes first on pin Q and differs from both clock edges
+    text = divider_model()
+    assert ("    specify\n"
+            "        (posedge CLK => (Q +: IQN)) = (0.187, 0.205);\n"
+            "        (negedge RESET_B => (Q +: RESET_B)) = 0.162;\n"
+            "    endspecify\n") in text
+
+
+@pytest.mark.parametrize("library, arc", [
+    ("verilog_div2_no_clear.lib", "RESET_B to Q (clear)"),
+    ("verilog_div2_falling.lib", "CLK to Q (rising_edge)"),
+])
+def test_divider_arc_missing_or_of_other_type_fails(library, arc):
+    with pytest.raises(CellError) as error:
+        timed_verilog(cells.get(DIV2), CASES / library, DIV2_TARGETS)
+    assert str(error.value) == f"undel__div2_1: cell undel__div2_1 has no timing arc {arc}"
+
+
+@pytest.mark.xfail(strict=True, reason="the build command draws the layout before it writes any view, "
+                                       "and the divider does not route yet (net m2)")
+def test_divider_build_writes_model(tmp_path):
+    status, out = build(tmp_path, DIV2, CASES / "verilog_div2.lib", DIV2_TARGETS)
+    assert status == 0
+    assert out.read_text() == divider_model()
+
+
+def test_flop_variants():
+    cell = flop_cell(clocked_on="!CLK", next_state="IQN")
+    text = verilog(cell)
+    assert "    always @(negedge CLK)\n        IQ <= IQN;\n" in text
+    cell = flop_cell(clocked_on="CLK", next_state="IQN", clear="RESET_B")
+    assert "    always @(posedge CLK or posedge RESET_B)\n        if (RESET_B)\n" in verilog(cell)
+
+
+@pytest.mark.parametrize("flop, words", [
+    ({"clocked_on": "CLK", "next_state": "IQN", "preset": "!RESET_B"}, "flop preset is not written"),
+    ({"clocked_on": "CLK"}, "flop has no next_state"),
+    ({"next_state": "IQN"}, "flop has no clocked_on"),
+    ({"clocked_on": "CLK&RESET_B", "next_state": "IQN"}, "flop clocked_on 'CLK&RESET_B' is not one input pin"),
+    ({"clocked_on": "Q", "next_state": "IQN"}, "flop clocked_on 'Q' is not one input pin"),
+    ({"clocked_on": "CLK", "next_state": "IQN", "clear": "!NOKIT"}, "flop clear '!NOKIT' is not one input pin"),
+    ({"clocked_on": "CLK", "next_state": "IQX"}, "can't write 'IQX'"),
+])
+def test_garbled_flop_fails(flop, words):
+    with pytest.raises(CellError, match=re.escape(words)):
+        verilog(flop_cell(**flop))
+
+
+def test_flop_output_must_be_state():
+    cell = cells.get(DIV2)
+    cell.function = {"Q": "IQ&RESET_B"}
+    with pytest.raises(CellError, match="output Q of a flop must be IQ or IQN"):
+        verilog(cell)
+
+
+# ------------------------------------------------------------------------------
+# Simulation of the divider model
+# ------------------------------------------------------------------------------
+
+# Q after each step of the bench
+SEQUENCE = {
+    "reset_clk_low":       "0",
+    "reset_clk_rises":     "0",
+    "release_clk_high":    "0",
+    "first_rise":          "1",
+    "fall":                "1",
+    "second_rise":         "0",
+    "third_rise":          "1",
+    "reset_clk_high":      "0",
+    "rise_after_release":  "1",
+    "reset_clk_low_again": "0",
+    "rise_in_reset":       "0",
+}
+
+
+def simulate(tmp_path, model: str, *flags: str) -> str:
+    (tmp_path / "model.v").write_text(model)
+    compiled = subprocess.run(["iverilog", "-Wall", *flags, "-s", "verilog_div2_bench", "-o", "bench.vvp",
+                               "model.v", str(BENCH)], cwd=tmp_path, capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout
+
+
+def checks(output: str) -> dict[str, str]:
+    return dict(re.findall(r"(?m)^CHECK (\w+) Q=(\S)$", output))
+
+
+def q_delays(output: str) -> list[tuple[str, str, int]]:
+    """Each change of Q with the input that moved last before it and the delay in ps."""
+    delays, last, previous = [], None, {}
+    for time, levels in re.findall(r"(?m)^EVENT (\d+) (.*)$", output):
+        now = dict(item.split("=") for item in levels.split())
+        for pin in ("CLK", "RESET_B"):
+            if previous and now[pin] != previous[pin]:
+                last = (f"{pin} {'rise' if now[pin] == '1' else 'fall'}", int(time))
+        if previous and now["Q"] != previous["Q"] and previous["Q"] in "01":
+            delays.append((last[0], "rise" if now["Q"] == "1" else "fall", int(time) - last[1]))
+        previous = now
+    return delays
+
+
+def test_divider_model_sequence(tmp_path):
+    assert checks(simulate(tmp_path, verilog(cells.get(DIV2)))) == SEQUENCE
+
+
+def test_divider_timed_model_sequence(tmp_path):
+    assert checks(simulate(tmp_path, divider_model())) == SEQUENCE
+
+
+def test_divider_specify_delays(tmp_path):
+    delays = q_delays(simulate(tmp_path, divider_model(), "-gspecify"))
+    assert sorted(set(delays)) == [
+        ("CLK rise", "fall", CLOCK_FALL_PS),
+        ("CLK rise", "rise", CLOCK_RISE_PS),
+        ("RESET_B fall", "fall", CLEAR_PS),
+    ]
+    assert len(delays) == 6
+
+
+def test_swapped_clock_edges_caught(tmp_path):
+    swapped = divider_model().replace("(0.187, 0.205)", "(0.205, 0.187)")
+    delays = q_delays(simulate(tmp_path, swapped, "-gspecify"))
+    assert ("CLK rise", "rise", CLOCK_RISE_PS) not in delays
+
+
+def test_dropped_clear_caught(tmp_path):
+    model = divider_model().replace("        if (~RESET_B)\n            IQ <= 1'b0;\n        else\n", "")
+    model = model.replace("            IQ <= IQN;", "        IQ <= IQN;")
+    assert checks(simulate(tmp_path, model)) != SEQUENCE
