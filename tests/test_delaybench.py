@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 import re
 import subprocess
 import tomllib
@@ -13,6 +14,7 @@ import pytest
 
 from undel import cells, delaybench
 from undel.models import spice_number
+from undel.schematic import cdl
 from undel.targets import load_targets
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,6 +27,10 @@ STUB_CELLS = CASES / "delay_stub_cells.spice"
 SLOW_EDGE_PS = 5e3 * 10e-15 * math.log(2) * 1e12
 FAST_EDGE_PS = 2e3 * 10e-15 * math.log(2) * 1e12
 TOLERANCE_PS = 2.0
+
+DIV2 = "undel__div2_1"
+DIV2_TARGETS = CASES / "delay_targets" / "div2.toml"
+DIV2_STUB = CASES / "delay_stub_div2.spice"
 
 # Stand-in resistances of the window cells in kohm
 STUB_KOHM = {
@@ -61,6 +67,7 @@ def test_rows_follow_targets(tmp_path):
         "clkbuf_balance",
         "target_undel__dly2_1", "target_undel__dly2_1_fast", "target_undel__dly2_1_ss",
         "target_undel__dly4_1", "target_undel__dly4_1_fast", "target_undel__dly4_1_ss",
+        "target_undel__div2_1", "target_undel__div2_1_ss",
         "dly_monotonic",
     }
     targets = load_targets(TARGETS)
@@ -73,6 +80,10 @@ def test_rows_follow_targets(tmp_path):
         assert slow["corners"] == ["ss"]
         assert len(typical["reason"].split()) >= 3 and len(slow["reason"].split()) >= 3
         assert typical["unit"] == slow["unit"] == "ps"
+
+    divider, divider_ss = found["target_undel__div2_1"], found["target_undel__div2_1_ss"]
+    assert (divider["max"], divider_ss["max"]) == (250, 625)
+    assert "CLK to Q with 0.1 ns CLK transition into 5 fF" in divider["about"]
 
     balance = found["clkbuf_balance"]
     assert balance["figure"] == "delay.undel__clkbuf_4_skew_pct"
@@ -167,12 +178,13 @@ def test_deck_shape(tmp_path):
     assert "vundel__inv_2_f undel__inv_2_a_f 0 pwl(0 {vdd} 1n {vdd} 1.166667n 0)" in text
     assert len(re.findall(r"(?m)^tran ", text)) == 1
 
-    # One edge, then the settle time of the slowest cell
+    # One edge, then the settle time of the slowest cell, or the divider's
+    # three clock edges and its own wait
     targets = load_targets(TARGETS)
     settle = max(cells.get(cell).settle_ns for cell in targets)
     ramp = max(target.transition_ns for target in targets.values()) / 0.6
     stop = float(re.search(r"(?m)^tran 1p (\S+)n ", text)[1])
-    assert stop == pytest.approx(1.0 + ramp + 4.0 + settle, abs=1e-5)
+    assert stop == pytest.approx(max(1.0 + ramp + 4.0 + settle, 7.0 + ramp + 2.0), abs=1e-5)
 
 
 def test_one_rising_and_one_falling_instance(tmp_path):
@@ -180,6 +192,8 @@ def test_one_rising_and_one_falling_instance(tmp_path):
     text = deck.read_text()
     found = {}
     for name, node, points in re.findall(r"(?m)^v(undel__\w+) (\S+) 0 pwl\((.*)\)$", text):
+        if name.startswith(DIV2):
+            continue
         cell = re.sub(r"_[rf]$", "", name)
         values = points.split()
         times, levels = values[0::2], values[1::2]
@@ -188,7 +202,7 @@ def test_one_rising_and_one_falling_instance(tmp_path):
         assert len(re.findall(rf"(?m)^x{name} {node} .* {cell}$", text)) == 1, name
         found.setdefault(cell, []).append((levels[0], times))
 
-    assert set(found) == set(load_targets(TARGETS))
+    assert set(found) == set(load_targets(TARGETS)) - {DIV2}
     for cell, sources in found.items():
         assert sorted(level for level, _ in sources) == ["0", "{vdd}"], cell
         assert sources[0][1] == sources[1][1], cell
@@ -405,3 +419,152 @@ def test_stub_steps(tmp_path, case, pairs, least):
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, abs=TOLERANCE_PS), name
     assert values["dly_step_ps"] == pytest.approx(values[least], abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Divider
+# ------------------------------------------------------------------------------
+
+# The stub's bridges put 2.7 ps on both edges, and a swapped edge moves by 60 ps
+FLOP_TOLERANCE_PS = 5.0
+
+
+def pwl_points(text: str, source: str) -> list[tuple[float, str]]:
+    points = re.search(rf"(?m)^{source} \S+ 0 pwl\((.*)\)$", text)[1].split()
+    return [(spice_number(time) * 1e9, level) for time, level in zip(points[0::2], points[1::2])]
+
+
+def level_at(points: list[tuple[float, str]], time_ns: float) -> float:
+    """Level of a pwl source in units of vdd."""
+    values = [(time, 1.0 if level == "{vdd}" else 0.0) for time, level in points]
+    for (start, low), (end, high) in zip(values, values[1:]):
+        if start <= time_ns <= end:
+            return low + (high - low) * (time_ns - start) / (end - start) if end > start else high
+    return values[-1][1]
+
+
+def test_divider_stimulus(tmp_path):
+    _, deck, _ = generate(tmp_path, TARGETS)
+    text = deck.read_text()
+    clear = pwl_points(text, "vundel__div2_1_reset_b")
+    clock = pwl_points(text, "vundel__div2_1_clk")
+    ramp = 0.1 / 0.6
+
+    # Clear held from the start, released once with the clock low
+    assert clear == [(0, "0"), (pytest.approx(1.0), "0"), (pytest.approx(1.0 + ramp), "{vdd}")]
+    assert level_at(clock, 1.0) == level_at(clock, 1.0 + ramp) == 0.0
+
+    # Clock: low, then rise, fall, rise with the target's ramp
+    assert [level for _, level in clock] == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    starts = [time for time, _ in clock[1::2]]
+    ends = [time for time, _ in clock[2::2]]
+    assert starts == pytest.approx([3.0, 5.0, 7.0])
+    assert [end - start for start, end in zip(starts, ends)] == pytest.approx([ramp] * 3, abs=1e-5)
+    assert starts[0] > 1.0 + ramp
+
+    assert "xundel__div2_1 undel__div2_1_clk undel__div2_1_reset_b undel__div2_1_q 0 0 vpwr vpwr undel__div2_1" in text
+    assert "cundel__div2_1 undel__div2_1_q 0 5f" in text
+    stop = float(re.search(r"(?m)^tran 1p (\S+)n ", text)[1])
+    assert stop >= starts[-1] + ramp + delaybench.FLOP_SETTLE_NS - 1e-6
+
+
+def test_divider_measured_edges(tmp_path):
+    _, deck, _ = generate(tmp_path, TARGETS)
+    text = deck.read_text()
+    rise = re.search(r"(?m)^meas tran undel__div2_1_rise_s (.*)$", text)[1]
+    fall = re.search(r"(?m)^meas tran undel__div2_1_fall_s (.*)$", text)[1]
+    assert rise == "trig v(undel__div2_1_clk) val=$&half rise=1 targ v(undel__div2_1_q) val=$&half rise=1"
+    assert fall == "trig v(undel__div2_1_clk) val=$&half rise=2 targ v(undel__div2_1_q) val=$&half fall=1"
+    assert "print undel__div2_1_slow_ps" in text and "undel__div2_1_skew_pct" not in text
+
+
+def stub_run(tmp_path, deck_text: str, rise_ps: float, fall_ps: float) -> dict[str, float]:
+    title, body = deck_text.split("\n", 1)
+    runner = "\n".join([title, f".param vdd=1.8 div2_rise={rise_ps}p div2_fall={fall_ps}p",
+                        f'.include "{DIV2_STUB}"', body])
+    (tmp_path / "run.sp").write_text(runner)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+_ps) = (\S+)$", result.stdout)}
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(150, 90), (90, 150)])
+def test_divider_stub_edges(tmp_path, rise_ps, fall_ps):
+    values = stub_run(tmp_path, delaybench.deck_text(load_targets(DIV2_TARGETS)), rise_ps, fall_ps)
+    assert values["undel__div2_1_rise_ps"] == pytest.approx(rise_ps, abs=FLOP_TOLERANCE_PS)
+    assert values["undel__div2_1_fall_ps"] == pytest.approx(fall_ps, abs=FLOP_TOLERANCE_PS)
+    assert values["undel__div2_1_slow_ps"] == pytest.approx(max(rise_ps, fall_ps), abs=FLOP_TOLERANCE_PS)
+    assert values["undel__div2_1_fast_ps"] == pytest.approx(min(rise_ps, fall_ps), abs=FLOP_TOLERANCE_PS)
+
+
+def test_divider_stub_swapped_measures_caught(tmp_path):
+    deck = delaybench.deck_text(load_targets(DIV2_TARGETS))
+    swapped = "\n".join(
+        line.replace("_rise_s", "_edge_s").replace("_fall_s", "_rise_s").replace("_edge_s", "_fall_s")
+        if line.startswith("meas ") else line
+        for line in deck.split("\n"))
+    values = stub_run(tmp_path, swapped, 150, 90)
+    assert abs(values.get("undel__div2_1_rise_ps", math.inf) - 150) > FLOP_TOLERANCE_PS
+
+
+def test_divider_without_clear_caught(tmp_path):
+    # The stub powers up with Q high, so without the clear Q falls first
+    deck = delaybench.deck_text(load_targets(DIV2_TARGETS))
+    held_high = re.sub(r"(?m)^(vundel__div2_1_reset_b \S+ 0) pwl\(.*\)$", r"\1 {vdd}", deck)
+    assert held_high != deck
+    values = stub_run(tmp_path, held_high, 150, 90)
+    assert values["undel__div2_1_fall_ps"] < 0
+    assert values["undel__div2_1_slow_ps"] > 1000
+
+
+def divider_cell(monkeypatch, **changes):
+    original = cells.BUILDERS[DIV2]
+
+    def build():
+        cell = original()
+        for key, value in changes.items():
+            setattr(cell, key, value)
+        return cell
+    monkeypatch.setitem(cells.BUILDERS, DIV2, build)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"flop": {"clocked_on": "!CLK", "next_state": "IQN", "clear": "!RESET_B"}},
+     "a flop clocked on the rising edge of one input, not '!CLK'"),
+    ({"flop": {"clocked_on": "CLK", "next_state": "IQN"}}, "a flop with an active-low clear on another input, not None"),
+    ({"flop": {"clocked_on": "CLK", "next_state": "IQN", "clear": "RESET_B"}},
+     "a flop with an active-low clear on another input, not 'RESET_B'"),
+    ({"flop": {"clocked_on": "CLK", "next_state": "IQN", "clear": "!CLK"}},
+     "a flop with an active-low clear on another input, not '!CLK'"),
+    ({"flop": {"clocked_on": "CLK", "next_state": "IQ", "clear": "!RESET_B"}},
+     "a toggle flop (IQN next, output IQ), not 'IQ' next and output 'IQ'"),
+    ({"function": {"Q": "IQN"}}, "a toggle flop (IQN next, output IQ), not 'IQN' next and output 'IQN'"),
+])
+def test_divider_refused_shapes(tmp_path, capsys, monkeypatch, changes, words):
+    divider_cell(monkeypatch, **changes)
+    code, deck, rows = generate(tmp_path, DIV2_TARGETS)
+    error = capsys.readouterr().err
+    assert code == 1 and error.count("\n") == 1
+    assert f"undel__div2_1: the delay bench takes {words}" in error
+    assert not deck.exists() and not rows.exists()
+
+
+def test_divider_on_schematic(tmp_path):
+    (tmp_path / "div2.cdl").write_text(cdl(cells.resolved(DIV2, ROOT / "spec" / "sizing.toml")))
+    title, body = delaybench.deck_text(load_targets(DIV2_TARGETS)).split("\n", 1)
+    runner = "\n".join([
+        title,
+        os.path.expandvars('.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt'),
+        ".param vdd=1.8",
+        ".temp 25",
+        '.include "div2.cdl"',
+        body,
+    ])
+    (tmp_path / "run.sp").write_text(runner)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+_ps) = (\S+)$", result.stdout)}
+
+    # 199.6 ps rising and 197.8 ps falling in the run that set this window
+    for edge in ("rise", "fall"):
+        assert 160 <= values[f"undel__div2_1_{edge}_ps"] <= 240, values

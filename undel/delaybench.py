@@ -8,6 +8,7 @@ from __future__ import annotations
 import argparse
 import re
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +16,7 @@ from undel import cells
 from undel.cell import CellError
 from undel.files import write_atomic
 from undel.targets import Target, TargetError, load_targets
+from undel.views.verilog import STATE
 
 BENCH = "delay"
 DECK  = "benches/delay.sp"
@@ -24,6 +26,11 @@ START_NS      = 1.0
 SETTLE_NS     = 4.0
 MAX_STEP      = "1p"
 RESOLUTION_PS = 1.0   # ps, meas finds each crossing on a time grid as coarse as MAX_STEP
+
+# Flop: clock edges every half period after the clear is released, and
+# the wait after the last one
+FLOP_HALF_PERIOD_NS = 2.0
+FLOP_SETTLE_NS      = 2.0
 
 POWER  = {"VPWR": "vpwr", "VPB": "vpwr"}
 GROUND = {"VGND": "0", "VNB": "0"}
@@ -43,17 +50,27 @@ class Arc:
     output: str
     inverting: bool
     settle_ns: float
+    clear: str | None = None     # a flop's active-low clear, with input as its clock
 
     @property
     def cell(self) -> str:
         return self.target.cell
 
-    def node(self, port: str, instance: str) -> str:
+    @property
+    def flop(self) -> bool:
+        return self.clear is not None
+
+    @property
+    def timing_type(self) -> str:
+        return "rising_edge" if self.flop else "combinational"
+
+    def node(self, port: str, instance: str = "") -> str:
         if port in POWER:
             return POWER[port]
         if port in GROUND:
             return GROUND[port]
-        return f"{self.cell}_{port}_{instance}".lower()
+        name = f"{self.cell}_{port}_{instance}" if instance else f"{self.cell}_{port}"
+        return name.lower()
 
     def instance(self, output_edge: str) -> str:
         """Instance whose output makes this edge, r for a rising input and f for a falling one."""
@@ -82,19 +99,42 @@ def inverts(cell_name: str, function: str, input_name: str) -> bool:
     return inverted
 
 
+def flop_arc(target: Target, cell, inputs: list[str], outputs: list[str]) -> Arc:
+    clock = cell.flop.get("clocked_on", "").strip()
+    if clock not in inputs:
+        raise BenchError(f"{cell.name}: the delay bench takes a flop clocked on the rising edge "
+                         f"of one input, not {clock!r}")
+    found = re.fullmatch(r"!\s*(\w+)", cell.flop.get("clear", "").strip())
+    if not found or found[1] not in inputs or found[1] == clock:
+        raise BenchError(f"{cell.name}: the delay bench takes a flop with an active-low clear "
+                         f"on another input, not {cell.flop.get('clear')!r}")
+    if len(inputs) != 2 or len(outputs) != 1:
+        raise BenchError(f"{cell.name}: the delay bench takes a flop with a clock, a clear and one "
+                         f"output, not {len(inputs)} inputs and {len(outputs)} outputs")
+    next_state = cell.flop.get("next_state", "").strip()
+    function = cell.function.get(outputs[0], "").strip()
+    if (next_state, function) != (STATE[1], STATE[0]):
+        raise BenchError(f"{cell.name}: the delay bench takes a toggle flop ({STATE[1]} next, output "
+                         f"{STATE[0]}), not {next_state!r} next and output {function!r}")
+    return Arc(target, tuple(cell.port_names), clock, outputs[0], False, cell.settle_ns, found[1])
+
+
 def arc(target: Target) -> Arc:
     cell = cells.get(target.cell)
     inputs = [port.name for port in cell.signal_ports if port.direction == "input"]
     outputs = [port.name for port in cell.signal_ports if port.direction == "output"]
+    unknown = [port.name for port in cell.ports if port.use != "signal" and port.name not in POWER | GROUND]
+    if unknown:
+        raise BenchError(f"{cell.name}: no supply for port {unknown[0]}")
+    if cell.flop:
+        return flop_arc(target, cell, inputs, outputs)
+
     if len(inputs) != 1 or len(outputs) != 1:
         raise BenchError(f"{cell.name}: the delay bench takes one input and one output, "
                          f"not {len(inputs)} and {len(outputs)}")
     function = cell.function.get(outputs[0])
     if function is None:
         raise BenchError(f"{cell.name}: output {outputs[0]} has no function")
-    unknown = [port.name for port in cell.ports if port.use != "signal" and port.name not in POWER | GROUND]
-    if unknown:
-        raise BenchError(f"{cell.name}: no supply for port {unknown[0]}")
     return Arc(target, tuple(cell.port_names), inputs[0], outputs[0],
                inverts(cell.name, function, inputs[0]), cell.settle_ns)
 
@@ -148,41 +188,41 @@ def ns(value: float) -> str:
 # Deck
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Timing:
-    ramp_ns: float
-    settle_ns: float
-
-    @property
-    def start_ns(self) -> float:
-        return START_NS
-
-    @property
-    def stop_ns(self) -> float:
-        return self.start_ns + self.ramp_ns + self.settle_ns
-
-
-def timing(arc_list: list[Arc]) -> Timing:
+def ramp_ns(item: Arc) -> float:
     # The 20 to 80 % time of a straight ramp is 0.6 of its full swing
-    ramp = max(item.target.transition_ns for item in arc_list) / 0.6
+    return item.target.transition_ns / 0.6
+
+
+def clock_edges() -> list[float]:
+    """Start times of the flop's clock ramps: rise, fall, rise."""
+    return [START_NS + step * FLOP_HALF_PERIOD_NS for step in (1, 2, 3)]
+
+
+def stop_ns(arc_list: list[Arc]) -> float:
     # The run waits for the longest extra settle time of any cell, because
     # the delay cells take far longer to switch than the drivers
-    return Timing(ramp, SETTLE_NS + max(item.settle_ns for item in arc_list))
+    ends = [START_NS + ramp_ns(item) + SETTLE_NS + item.settle_ns
+            for item in arc_list if not item.flop]
+    ends += [clock_edges()[-1] + ramp_ns(item) + FLOP_SETTLE_NS + item.settle_ns
+             for item in arc_list if item.flop]
+    return max(ends)
 
 
-def stimulus(item: Arc, times: Timing, instance: str) -> str:
-    ramp = item.target.transition_ns / 0.6
-    first, last = ("0", "{vdd}") if instance == "r" else ("{vdd}", "0")
-    points = [
-        (0, first),
-        (times.start_ns, first),
-        (times.start_ns + ramp, last),
-    ]
+def ramps(starts_low: bool, times: list[float], ramp: float) -> str:
+    """Rail-to-rail pwl source that ramps to the other rail at each time."""
+    levels = ["0", "{vdd}"] if starts_low else ["{vdd}", "0"]
+    points = [(0, levels[0])]
+    for step, time in enumerate(times):
+        points += [(time, levels[step % 2]), (time + ramp, levels[(step + 1) % 2])]
     text = " ".join(f"{ns(time) if time else '0'} {level}" for time, level in points)
     return f"pwl({text})"
 
 
-def cell_block(item: Arc, times: Timing) -> list[str]:
+def stimulus(item: Arc, instance: str) -> str:
+    return ramps(instance == "r", [START_NS], ramp_ns(item))
+
+
+def cell_block(item: Arc) -> list[str]:
     cell = item.cell
     relation = f"!{item.input}" if item.inverting else item.input
     load = f"{number(item.target.load_ff)}f"
@@ -195,7 +235,7 @@ def cell_block(item: Arc, times: Timing) -> list[str]:
     for instance in ("r", "f"):
         nodes = " ".join(item.node(port, instance) for port in item.ports)
         lines += [
-            f"v{cell}_{instance} {item.node(item.input, instance)} 0 {stimulus(item, times, instance)}",
+            f"v{cell}_{instance} {item.node(item.input, instance)} 0 {stimulus(item, instance)}",
             f"x{cell}_{instance} {nodes} {cell}",
             f"c{cell}_{instance} {item.node(item.output, instance)} 0 {load}",
             "",
@@ -203,9 +243,27 @@ def cell_block(item: Arc, times: Timing) -> list[str]:
     return lines
 
 
-def measures(item: Arc) -> list[str]:
+def flop_block(item: Arc) -> list[str]:
     cell = item.cell
-    lines = [f"* {cell}"]
+    load = f"{number(item.target.load_ff)}f"
+    nodes = " ".join(item.node(port) for port in item.ports)
+    return [
+        f"* {RULE}",
+        f"* {cell}, {item.output} toggles on rising {item.input}, cleared while {item.clear} is low, "
+        f"{number(item.target.load_ff)} fF",
+        f"* {RULE}",
+        "",
+        f"v{cell}_{item.clear.lower()} {item.node(item.clear)} 0 {ramps(True, [START_NS], ramp_ns(item))}",
+        f"v{cell}_{item.input.lower()} {item.node(item.input)} 0 {ramps(True, clock_edges(), ramp_ns(item))}",
+        f"x{cell} {nodes} {cell}",
+        f"c{cell} {item.node(item.output)} 0 {load}",
+        "",
+    ]
+
+
+def edge_measures(item: Arc) -> list[str]:
+    cell = item.cell
+    lines = []
     for output_edge in ("rise", "fall"):
         # An inverter's rise is timed on the instance whose input falls
         instance = item.instance(output_edge)
@@ -213,6 +271,24 @@ def measures(item: Arc) -> list[str]:
         lines.append(f"meas tran {cell}_{output_edge}_s "
                      f"trig v({item.node(item.input, instance)}) val=$&half {input_edge}=1 "
                      f"targ v({item.node(item.output, instance)}) val=$&half {output_edge}=1")
+    return lines
+
+
+def flop_measures(item: Arc) -> list[str]:
+    # Q leaves the clear low, so it rises on the first rising clock edge and
+    # falls on the second. Crossings are counted from the start, so a Q that
+    # toggles twice or misses the clear gives a negative or long delay.
+    cell, clock, output = item.cell, item.node(item.input), item.node(item.output)
+    return [
+        f"meas tran {cell}_rise_s trig v({clock}) val=$&half rise=1 targ v({output}) val=$&half rise=1",
+        f"meas tran {cell}_fall_s trig v({clock}) val=$&half rise=2 targ v({output}) val=$&half fall=1",
+    ]
+
+
+def measures(item: Arc) -> list[str]:
+    cell = item.cell
+    lines = [f"* {cell}"]
+    lines += flop_measures(item) if item.flop else edge_measures(item)
     rise, fall = f"{cell}_rise_ps", f"{cell}_fall_ps"
     lines += [
         f"let {rise} = 1e12 * {cell}_rise_s",
@@ -254,7 +330,6 @@ def steps(arc_list: list[Arc]) -> list[str]:
 
 def deck_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> str:
     arc_list = arcs(targets)
-    times = timing(arc_list)
     lines = [
         "Delay of every targeted cell at its specification load",
         f"* {RULE}",
@@ -263,15 +338,25 @@ def deck_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
         f"* {RULE}",
         f"* Generated by undel.delaybench from {source}, do not edit",
         "",
-        "* Every cell is placed twice, once with its input starting low and",
-        "* ramping up (suffix _r) and once starting high and ramping down (suffix",
-        "* _f). Both ramps start together and are straight, with a 20 to 80 % time",
-        "* equal to the target's transition. Each edge starts from the DC operating",
-        "* point, because the inner stack nodes of the delay cells drift for",
-        "* hundreds of nanoseconds and a second edge would depend on the wait",
-        "* before it. Delays are taken at 50 % of vdd, and the models, temperature,",
-        "* vdd and extracted cells come from the sign-off run.",
-        "",
+    ]
+    notes = [
+        "Every combinational cell is placed twice, once with its input starting low and ramping up "
+        "(suffix _r) and once starting high and ramping down (suffix _f). Both ramps start together "
+        "and are straight, with a 20 to 80 % time equal to the target's transition. Each edge starts "
+        "from the DC operating point, because the inner stack nodes of the delay cells drift for "
+        "hundreds of nanoseconds and a second edge would depend on the wait before it. Delays are "
+        "taken at 50 % of vdd, and the models, temperature, vdd and extracted cells come from the "
+        "sign-off run.",
+    ]
+    if any(item.flop for item in arc_list):
+        notes.append(
+            "A flop is placed once. Its clear is held from the DC operating point and released with "
+            "the clock low, and the clock then rises, falls and rises again, "
+            f"{number(FLOP_HALF_PERIOD_NS)} ns apart, with the same ramps. The first rising edge "
+            "times the output rising and the second the output falling.")
+    for note in notes:
+        lines += [f"* {line}" for line in textwrap.wrap(note, 74)] + [""]
+    lines += [
         f"* {RULE}",
         "* Supplies",
         f"* {RULE}",
@@ -280,7 +365,7 @@ def deck_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
         "",
     ]
     for item in arc_list:
-        lines += cell_block(item, times)
+        lines += flop_block(item) if item.flop else cell_block(item)
 
     lines += [
         f"* {RULE}",
@@ -289,7 +374,7 @@ def deck_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
         "",
         ".control",
         "set num_threads=1",
-        f"tran {MAX_STEP} {ns(times.stop_ns)} 0 {MAX_STEP}",
+        f"tran {MAX_STEP} {ns(stop_ns(arc_list))} 0 {MAX_STEP}",
         "let half = 0.5 * v(vpwr)[0]",
         "",
     ]
@@ -341,6 +426,9 @@ def rows_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
         target, cell = item.target, item.cell
         condition = (f"{number(target.transition_ns)} ns input transition into "
                      f"{number(target.load_ff)} fF")
+        if item.flop:
+            condition = (f"{item.input} to {item.output} with {number(target.transition_ns)} ns "
+                         f"{item.input} transition into {number(target.load_ff)} fF")
         lines += row([
             ("name", f"target_{cell}"),
             ("figure", f"{BENCH}.{cell}_slow_ps"),

@@ -1,0 +1,12 @@
+# ------------------------------------------------------------------------------
+# div2.toml
+# Target of the divider alone
+# ------------------------------------------------------------------------------
+
+[condition]
+transition_ns = 0.1
+ss_factor     = 2.5
+
+[undel__div2_1]
+load_ff     = 5
+slow_max_ps = 250
