@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TARGETS = ROOT / "spec" / "targets.toml"
 STUB_TARGETS = CASES / "delay_targets" / "stub.toml"
+DIV2_TARGETS = CASES / "delay_targets" / "div2.toml"
 LIBRARY = ROOT / "build" / "lib" / "undel__tt_025C_1v80.lib"
 TOLERANCE_PS = 2.0
 EDGES = ("rise", "fall")
@@ -59,7 +60,8 @@ def liberty_delays(path, targets) -> dict[str, dict[str, float]]:
     delays = {}
     for cell, target in targets.items():
         arc = delaybench.arc(target)
-        timing = liberty.find_timing(liberty.find_cell(library, cell), arc.output, arc.input)
+        timing = liberty.find_timing(liberty.find_cell(library, cell), arc.output, arc.input,
+                                     arc.timing_type)
         for edge in EDGES:
             value = liberty.table_value(timing, f"cell_{edge}", target.transition_ns,
                                         target.load_ff / 1000, library)
@@ -123,6 +125,42 @@ def test_tolerance(offset, count):
 def test_swapped_edges_caught():
     swapped = {cell: {"rise": edges["fall"], "fall": edges["rise"]} for cell, edges in SMALL.items()}
     assert len(differences(swapped, SMALL)) == 4
+
+
+# CLK to Q of the divider at (0.1 ns, 5 fF), whose clear arc gives 247.1 ps
+DIVIDER = {"undel__div2_1": {"rise": 203.4, "fall": 196.2}}
+
+
+def test_small_library_divider_clock_edges():
+    table = liberty_delays(CASES / "delay_liberty_div2.lib", load_targets(DIV2_TARGETS))
+    assert set(table) == {"undel__div2_1"}
+    assert table["undel__div2_1"] == pytest.approx(DIVIDER["undel__div2_1"], abs=1e-6)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("offset, count", [(1.99, 0), (-1.99, 0), (2.01, 1), (-2.01, 1)])
+def test_divider_tolerance(edge, offset, count):
+    bench = {"undel__div2_1": dict(DIVIDER["undel__div2_1"])}
+    bench["undel__div2_1"][edge] += offset
+    assert len(differences(bench, DIVIDER)) == count
+
+
+def test_divider_swapped_or_doubled_caught():
+    edges = DIVIDER["undel__div2_1"]
+    swapped = {"undel__div2_1": {"rise": edges["fall"], "fall": edges["rise"]}}
+    doubled = {"undel__div2_1": {edge: 2 * value for edge, value in edges.items()}}
+    halved = {"undel__div2_1": {edge: value / 2 for edge, value in edges.items()}}
+    assert len(differences(swapped, DIVIDER)) == 2
+    assert len(differences(doubled, DIVIDER)) == 2
+    assert len(differences(halved, DIVIDER)) == 2
+
+
+@pytest.mark.parametrize("case", ["absent.lib", "verilog_div2_falling.lib"])
+def test_unusable_divider_library_fails(case):
+    from undel.liberty import LibertyError
+
+    with pytest.raises(LibertyError):
+        liberty_delays(CASES / case, load_targets(DIV2_TARGETS))
 
 
 @pytest.mark.parametrize("case", ["absent.lib", "delay_liberty_garbled.lib", "delay_liberty_no_arc.lib"])
