@@ -8,7 +8,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from undel import cells
 from undel.handcalc import HandcalcError, input_cap_hand, input_cap_parts
+from undel.schematic import cdl
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
@@ -187,3 +189,73 @@ def test_unknown_pin_and_corner_fail():
 def test_missing_model_library_fails(tmp_path):
     with pytest.raises(HandcalcError, match="model library missing"):
         input_cap_hand(CASES / "handcalc_two_pieces.spice", library=tmp_path / "nokit.lib.spice")
+
+
+# ------------------------------------------------------------------------------
+# Divider input pins
+# ------------------------------------------------------------------------------
+
+DIV2 = "undel__div2_1"
+DIV2_NETLIST = ROOT / "build" / "extracted" / "undel__div2_1.spice"
+
+# Kit cards at tt: nshort_model.48 and .40 share the values of nshort_model.40
+# above, and pshort_model.40 those of pshort_model.32
+NFET = (4.148e-9, 2.449068e-10, 2.449068e-10)
+PFET = (4.23e-9, 5.248925e-11, 5.248925e-11)
+
+
+@pytest.mark.parametrize("pin", ["RESET_B", "CLK"])
+def test_div2_liberty_input_cap_near_hand_sum(pin):
+    hand = input_cap_hand(DIV2_NETLIST, pin, "tt")
+    measured = liberty_pin_cap_ff(LIBERTY, DIV2, pin)
+    assert near_hand_sum(measured, hand), \
+        f"{DIV2}/{pin}: Liberty {measured:.3f} fF, hand sum {hand:.3f} fF, over {TOLERANCE:.0%} apart"
+
+
+@pytest.fixture(scope="module")
+def divider_schematic(tmp_path_factory):
+    path = tmp_path_factory.mktemp("div2") / f"{DIV2}.cdl"
+    path.write_text(cdl(cells.resolved(DIV2, ROOT / "spec" / "sizing.toml")))
+    return path
+
+
+@pytest.mark.parametrize("pin, names", [
+    ("RESET_B", ["MNr", "MPr", "MNa2", "MPa2"]),
+    ("CLK", ["MNc0", "MPc0"]),
+])
+def test_div2_schematic_gates(divider_schematic, pin, names):
+    cell = cells.resolved(DIV2, ROOT / "spec" / "sizing.toml")
+    assert [device.name for device in cell.devices if device.gate == pin] == names
+
+    parts = input_cap_parts(divider_schematic, pin, "tt")
+    assert [gate.name for gate in parts.gates] == [f"X{name}" for name in names]
+    assert parts.wires == []
+
+    # Every device has one side on a supply and the other on a node that
+    # swings against the pin
+    expected = 0.0
+    for name in names:
+        device = cell.device(name)
+        card = PFET if device.is_pfet else NFET
+        expected += gate_ff(*card, device.width, device.length, 1, 2)
+    assert parts.total_ff == pytest.approx(expected, rel=1e-6)
+
+
+def test_div2_pins_in_pieces():
+    reset = input_cap_parts(CASES / "handcalc_div2_pins.spice", "RESET_B", "tt")
+    clock = input_cap_parts(CASES / "handcalc_div2_pins.spice", "CLK", "tt")
+    assert [gate.name for gate in reset.gates] == ["X2", "X3", "X4", "X5"]
+    assert [gate.name for gate in clock.gates] == ["X0", "X1"]
+
+    # C2 joins the two pins and counts for each, C3 joins two pieces of RESET_B
+    assert [wire.name for wire in reset.wires] == ["C0", "C1", "C2"]
+    assert [wire.name for wire in clock.wires] == ["C2", "C4"]
+    assert reset.wire_ff == pytest.approx(0.6)
+    assert clock.wire_ff == pytest.approx(0.35)
+
+    # Drain and source named the other way round give the same sum
+    nfet, pfet = gate_ff(*NFET, 0.42, 0.15, 1, 2), gate_ff(*PFET, 0.64, 0.15, 1, 2)
+    assert reset.total_ff == pytest.approx(0.6 + 2 * nfet + 2 * pfet, rel=1e-6)
+    by_name = {gate.name: gate for gate in reset.gates}
+    assert by_name["X2"].farads == pytest.approx(by_name["X4"].farads)
+    assert by_name["X3"].farads == pytest.approx(by_name["X5"].farads)
