@@ -5,12 +5,14 @@
 
 `default_nettype none
 
-module undel_block (clk, strobe, clk_out, clkn_out, strobe_out);
+module undel_block (clk, strobe, reset_b, clk_out, clkn_out, strobe_out, clk_div);
     input clk;
     input strobe;
+    input reset_b;
     output [15:0] clk_out;
     output [7:0] clkn_out;
     output strobe_out;
+    output [2:0] clk_div;
 
     wire root;
     wire [1:0] trunk;
@@ -73,6 +75,13 @@ module undel_block (clk, strobe, clk_out, clkn_out, strobe_out);
     undel__dly4_1 u_strobe_dly4 (.A(strobe_chain[2]), .X(strobe_chain[3]));
     undel__inv_2  u_strobe_2    (.A(strobe_chain[3]), .Y(strobe_chain[4]));
     undel__inv_2  u_strobe_3    (.A(strobe_chain[4]), .Y(strobe_out));
+
+    // Ripple divider by 2, 4 and 8
+    // The chain is clocked from leaf 0, at the depth of every true output. A
+    // leaf buffer drives only its port, so it has room for the CLK pin.
+    undel__div2_1 u_divide_0 (.CLK(clk_out[0]), .RESET_B(reset_b), .Q(clk_div[0]));
+    undel__div2_1 u_divide_1 (.CLK(clk_div[0]), .RESET_B(reset_b), .Q(clk_div[1]));
+    undel__div2_1 u_divide_2 (.CLK(clk_div[1]), .RESET_B(reset_b), .Q(clk_div[2]));
 endmodule
 
 `default_nettype wire
