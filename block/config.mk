@@ -55,8 +55,8 @@ export GPL_TIMING_DRIVEN = 0
 
 # The resizer takes no cell named clkbuf as a data buffer, and the library has
 # no other buffer yet, so repair_design and clock_tree_synthesis stop with
-# RSZ-0022. The hooks put a limit check in place of repair_design, and run
-# clock-tree synthesis only where there is a clock sink.
+# RSZ-0022. The hooks put a limit check in place of repair_design and leave
+# clock-tree synthesis out.
 export PRE_RESIZE_TCL         = $(BLOCK_DIR)/limits.tcl
 export PRE_CTS_TCL            = $(BLOCK_DIR)/cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1

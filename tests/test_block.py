@@ -327,20 +327,24 @@ puts "replaced [llength [info commands undel_clock_tree_synthesis]]"
 """
 
 
+CTS_CALL = "clock_tree_synthesis -buf_list undel__clkbuf_4\n"
+
+
 def test_cts_left_out_without_a_clock_sink(tmp_path):
-    body = CTS_BODY.format(hook=ROOT / "block" / "cts.tcl") + "clock_tree_synthesis -buf_list undel__clkbuf_4\n"
-    result = run_openroad(tmp_path, "source.v", body)
+    result = run_openroad(tmp_path, "source.v", CTS_BODY.format(hook=ROOT / "block" / "cts.tcl") + CTS_CALL)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "undel: 0 clock sinks" in result.stdout
     assert "replaced 1" in result.stdout
-    assert "clock_tree_synthesis not run, the block has no clock sink" in result.stdout
+    assert "clock_tree_synthesis not run, the library has no data buffer" in result.stdout
 
 
-def test_cts_kept_with_a_clock_sink(tmp_path):
-    result = run_openroad(tmp_path, "registered.v", CTS_BODY.format(hook=ROOT / "block" / "cts.tcl"), hs_cells=True)
+def test_cts_left_out_with_a_clock_sink(tmp_path):
+    body = CTS_BODY.format(hook=ROOT / "block" / "cts.tcl") + CTS_CALL
+    result = run_openroad(tmp_path, "registered.v", body, hs_cells=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "undel: 1 clock sinks" in result.stdout
-    assert "replaced 0" in result.stdout
+    assert "replaced 1" in result.stdout
+    assert "clock_tree_synthesis not run, the library has no data buffer" in result.stdout
 
 
 # ==============================================================================
