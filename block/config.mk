@@ -63,4 +63,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export CTS_BUF_LIST           = undel__clkbuf_4
 
+# Divider and reset paths for the block's report, after the final timing
+export POST_FINAL_REPORT_TCL = $(BLOCK_DIR)/paths.tcl
+
 export OR_SEED = 1

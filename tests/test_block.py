@@ -37,6 +37,14 @@ def problems_of(name: str) -> list[str]:
     return block.instance_problems(source, block.def_components(case(name)))
 
 
+def block_netlist() -> str:
+    return (ROOT / "block" / "block.v").read_text()
+
+
+def block_chain():
+    return block.divider_chain(block_netlist())
+
+
 # ==============================================================================
 # Routed block of this build
 # ==============================================================================
@@ -120,6 +128,40 @@ def test_cell_counts():
     counts = block.cell_counts(block.def_components(case("final_ok.def.txt")))
     assert counts == {"sky130_fd_sc_hs__fill_1": 1, "sky130_fd_sc_hs__fill_8": 1,
                       "undel__clkbuf_4": 2, "undel__inv_2": 1, "undel__tap_1": 1}
+
+
+# ==============================================================================
+# Divider chain
+# ==============================================================================
+
+def test_block_divider_chain():
+    assert block_chain() == [("u_divide_0", ["u_divide_1"]), ("u_divide_1", ["u_divide_2"]), ("u_divide_2", [])]
+    assert re.search(r"undel__div2_1 u_divide_0 \(\.CLK\(clk_out\[0\]\)", block_netlist())
+
+
+def test_case_divider_chain():
+    assert block.divider_chain(case("source_divider.v")) == [("u_divide_0", ["u_divide_1"]), ("u_divide_1", [])]
+
+
+def test_divider_without_reset_fails():
+    text = case("source_divider.v").replace(".RESET_B(reset_b), .Q(div[1])", ".Q(div[1])")
+    with pytest.raises(BlockError, match="divider u_divide_1 has no RESET_B connection"):
+        block.divider_chain(text)
+
+
+def test_netlist_without_dividers_fails():
+    with pytest.raises(BlockError, match="no undel__div2_1 instance"):
+        block.divider_chain(case("source.v"))
+
+
+GENERATED = re.compile(r"^create_generated_clock -name (\w+) -source \[get_pins (\w+)/CLK\] -divide_by 2 "
+                       r"\[get_pins (\w+)/Q\]$", re.M)
+
+
+def test_every_divider_has_its_generated_clock():
+    clocks = GENERATED.findall((ROOT / "block" / "constraint.sdc").read_text())
+    assert [(source, target) for _, source, target in clocks] == [(name, name) for name, _ in block_chain()]
+    assert [name for name, _, _ in clocks] == ["clk_div2", "clk_div4", "clk_div8"]
 
 
 # ==============================================================================
@@ -226,32 +268,249 @@ def test_klayout_tech_without_lefdef_fails(tmp_path):
 
 def test_finish_paths():
     setup, hold = block.finish_paths(fixture("finish.rpt"))
-    assert (setup.kind, setup.startpoint, setup.endpoint) == ("max", "clk", "clk_out[7]")
-    assert (hold.kind, hold.startpoint, hold.endpoint) == ("min", "clk", "clkn_out[1]")
+    assert (setup.kind, setup.check, setup.startpoint, setup.endpoint) == ("max", "setup", "clk", "clk_out[7]")
+    assert (hold.kind, hold.check, hold.startpoint, hold.endpoint) == ("min", "hold", "clk", "clkn_out[1]")
     assert setup.slack_ns == pytest.approx(setup.required_ns - setup.arrival_ns, abs=0.011)
     assert hold.slack_ns == pytest.approx(hold.arrival_ns - hold.required_ns, abs=0.011)
 
 
+def test_finish_paths_take_the_worst_group_in_either_order():
+    # The worst max path is first in its section, the worst min path second
+    setup, hold = block.finish_paths(case("finish_two_groups.rpt"))
+    assert (setup.check, setup.endpoint, setup.slack_ns) == ("setup", "clk_out[7]", 1.02)
+    assert (hold.check, hold.endpoint, hold.slack_ns) == ("hold", "clkn_out[1]", 1.36)
+
+
 @pytest.mark.parametrize("name, message", [
-    ("finish_no_min.rpt", "no report_checks -path_delay min"),
-    ("finish_no_slack.rpt", "max path of the finish report has no slack"),
+    ("finish_no_min.rpt", "no section 'finish report_checks -path_delay min'"),
+    ("finish_no_slack.rpt", "max path of the finish report has an unread slack line: 1.02   slack$"),
 ])
 def test_garbled_finish_report_fails(name, message):
     with pytest.raises(BlockError, match=message):
         block.finish_paths(case(name))
 
 
+def test_finish_report_with_a_section_twice_fails():
+    report = fixture("finish.rpt")
+    with pytest.raises(BlockError, match="section 'finish report_checks -path_delay max' twice"):
+        block.finish_paths(report + report)
+
+
+def test_finish_report_with_only_unconstrained_paths_fails():
+    unchecked = sections_of(case("paths_unchecked_reset.rpt"))["reset max"]
+    report = fixture("finish.rpt").replace(sections_of(fixture("finish.rpt"))["finish report_checks -path_delay max"], unchecked)
+    with pytest.raises(BlockError, match="the max path of the finish report has no slack"):
+        block.finish_paths(report)
+
+
 def test_missing_metric_fails():
     metrics = json.loads(fixture("metrics.json"))
     del metrics["finish__design__instance__area"]
     with pytest.raises(BlockError, match="no finish__design__instance__area"):
-        block.report_text(metrics, block.finish_paths(fixture("finish.rpt")), {}, 5.0)
+        block.report_text(metrics, block.finish_paths(fixture("finish.rpt")), case_divider_paths(), {}, 5.0)
 
 
 def test_metric_that_is_not_a_number_fails():
     metrics = json.loads(fixture("metrics.json")) | {"finish__timing__setup__ws": "N/A"}
     with pytest.raises(BlockError, match="not a number"):
-        block.report_text(metrics, block.finish_paths(fixture("finish.rpt")), {}, 5.0)
+        block.report_text(metrics, block.finish_paths(fixture("finish.rpt")), case_divider_paths(), {}, 5.0)
+
+
+# ==============================================================================
+# Divider and reset paths
+# ==============================================================================
+
+def sections_of(report: str) -> dict[str, str]:
+    return block.report_sections(report, "case")
+
+
+def case_divider_paths():
+    return block.divider_paths(case("paths.rpt"), block_chain())
+
+
+def rows(paths) -> list[tuple]:
+    return [(path.check, path.startpoint, path.endpoint, path.arrival_ns, path.required_ns, path.slack_ns)
+            for path in paths]
+
+
+CASE_ROWS = [
+    ("setup", "u_divide_0/Q", "clk_div[0]", 0.75, 4.00, 3.25),
+    ("hold", "u_divide_0/Q", "clk_div[0]", 5.70, 4.00, 1.70),
+    ("unconstrained", "u_divide_0/Q", "u_divide_1/CLK", 0.75, None, None),
+    ("setup", "u_divide_1/Q", "clk_div[1]", 1.05, 4.00, 2.95),
+    ("hold", "u_divide_1/Q", "clk_div[1]", 11.00, 9.00, 2.00),
+    ("unconstrained", "u_divide_1/Q", "u_divide_2/CLK", 1.05, None, None),
+    ("setup", "u_divide_2/Q", "clk_div[2]", 1.35, 4.00, 2.65),
+    ("hold", "u_divide_2/Q", "clk_div[2]", 21.30, 19.00, 2.30),
+    ("recovery", "reset_b", "u_divide_0", 3.50, 5.35, 1.85),
+    ("removal", "reset_b", "u_divide_2", 3.50, 1.10, 2.40),
+]
+
+
+def test_divider_paths():
+    assert rows(case_divider_paths()) == CASE_ROWS
+
+
+def test_divider_path_rows_in_the_report():
+    text = block.report_text(json.loads(fixture("metrics.json")), block.finish_paths(fixture("finish.rpt")),
+                             case_divider_paths(), {}, 5.0)
+    lines = text.splitlines()
+    start = lines.index("### 1.1 Divider chain")
+    table = [line for line in lines[start:lines.index("## 2 Area")] if line.startswith("| ")]
+    assert table[0] == "| Check | Startpoint | Endpoint | Arrival | Required | Slack |"
+    assert table[1:] == [
+        "| setup | u_divide_0/Q | clk_div[0] | 0.75 ns | 4.00 ns | 3.25 ns |",
+        "| hold | u_divide_0/Q | clk_div[0] | 5.70 ns | 4.00 ns | 1.70 ns |",
+        "| unconstrained | u_divide_0/Q | u_divide_1/CLK | 0.75 ns | none | none |",
+        "| setup | u_divide_1/Q | clk_div[1] | 1.05 ns | 4.00 ns | 2.95 ns |",
+        "| hold | u_divide_1/Q | clk_div[1] | 11.00 ns | 9.00 ns | 2.00 ns |",
+        "| unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.05 ns | none | none |",
+        "| setup | u_divide_2/Q | clk_div[2] | 1.35 ns | 4.00 ns | 2.65 ns |",
+        "| hold | u_divide_2/Q | clk_div[2] | 21.30 ns | 19.00 ns | 2.30 ns |",
+        "| recovery | reset_b | u_divide_0 | 3.50 ns | 5.35 ns | 1.85 ns |",
+        "| removal | reset_b | u_divide_2 | 3.50 ns | 1.10 ns | 2.40 ns |",
+    ]
+
+
+def test_unchecked_reset_paths():
+    sections = sections_of(case("paths_unchecked_reset.rpt"))
+    for kind in ("max", "min"):
+        paths = block.section_paths(sections[f"reset {kind}"], kind, "case")
+        assert [path.endpoint for path in paths] == ["u_divide_0/RESET_B", "u_divide_1/RESET_B", "u_divide_2/RESET_B"]
+        assert {(path.check, path.arrival_ns, path.required_ns, path.slack_ns) for path in paths} == {
+            ("unconstrained", 3.50, None, None)}
+
+
+def reversed_paths(section: str) -> str:
+    pieces = re.split(r"^(?=Startpoint:)", section, flags=re.M)
+    return pieces[0] + "".join(reversed(pieces[1:]))
+
+
+@pytest.mark.parametrize("title, endpoint, slack", [
+    ("reset max", "u_divide_0", 1.85),
+    ("reset min", "u_divide_2", 2.40),
+])
+def test_worst_reset_path_in_either_order(title, endpoint, slack):
+    section = sections_of(case("paths.rpt"))[title]
+    kind = title.split()[1]
+    forward = block.section_paths(section, kind, "case")
+    backward = block.section_paths(reversed_paths(section), kind, "case")
+    assert [path.slack_ns for path in forward] == sorted(path.slack_ns for path in forward)
+    assert [path.endpoint for path in backward] == [path.endpoint for path in reversed(forward)]
+    for paths in (forward, backward):
+        worst = block.worst_path(paths)
+        assert (worst.endpoint, worst.slack_ns) == (endpoint, slack)
+
+
+def unconstrained(kind: str, endpoint: str, arrival_ns: float) -> block.TimingPath:
+    return block.TimingPath(kind, "unconstrained", "reset_b", endpoint, arrival_ns, None, None)
+
+
+@pytest.mark.parametrize("kind, endpoint", [("max", "late"), ("min", "early")])
+def test_unconstrained_worst_by_arrival_in_either_order(kind, endpoint):
+    paths = [unconstrained(kind, "early", 3.49), unconstrained(kind, "late", 3.51)]
+    assert block.worst_path(paths).endpoint == endpoint
+    assert block.worst_path(list(reversed(paths))).endpoint == endpoint
+
+
+def test_checked_path_is_worse_than_any_unconstrained_one():
+    checked = block.TimingPath("max", "recovery", "reset_b", "u_divide_0", 3.50, 5.35, 1.85)
+    paths = [unconstrained("max", "u_divide_1/RESET_B", 9.0), checked]
+    assert block.worst_path(paths) == checked
+    assert block.worst_path(list(reversed(paths))) == checked
+
+
+def without_section(report: str, title: str) -> str:
+    body = sections_of(report)[title]
+    return report.replace(title + "\n" + "-" * 74 + body, "")
+
+
+@pytest.mark.parametrize("title", ["divider u_divide_1 min", "divider u_divide_1 next u_divide_2", "reset max"])
+def test_missing_paths_section_fails(title):
+    report = without_section(case("paths.rpt"), title)
+    assert title not in sections_of(report)
+    with pytest.raises(BlockError, match=f"the paths report has no section '{title}'"):
+        block.divider_paths(report, block_chain())
+
+
+def test_paths_section_the_netlist_does_not_explain_fails():
+    chain = [(name, following) for name, following in block_chain() if name != "u_divide_2"]
+    chain[-1] = ("u_divide_1", [])
+    with pytest.raises(BlockError, match="section 'divider u_divide_1 next u_divide_2', which the source netlist"):
+        block.divider_paths(case("paths.rpt"), chain)
+
+
+@pytest.mark.parametrize("title, message", [
+    ("divider u_divide_0 max", r"the max path of 'case' has an unread arrival line: 0\.7S   data arrival time$"),
+    ("divider u_divide_0 min", r"the min path of 'case' has 1 arrival lines, where 2 are expected$"),
+])
+def test_garbled_path_line_fails(title, message):
+    section = sections_of(case("paths_garbled.rpt"))[title]
+    with pytest.raises(BlockError, match=message):
+        block.section_paths(section, title.split()[-1], "'case'")
+
+
+def test_path_with_no_paths_found_fails():
+    report = case("paths.rpt")
+    body = sections_of(report)["divider u_divide_2 max"]
+    with pytest.raises(BlockError, match="'divider u_divide_2 max' of the paths report holds no path"):
+        block.divider_paths(report.replace(body, "\nNo paths found.\n\n"), block_chain())
+
+
+def test_unconstrained_output_path_fails():
+    report = case("paths.rpt")
+    sections = sections_of(report)
+    report = report.replace(sections["divider u_divide_0 max"], sections["divider u_divide_0 next u_divide_1"])
+    with pytest.raises(BlockError, match="'divider u_divide_0 max' of the paths report is unconstrained"):
+        block.divider_paths(report, block_chain())
+
+
+def test_path_of_the_wrong_kind_fails():
+    section = sections_of(case("paths.rpt"))["divider u_divide_0 min"]
+    with pytest.raises(BlockError, match="the max path of case is a min path"):
+        block.section_paths(section, "max", "case")
+
+
+@pytest.mark.parametrize("slack, passes", [("3.26", True), ("3.24", True), ("3.27", False), ("3.23", False)])
+def test_slack_just_inside_and_past_its_rounding(slack, passes):
+    # Arrival 0.75 ns and required 4.00 ns give 3.25 ns
+    section = sections_of(case("paths.rpt"))["divider u_divide_0 max"]
+    assert "           3.25   slack (MET)" in section
+    section = section.replace("           3.25   slack (MET)", f"           {slack}   slack (MET)")
+    if passes:
+        assert block.section_paths(section, "max", "case")[0].slack_ns == float(slack)
+    else:
+        with pytest.raises(BlockError, match=f"slack of {slack} ns against 3.25 ns"):
+            block.section_paths(section, "max", "case")
+
+
+def test_summary_that_disagrees_fails():
+    section = sections_of(case("paths.rpt"))["divider u_divide_0 max"]
+    section = section.replace("          -0.75   data arrival time", "          -0.76   data arrival time")
+    with pytest.raises(BlockError, match="summary that differs"):
+        block.section_paths(section, "max", "case")
+
+
+def report_folder(tmp_path) -> Path:
+    folder = tmp_path / "block"
+    folder.mkdir()
+    (folder / block.METRICS).write_text(fixture("metrics.json"))
+    (folder / block.FINISH).write_text(fixture("finish.rpt"))
+    (folder / block.PATHS).write_text(case("paths.rpt"))
+    (folder / "6_final.def").write_text(case("final_ok.def.txt"))
+    return folder
+
+
+def test_report_holds_the_divider_rows(tmp_path):
+    text = block.report(report_folder(tmp_path), ROOT / "block" / "constraint.sdc", ROOT / "block" / "block.v")
+    assert "| recovery | reset_b | u_divide_0 | 3.50 ns | 5.35 ns | 1.85 ns |" in text.splitlines()
+
+
+def test_report_without_the_paths_report_fails(tmp_path):
+    folder = report_folder(tmp_path)
+    (folder / block.PATHS).unlink()
+    with pytest.raises(BlockError, match=f"missing {folder / block.PATHS}$"):
+        block.report(folder, ROOT / "block" / "constraint.sdc", ROOT / "block" / "block.v")
 
 
 def test_clock_period():
@@ -262,7 +521,7 @@ def test_clock_period():
 
 def test_report_of_a_missing_folder_fails(tmp_path):
     with pytest.raises(BlockError, match="missing"):
-        block.report(tmp_path, ROOT / "block" / "constraint.sdc")
+        block.report(tmp_path, ROOT / "block" / "constraint.sdc", ROOT / "block" / "block.v")
 
 
 # ==============================================================================
@@ -345,6 +604,47 @@ def test_cts_left_out_with_a_clock_sink(tmp_path):
     assert "undel: 1 clock sinks" in result.stdout
     assert "replaced 1" in result.stdout
     assert "clock_tree_synthesis not run, the library has no data buffer" in result.stdout
+
+
+def run_paths(tmp_path, stub: str) -> subprocess.CompletedProcess:
+    """Times block.v with a stub divider ahead of the tt Liberty, then runs block/paths.tcl."""
+    platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hs"
+    lefs = [platform / "lef" / "sky130_fd_sc_hs.tlef"]
+    lefs += [ROOT / "cells" / cell / f"{cell}.lef" for cell in ROW_CELLS if cell != block.DIVIDER]
+    lefs += [CASES / "divider_stub.lef"]
+    lines = [f"read_lef {lef}" for lef in lefs]
+    lines += [f"read_liberty {CASES / stub}",
+              f"read_liberty {LIBERTY}",
+              f"read_verilog {ROOT / 'block' / 'block.v'}",
+              "link_design undel_block",
+              f"read_sdc {ROOT / 'block' / 'constraint.sdc'}",
+              "set_propagated_clock [all_clocks]",
+              "report_clock_properties",
+              f"source {ROOT / 'block' / 'paths.tcl'}"]
+    script = tmp_path / "paths.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ) | {"REPORTS_DIR": str(tmp_path)}
+    return subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                          cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def test_paths_hook_on_the_block(tmp_path):
+    result = run_paths(tmp_path, "divider_stub.lib")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "[WARNING STA" not in result.stdout + result.stderr
+    for clock, period in (("clk_div2", "10.00"), ("clk_div4", "20.00"), ("clk_div8", "40.00")):
+        assert re.search(rf"^{clock}\s+{period}\s.*\(generated\)$", result.stdout, re.M)
+
+    paths = block.divider_paths((tmp_path / block.PATHS).read_text(), block_chain())
+    assert [row[:3] for row in rows(paths)] == [row[:3] for row in CASE_ROWS]
+
+
+def test_paths_hook_without_reset_checks(tmp_path):
+    result = run_paths(tmp_path, "divider_stub_clear_only.lib")
+    assert result.returncode == 0, result.stdout + result.stderr
+    paths = block.divider_paths((tmp_path / block.PATHS).read_text(), block_chain())
+    assert [row[:3] for row in rows(paths)[-2:]] == [
+        ("unconstrained", "reset_b", "u_divide_0/RESET_B"), ("unconstrained", "reset_b", "u_divide_0/RESET_B")]
 
 
 # ==============================================================================

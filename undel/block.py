@@ -27,7 +27,9 @@ HS_FILL   = tuple(f"{HS_PREFIX}fill_{width}" for width in (1, 2, 4, 8))
 
 # Copied out of the flow's run folder into the block folder
 RESULTS = ("6_final.odb", "6_final.gds", "6_final.def", "6_final.v", "6_final.sdc")
-REPORTS = ("6_finish.rpt",)
+FINISH  = "6_finish.rpt"
+PATHS   = "6_paths.rpt"
+REPORTS = (FINISH, PATHS)
 METRICS = "6_report.json"
 
 
@@ -146,6 +148,28 @@ def instance_problems(source: dict[str, str], final: dict[str, str]) -> list[str
     return problems
 
 
+DIVIDER = "undel__div2_1"
+DIVIDER_PINS = ("CLK", "RESET_B", "Q")
+DIVIDER_INSTANCE = re.compile(rf"^\s*{DIVIDER}\s+(\w+)\s*\((.*?)\);", re.M | re.S)
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+
+
+def divider_chain(verilog: str) -> list[tuple[str, list[str]]]:
+    """Each divider of a netlist, by name, with the dividers its Q clocks."""
+    pins = {}
+    for name, body in DIVIDER_INSTANCE.findall(verilog):
+        connections = dict(CONNECTION.findall(body))
+        for pin in DIVIDER_PINS:
+            if not connections.get(pin):
+                raise BlockError(f"divider {name} has no {pin} connection in the source netlist")
+        pins[name] = connections
+    if not pins:
+        raise BlockError(f"the source netlist has no {DIVIDER} instance")
+
+    return [(name, [other for other in sorted(pins) if pins[other]["CLK"] == pins[name]["Q"]])
+            for name in sorted(pins)]
+
+
 def cell_counts(final: dict[str, str]) -> dict[str, int]:
     counts: dict[str, int] = {}
     for cell in final.values():
@@ -228,35 +252,189 @@ def run(config: Path, source: Path, folder: Path, lefs, libs, gds, flow_home: st
 @dataclass(frozen=True)
 class TimingPath:
     kind: str
+    check: str
     startpoint: str
     endpoint: str
     arrival_ns: float
-    required_ns: float
-    slack_ns: float
+    required_ns: float | None
+    slack_ns: float | None
+
+
+RULE = re.compile(r"^={20,}\n(.*)\n-{20,}$", re.M)
+NUMBER = r"(-?\d+\.\d+)"
+
+# Marker and reading of every line that a path is built from
+PATH_LINES = (
+    ("startpoint", lambda line: line.startswith("Startpoint:"), re.compile(r"^Startpoint: (\S+)( \(.*\))?$")),
+    ("endpoint", lambda line: line.startswith("Endpoint:"), re.compile(r"^Endpoint: (\S+)( \(.*\))?$")),
+    ("path type", lambda line: line.startswith("Path Type:"), re.compile(r"^Path Type: (max|min)$")),
+    ("arrival", lambda line: "data arrival time" in line, re.compile(rf"^\s*{NUMBER}\s+data arrival time$")),
+    ("required", lambda line: "data required time" in line, re.compile(rf"^\s*{NUMBER}\s+data required time$")),
+    ("slack", lambda line: "slack" in line.split(), re.compile(rf"^\s*{NUMBER}\s+slack \((?:MET|VIOLATED)\)$")),
+)
+UNCONSTRAINED = "(Path is unconstrained)"
+
+# Arrival, required and slack are each rounded to 0.005 ns in the report
+SLACK_ROUNDING_NS = 0.015 + 1e-9
+
+
+def report_sections(report: str, name: str) -> dict[str, str]:
+    """Title to body of each ruled section of an OpenROAD report."""
+    titles = list(RULE.finditer(report))
+    sections = {}
+    for index, title in enumerate(titles):
+        end = titles[index + 1].start() if index + 1 < len(titles) else len(report)
+        key = title.group(1).strip()
+        if key in sections:
+            raise BlockError(f"the {name} has the section '{key}' twice")
+        sections[key] = report[title.end():end]
+    return sections
+
+
+def section(sections: dict[str, str], title: str, name: str) -> str:
+    if title not in sections:
+        raise BlockError(f"the {name} has no section '{title}'")
+    return sections[title]
+
+
+def read_path(text: str, kind: str, where: str) -> TimingPath:
+    """One path of report_checks in its full format."""
+    name = f"the {kind} path of {where}"
+    found: dict[str, list[re.Match]] = {key: [] for key, _, _ in PATH_LINES}
+    unconstrained = 0
+    for line in text.splitlines():
+        line = line.rstrip()
+        if line.strip() == UNCONSTRAINED:
+            unconstrained += 1
+            continue
+        for key, marked, pattern in PATH_LINES:
+            if marked(line):
+                match = pattern.match(line)
+                if match is None:
+                    raise BlockError(f"{name} has an unread {key} line: {line.strip()}")
+                found[key].append(match)
+                break
+
+    # A checked path gives arrival and required twice, the second time in its
+    # summary, and an unconstrained one gives its arrival once
+    checked = bool(found["slack"])
+    if not checked and not unconstrained:
+        raise BlockError(f"{name} has no slack")
+    if checked and unconstrained:
+        raise BlockError(f"{name} has a slack and is unconstrained")
+    expected = {"startpoint": 1, "endpoint": 1, "path type": 1, "arrival": 2 if checked else 1,
+                "required": 2 if checked else 0, "slack": 1 if checked else 0}
+    for key, count in expected.items():
+        if len(found[key]) != count:
+            raise BlockError(f"{name} has {len(found[key])} {key} lines, where {count} are expected")
+    if unconstrained > 1:
+        raise BlockError(f"{name} is marked unconstrained {unconstrained} times")
+    if found["path type"][0].group(1) != kind:
+        raise BlockError(f"{name} is a {found['path type'][0].group(1)} path")
+
+    def values(key: str) -> list[float]:
+        return [float(match.group(1)) for match in found[key]]
+
+    arrival = values("arrival")
+    required = values("required")
+    slack = values("slack")
+    if checked:
+        if arrival[1] != -arrival[0] or required[1] != required[0]:
+            raise BlockError(f"{name} has a summary that differs from its arrival or required time")
+        margin = required[0] - arrival[0] if kind == "max" else arrival[0] - required[0]
+        if abs(slack[0] - margin) > SLACK_ROUNDING_NS:
+            raise BlockError(f"{name} has a slack of {slack[0]:.2f} ns against {margin:.2f} ns from its times")
+
+    ending = found["endpoint"][0].group(2) or ""
+    if not checked:
+        check = "unconstrained"
+    elif "recovery check" in ending:
+        check = "recovery"
+    elif "removal check" in ending:
+        check = "removal"
+    else:
+        check = "setup" if kind == "max" else "hold"
+
+    return TimingPath(kind, check, found["startpoint"][0].group(1), found["endpoint"][0].group(1), arrival[0],
+                      required[0] if checked else None, slack[0] if checked else None)
+
+
+def section_paths(text: str, kind: str, where: str) -> list[TimingPath]:
+    """Every path of one section, in the order OpenSTA reported them."""
+    if "No paths found." in text:
+        raise BlockError(f"{where} holds no path")
+    pieces = re.split(r"^(?=Startpoint:)", text, flags=re.M)
+    if pieces[0].strip():
+        raise BlockError(f"{where} has text ahead of its first path: {pieces[0].strip().splitlines()[0]}")
+    if len(pieces) < 2:
+        raise BlockError(f"{where} has no path")
+    return [read_path(piece, kind, where) for piece in pieces[1:]]
+
+
+def worst_path(paths: list[TimingPath]) -> TimingPath:
+    """The least slack, or with no checked path the latest max or earliest min arrival."""
+    checked = [path for path in paths if path.slack_ns is not None]
+    if checked:
+        return min(checked, key=lambda path: path.slack_ns)
+    if paths[0].kind == "max":
+        return max(paths, key=lambda path: path.arrival_ns)
+    return min(paths, key=lambda path: path.arrival_ns)
 
 
 def finish_paths(report: str) -> list[TimingPath]:
-    """The worst max and min paths of the flow's finish report."""
+    """The worst max and min paths over every path group of the finish report."""
+    name = "finish report"
+    sections = report_sections(report, name)
     paths = []
     for kind in ("max", "min"):
-        heading = f"finish report_checks -path_delay {kind}\n"
-        start = report.find(heading)
-        if start < 0:
-            raise BlockError(f"the finish report has no report_checks -path_delay {kind}")
-        body = report[start:report.find("=" * 20, start + len(heading))]
-        fields = {}
-        for key, pattern in (("startpoint", r"Startpoint: (\S+)"),
-                             ("endpoint", r"Endpoint: (\S+)"),
-                             ("arrival", r"(-?\d+\.\d+)\s+data arrival time"),
-                             ("required", r"(-?\d+\.\d+)\s+data required time"),
-                             ("slack", r"(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)")):
-            found = re.search(pattern, body)
-            if found is None:
-                raise BlockError(f"the {kind} path of the finish report has no {key}")
-            fields[key] = found.group(1)
-        paths.append(TimingPath(kind, fields["startpoint"], fields["endpoint"],
-                           float(fields["arrival"]), float(fields["required"]), float(fields["slack"])))
+        title = f"finish report_checks -path_delay {kind}"
+        worst = worst_path(section_paths(section(sections, title, name), kind, f"the {name}"))
+        if worst.slack_ns is None:
+            raise BlockError(f"the {kind} path of the {name} has no slack")
+        paths.append(worst)
     return paths
+
+
+def divider_titles(chain: list[tuple[str, list[str]]]) -> list[tuple[str, str, bool]]:
+    """Title, path kind and whether a check must end it, for each section of the paths report."""
+    titles = []
+    for divider, following in chain:
+        titles += [(f"divider {divider} max", "max", True), (f"divider {divider} min", "min", True)]
+        titles += [(f"divider {divider} next {name}", "max", False) for name in following]
+    return titles + [("reset max", "max", False), ("reset min", "min", False)]
+
+
+def divider_paths(report: str, chain: list[tuple[str, list[str]]]) -> list[TimingPath]:
+    """The worst path of each section of the report that block/paths.tcl writes."""
+    name = "paths report"
+    sections = report_sections(report, name)
+    titles = divider_titles(chain)
+    expected = {title for title, _, _ in titles}
+    for title in sections:
+        if title not in expected:
+            raise BlockError(f"the {name} has the section '{title}', which the source netlist does not explain")
+
+    paths = []
+    for title, kind, checked in titles:
+        where = f"'{title}' of the {name}"
+        worst = worst_path(section_paths(section(sections, title, name), kind, where))
+        if checked and worst.slack_ns is None:
+            raise BlockError(f"{where} is unconstrained")
+        paths.append(worst)
+    return paths
+
+
+def time_cell(value: float | None) -> str:
+    return "none" if value is None else f"{value:.2f} ns"
+
+
+def path_rows(paths: list[TimingPath]) -> list[str]:
+    rows = ["| Check | Startpoint | Endpoint | Arrival | Required | Slack |",
+            "|---|---|---|---|---|---|"]
+    for path in paths:
+        rows.append(f"| {path.check} | {path.startpoint} | {path.endpoint} | {time_cell(path.arrival_ns)} | "
+                    f"{time_cell(path.required_ns)} | {time_cell(path.slack_ns)} |")
+    return rows
 
 
 def metric(metrics: dict, key: str) -> float:
@@ -268,7 +446,8 @@ def metric(metrics: dict, key: str) -> float:
     return float(value)
 
 
-def report_text(metrics: dict, paths: list[TimingPath], counts: dict[str, int], period_ns: float) -> str:
+def report_text(metrics: dict, paths: list[TimingPath], divider: list[TimingPath],
+                counts: dict[str, int], period_ns: float) -> str:
     setup = metric(metrics, "finish__timing__setup__ws")
     hold = metric(metrics, "finish__timing__hold__ws")
     tns = metric(metrics, "finish__timing__setup__tns")
@@ -288,11 +467,13 @@ def report_text(metrics: dict, paths: list[TimingPath], counts: dict[str, int], 
         "",
         "The block distributes one clock through a tree of undel__clkbuf_4 with a fan-out of two at each",
         "level, to true outputs from the last level and, through undel__inv_2, to inverted ones from the",
-        "level before. A strobe input runs through four undel__inv_2 to its own output. The netlist,",
-        "constraints and flow settings are block.v, constraint.sdc and config.mk. Every figure below comes",
-        "from the run of `make block` (python -m undel.block run), which takes the netlist through",
-        f"OpenROAD-flow-scripts on the {PLATFORM} platform in build/block, on one core with OR_SEED {SEED},",
-        "at the typical corner of the flow (tt, 25 C, 1.8 V, the library's tt Liberty).",
+        "level before. A ripple chain of three undel__div2_1 is clocked from the first true output",
+        "(clk_out[0]) and divides the clock by 2, 4 and 8 on clk_div[0] to clk_div[2], and reset_b clears",
+        "every stage while it is low. A strobe input runs through four undel__inv_2 to its own output.",
+        "The netlist, constraints and flow settings are block.v, constraint.sdc and config.mk. Every",
+        "figure below comes from the run of `make block` (python -m undel.block run), which takes the",
+        f"netlist through OpenROAD-flow-scripts on the {PLATFORM} platform in build/block, on one core with",
+        f"OR_SEED {SEED}, at the typical corner of the flow (tt, 25 C, 1.8 V, the library's tt Liberty).",
         "",
         "## 1 Timing",
         "",
@@ -309,14 +490,19 @@ def report_text(metrics: dict, paths: list[TimingPath], counts: dict[str, int], 
         "",
         "The worst path of each kind is listed below.",
         "",
-        "| Check | Startpoint | Endpoint | Arrival | Required | Slack |",
-        "|---|---|---|---|---|---|",
-    ]
-    for path in paths:
-        check = "setup" if path.kind == "max" else "hold"
-        lines.append(f"| {check} | {path.startpoint} | {path.endpoint} | {path.arrival_ns:.2f} ns | "
-                     f"{path.required_ns:.2f} ns | {path.slack_ns:.2f} ns |")
-    lines += [
+        *path_rows(paths),
+        "",
+        "### 1.1 Divider chain",
+        "",
+        "Each divider's Q is the source of a generated clock of constraint.sdc, so OpenSTA starts the",
+        "divider's paths at Q and counts the tree and the CLK to Q delay as that clock's source latency.",
+        "The table below gives, for each divider in turn, the worst setup and hold paths from Q to its",
+        "output port and the arrival of Q's rising edge at the next stage's CLK, and then the worst",
+        "paths from the reset input to a RESET_B pin. A path that ends on no timing check is listed as",
+        "unconstrained. Times count from a rising edge of clk, so a path launched by a later edge of a",
+        "divided clock carries that edge's time.",
+        "",
+        *path_rows(divider),
         "",
         "## 2 Area",
         "",
@@ -350,17 +536,18 @@ def clock_period(sdc: str) -> float:
     return float(found.group(1))
 
 
-def report(folder: Path, sdc: Path) -> str:
-    for name in (METRICS, REPORTS[0], "6_final.def"):
-        if not (folder / name).is_file():
-            raise BlockError(f"missing {folder / name}")
+def report(folder: Path, sdc: Path, source: Path) -> str:
+    for path in [folder / name for name in (METRICS, FINISH, PATHS, "6_final.def")] + [source]:
+        if not path.is_file():
+            raise BlockError(f"missing {path}")
     try:
         metrics = json.loads((folder / METRICS).read_text())
     except json.JSONDecodeError as error:
         raise BlockError(f"{folder / METRICS} is not JSON: {error}") from error
-    paths = finish_paths((folder / REPORTS[0]).read_text())
+    paths = finish_paths((folder / FINISH).read_text())
+    divider = divider_paths((folder / PATHS).read_text(), divider_chain(source.read_text()))
     counts = cell_counts(def_components((folder / "6_final.def").read_text()))
-    return report_text(metrics, paths, counts, clock_period(sdc.read_text()))
+    return report_text(metrics, paths, divider, counts, clock_period(sdc.read_text()))
 
 
 # ==============================================================================
@@ -382,6 +569,7 @@ def main(argv=None) -> int:
     written = commands.add_parser("report")
     written.add_argument("--folder", default="build/block")
     written.add_argument("--sdc", default="block/constraint.sdc")
+    written.add_argument("--source", default="block/block.v")
     written.add_argument("--out", required=True)
 
     args = parser.parse_args(argv)
@@ -390,7 +578,7 @@ def main(argv=None) -> int:
             run(Path(args.config), Path(args.source), Path(args.folder), args.lef, args.lib, args.gds,
                 os.environ.get("FLOW_HOME"))
         else:
-            write_atomic(Path(args.out), report(Path(args.folder), Path(args.sdc)))
+            write_atomic(Path(args.out), report(Path(args.folder), Path(args.sdc), Path(args.source)))
     except (BlockError, OSError) as error:
         print(f"undel.block: {error}", file=sys.stderr)
         return 1
