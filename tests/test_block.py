@@ -32,9 +32,9 @@ def fixture(name: str) -> str:
     return (FIXTURES / name).read_text()
 
 
-def problems_of(name: str) -> list[str]:
-    source = block.source_instances(case("source.v"))
-    return block.instance_problems(source, block.def_components(case(name)))
+def problems_of(name: str, source: str = "source.v") -> list[str]:
+    instances = block.source_instances(case(source))
+    return block.instance_problems(instances, block.def_components(case(name)))
 
 
 def block_netlist() -> str:
@@ -122,6 +122,27 @@ def test_source_with_a_repeated_instance_fails():
     text = case("source.v").replace("u_leaf", "u_root")
     with pytest.raises(BlockError, match="u_root appears twice"):
         block.source_instances(text)
+
+
+def test_kept_dividers_pass():
+    assert problems_of("final_divider_ok.def.txt", "source_divider.v") == []
+
+
+def test_lost_divider_fails():
+    assert problems_of("final_divider_missing.def.txt", "source_divider.v") == [
+        "u_divide_1 (undel__div2_1) is missing from the routed block"]
+
+
+def test_divider_replaced_by_an_hs_flop_fails_twice():
+    assert problems_of("final_divider_replaced.def.txt", "source_divider.v") == [
+        "u_divide_0 is sky130_fd_sc_hs__dfrtp_1 in the routed block, undel__div2_1 in the source",
+        "u_divide_0 (sky130_fd_sc_hs__dfrtp_1) is an hs cell with devices"]
+
+
+def test_block_netlist_instances_include_the_dividers():
+    instances = block.source_instances(block_netlist())
+    assert {name: cell for name, cell in instances.items() if cell == block.DIVIDER} == {
+        "u_divide_0": "undel__div2_1", "u_divide_1": "undel__div2_1", "u_divide_2": "undel__div2_1"}
 
 
 def test_cell_counts():
@@ -667,11 +688,13 @@ def test_cell_area_by_hand():
         by_hand / metrics["finish__design__core__area"], rel=1e-3)
 
 
-CONNECTION = re.compile(r"^\s*(undel__\w+)\s+(\w+)\s*\(\.A\(([^)]+)\),\s*\.[XY]\(([^)]+)\)\);", re.M)
+INSTANCE = re.compile(r"^\s*(undel__\w+)\s+\w+\s*\((.*?)\);", re.M | re.S)
+PIN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+OUTPUT = re.compile(r"^\s*output\s+(?:\[[^\]]*\]\s*)?(\w+);", re.M)
 
 
-def input_pin(library, cell: str):
-    pins = [group for group in find_cell(library, cell).get_groups("pin") if "A" in str(group.args)]
+def pin_group(library, cell: str, pin: str):
+    pins = [group for group in find_cell(library, cell).get_groups("pin") if str(group.args[0]).strip('"') == pin]
     assert len(pins) == 1
     return pins[0]
 
@@ -680,17 +703,27 @@ def test_setup_arrival_by_hand():
     """The worst setup path stage by stage, from the tt tables on the falling edge.
 
     The path is traced back through block.v from its endpoint to clk. Each
-    stage drives the input pins of its fan-out, and a stage driving a port
-    also drives the 10 fF of set_load. Wire capacitance is left out and the
-    flow's effective capacitance is below the total, so the two differ by a
-    few percent.
+    stage drives every input pin on its net, a divider's CLK included, and a
+    stage driving a port also drives the 10 fF of set_load. Wire capacitance
+    is left out and the flow's effective capacitance is below the total, so
+    the two differ by a few percent.
     """
     setup, _ = block.finish_paths((BUILT / "6_finish.rpt").read_text())
-    connections = CONNECTION.findall((ROOT / "block" / "block.v").read_text())
-    driver = {output: (cell, net) for cell, _, net, output in connections}
-    fanout: dict[str, list[str]] = {}
-    for cell, _, net, _ in connections:
-        fanout.setdefault(net, []).append(cell)
+    assert setup.check == "setup", setup
+    netlist = (ROOT / "block" / "block.v").read_text()
+    instances = [(cell, dict(PIN.findall(body))) for cell, body in INSTANCE.findall(netlist)]
+    ports = set(OUTPUT.findall(netlist))
+    library = read_library(LIBERTY)
+
+    driver = {}
+    load: dict[str, float] = {}
+    for cell, pins in instances:
+        if "A" in pins:
+            driver[pins.get("X", pins.get("Y"))] = (cell, pins["A"])
+        for pin, net in pins.items():
+            group = pin_group(library, cell, pin)
+            if attribute(group, "direction") == "input":
+                load[net] = load.get(net, 0.0) + float(attribute(group, "capacitance"))
 
     stages = []
     net = setup.endpoint
@@ -700,15 +733,12 @@ def test_setup_arrival_by_hand():
         net = source
     assert stages and {cell for cell, _ in stages} == {"undel__clkbuf_4"}
 
-    library = read_library(LIBERTY)
     arc = find_timing(find_cell(library, "undel__clkbuf_4"), "X", "A")
     transition = 0.1
     arrival = 2.5
     for _, output in stages:
-        load = sum(float(attribute(input_pin(library, cell), "capacitance")) for cell in fanout.get(output, []))
-        if output.startswith(("clk_out", "clkn_out", "strobe_out")):
-            load += 0.010
-        arrival += table_value(arc, "cell_fall", transition, load, library)
-        transition = table_value(arc, "fall_transition", transition, load, library)
+        capacitance = load.get(output, 0.0) + (0.010 if output.split("[")[0] in ports else 0.0)
+        arrival += table_value(arc, "cell_fall", transition, capacitance, library)
+        transition = table_value(arc, "fall_transition", transition, capacitance, library)
 
     assert setup.arrival_ns - 2.5 == pytest.approx(arrival - 2.5, rel=0.10)
