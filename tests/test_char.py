@@ -395,6 +395,13 @@ def test_liberty_reads_back_with_its_tables():
     assert [group.args[0] for group in tap_group.get_groups("pg_pin")] == ["VGND", "VPWR"]
 
 
+def test_combinational_library_has_no_flop_groups():
+    inv = cells.resolved("undel__inv_2", ROOT / "spec/sizing.toml")
+    text = liberty_text(TT, [(inv, fake_result(), 4.7952)])
+    assert '"undel_power_7"' not in text and "clock" not in text and "ff (" not in text
+    assert text.count("power_lut_template") == 1 and text.count("internal_power") == 1
+
+
 def test_logic_cell_without_result_fails():
     inv = cells.resolved("undel__inv_2", ROOT / "spec/sizing.toml")
     with pytest.raises(CharError, match="no characterisation result"):

@@ -14,11 +14,16 @@ from liberty.types import Attribute, EscapedString, Group
 from undel.cell import Cell
 from undel.char import CharError
 from undel.char.plan import SLEW_HIGH, SLEW_LOW, TRANSITIONS_NS, Corner
+from undel.liberty import LibertyError, find_timing
+from undel.liberty import text as read_text
 
 DELAY_TEMPLATE = "undel_delay_7x7"
 POWER_TEMPLATE = "undel_power_7x7"
+INPUT_POWER_TEMPLATE = "undel_power_7"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+FLOP_STATE = ("IQ", "IQN")
+FLOP_KEYS = ("next_state", "clocked_on", "clear")
 PG_TYPES = {"VGND": "primary_ground", "VNB": "primary_ground",
             "VPB": "primary_power", "VPWR": "primary_power"}
 
@@ -58,7 +63,16 @@ def table(name: str, template: str, index_1, index_2, values) -> Group:
     ])
 
 
-def templates() -> list[Group]:
+def input_table(name: str, index_1, values) -> Group:
+    if len(values) != len(index_1):
+        raise CharError(f"{name}: table length differs from its index")
+    return Group(name, [text(INPUT_POWER_TEMPLATE)], attributes=[
+        attribute("index_1", [row(index_1)]),
+        attribute("values", [row(values)]),
+    ])
+
+
+def templates(input_power: bool) -> list[Group]:
     placeholder = [row(range(1, len(TRANSITIONS_NS) + 1))]
     groups = []
     for kind, name, first in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
@@ -69,7 +83,19 @@ def templates() -> list[Group]:
             attribute("index_1", placeholder),
             attribute("index_2", placeholder),
         ]))
+
+    # only written when a cell has power on an input pin, so that a library
+    # of combinational cells keeps its text
+    if input_power:
+        groups.append(Group("power_lut_template", [text(INPUT_POWER_TEMPLATE)], attributes=[
+            attribute("variable_1", "input_transition_time"),
+            attribute("index_1", placeholder),
+        ]))
     return groups
+
+
+def input_power_tables(capacitance: dict) -> list[str]:
+    return [name for name in POWER_TABLES if name in capacitance]
 
 
 def pg_pins(cell: Cell) -> list[Group]:
@@ -101,38 +127,64 @@ def logic_cell(cell: Cell, result: dict, area: float) -> Group:
             attribute("value", num(item["value"])),
             attribute("when", text(item["when"])),
         ]))
+    if cell.flop:
+        group.groups.append(flop_group(cell))
     group.groups += pg_pins(cell)
 
     for name, capacitance in result["inputs"].items():
         rise, fall = capacitance["rise_capacitance"], capacitance["fall_capacitance"]
-        group.groups.append(Group("pin", [text(name)], attributes=[
-            attribute("direction", "input"),
+        pin = Group("pin", [text(name)], attributes=[attribute("direction", "input")])
+        if capacitance.get("clock"):
+            pin.attributes.append(attribute("clock", "true"))
+        pin.attributes += [
             attribute("capacitance", num((rise + fall) / 2)),
             attribute("rise_capacitance", num(rise)),
             attribute("fall_capacitance", num(fall)),
             attribute("max_transition", num(index_1[-1])),
             attribute("related_power_pin", text("VPWR")),
             attribute("related_ground_pin", text("VGND")),
-        ]))
+        ]
+        powers = input_power_tables(capacitance)
+        if powers:
+            pin.groups.append(Group("internal_power", [], groups=[
+                input_table(power, index_1, capacitance[power]) for power in powers]))
+        group.groups.append(pin)
 
+    # one pin group for every output, holding each of its arcs
+    outputs = {}
     for arc in result["arcs"]:
         timing = Group("timing", [], attributes=[
             attribute("related_pin", text(arc["related_pin"])),
             attribute("timing_sense", arc["timing_sense"]),
-            attribute("timing_type", "combinational"),
-        ], groups=[table(name, DELAY_TEMPLATE, index_1, index_2, arc[name]) for name in TABLES])
+            attribute("timing_type", arc.get("timing_type", "combinational")),
+        ], groups=[table(name, DELAY_TEMPLATE, index_1, index_2, arc[name])
+                   for name in TABLES if name in arc])
         power = Group("internal_power", [], attributes=[
             attribute("related_pin", text(arc["related_pin"])),
-        ], groups=[table(name, POWER_TEMPLATE, index_1, index_2, arc[name]) for name in POWER_TABLES])
-        group.groups.append(Group("pin", [text(arc["pin"])], attributes=[
-            attribute("direction", "output"),
-            attribute("function", text(cell.function[arc["pin"]])),
-            attribute("max_capacitance", num(index_2[-1])),
-            attribute("related_power_pin", text("VPWR")),
-            attribute("related_ground_pin", text("VGND")),
-            attribute("power_down_function", text("(!VPWR + VGND)")),
-        ], groups=[timing, power]))
+        ], groups=[table(name, POWER_TEMPLATE, index_1, index_2, arc[name])
+                   for name in POWER_TABLES if name in arc])
+        if arc["pin"] not in outputs:
+            outputs[arc["pin"]] = Group("pin", [text(arc["pin"])], attributes=[
+                attribute("direction", "output"),
+                attribute("function", text(cell.function[arc["pin"]])),
+                attribute("max_capacitance", num(index_2[-1])),
+                attribute("related_power_pin", text("VPWR")),
+                attribute("related_ground_pin", text("VGND")),
+                attribute("power_down_function", text("(!VPWR + VGND)")),
+            ])
+            group.groups.append(outputs[arc["pin"]])
+        outputs[arc["pin"]].groups += [timing, power]
     return group
+
+
+def flop_group(cell: Cell) -> Group:
+    missing = [key for key in FLOP_KEYS if key not in cell.flop]
+    extra = sorted(set(cell.flop) - set(FLOP_KEYS))
+    if missing or extra:
+        raise CharError(f"{cell.name}: flop state lacks {', '.join(missing) or 'nothing'} "
+                        f"and holds {', '.join(extra) or 'nothing'} besides")
+    return Group("ff", [text(name) for name in FLOP_STATE], attributes=[
+        attribute(key, text(cell.flop[key])) for key in FLOP_KEYS])
 
 
 def tap_cell(cell: Cell, area: float) -> Group:
@@ -179,7 +231,10 @@ def library(corner: Corner, cells: list[tuple[Cell, dict | None, float]]) -> Gro
         attribute("voltage", num(corner.vdd)),
         attribute("temperature", num(corner.temp)),
     ]))
-    root.groups += templates()
+    input_power = any(input_power_tables(capacitance)
+                      for _, result, _ in cells if result is not None
+                      for capacitance in result["inputs"].values())
+    root.groups += templates(input_power)
 
     for cell, result, area in cells:
         if cell.role == "logic":
@@ -215,12 +270,53 @@ def check_read_back(body: str, cells: list[tuple[Cell, dict | None, float]]) -> 
             raise CharError(f"{cell.name}: not once in the written Liberty")
         if result is None:
             continue
+        read_cell = groups[0]
+
+        if cell.flop:
+            state = read_cell.get_groups("ff")
+            if len(state) != 1 or any(read_text(state[0][key]) != cell.flop[key] for key in FLOP_KEYS):
+                raise CharError(f"{cell.name}: ff group reads back differently")
+
+        # each arc is found by its related pin and timing type
         for arc in result["arcs"]:
-            pin = groups[0].get_groups("pin", arc["pin"])[0]
-            for kind, names in (("timing", TABLES), ("internal_power", POWER_TABLES)):
-                block = pin.get_groups(kind)[0]
+            kind = arc.get("timing_type", "combinational")
+            where = f"{cell.name}: {arc['related_pin']} to {arc['pin']} ({kind})"
+            try:
+                timing = find_timing(read_cell, arc["pin"], arc["related_pin"], kind)
+            except LibertyError as error:
+                raise CharError(f"{cell.name}: {error}") from None
+            power = [group for group in read_cell.get_groups("pin", arc["pin"])[0]
+                     .get_groups("internal_power")
+                     if read_text(group["related_pin"]) == arc["related_pin"]]
+            if len(power) != 1:
+                raise CharError(f"{where}: {len(power)} internal_power groups read back")
+            for block, names in ((timing, TABLES), (power[0], POWER_TABLES)):
                 for name in names:
-                    read = block.get_groups(name)[0].get_array("values")
-                    if read.shape != (len(arc[name]), len(arc[name][0])) or \
-                            abs(read - arc[name]).max() > 1e-7:
-                        raise CharError(f"{cell.name}: {name} of {arc['pin']} reads back differently")
+                    if name not in arc:
+                        if block.get_groups(name):
+                            raise CharError(f"{where}: {name} read back but not written")
+                        continue
+                    compare(where, name, block, arc[name])
+
+        for name, capacitance in result["inputs"].items():
+            where = f"{cell.name}: pin {name}"
+            pins = read_cell.get_groups("pin", name)
+            if len(pins) != 1:
+                raise CharError(f"{where}: not once in the written Liberty")
+            if bool(capacitance.get("clock")) != (read_text(pins[0]["clock"]) == "true"):
+                raise CharError(f"{where}: clock reads back differently")
+            powers = input_power_tables(capacitance)
+            blocks = pins[0].get_groups("internal_power")
+            if len(blocks) != (1 if powers else 0):
+                raise CharError(f"{where}: {len(blocks)} internal_power groups read back")
+            for power in powers:
+                compare(where, power, blocks[0], [capacitance[power]])
+
+
+def compare(where: str, name: str, block: Group, values) -> None:
+    tables = block.get_groups(name)
+    if len(tables) != 1:
+        raise CharError(f"{where}: {len(tables)} {name} tables read back")
+    read = tables[0].get_array("values")
+    if read.shape != (len(values), len(values[0])) or abs(read - values).max() > 1e-7:
+        raise CharError(f"{where}: {name} reads back differently")
