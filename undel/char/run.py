@@ -11,7 +11,7 @@ import subprocess
 from pathlib import Path
 
 from undel.cell import Cell
-from undel.char import CharError
+from undel.char import CharError, flop
 from undel.char.deck import arc_of, deck
 from undel.char.plan import TRANSITIONS_NS, Corner, loads_ff, model_library
 from undel.char.results import parse_log, tables
@@ -30,9 +30,12 @@ def characterise(cell: Cell, corner: Corner, netlist: Path, folder: Path) -> dic
     result_path = folder / "result.json"
     result_path.unlink(missing_ok=True)
 
-    arc = arc_of(cell)
     deck_path = folder / "char.sp"
-    deck_path.write_text(deck(cell, corner, netlist, MODEL_LIBRARY_TEXT))
+    if cell.flop:
+        deck_path.write_text(flop.deck(cell, corner, netlist, MODEL_LIBRARY_TEXT))
+    else:
+        arc = arc_of(cell)
+        deck_path.write_text(deck(cell, corner, netlist, MODEL_LIBRARY_TEXT))
 
     log_path = folder / "ngspice.log"
     with open(log_path, "w") as log:
@@ -42,7 +45,13 @@ def characterise(cell: Cell, corner: Corner, netlist: Path, folder: Path) -> dic
     if status != 0:
         raise CharError(f"{cell.name} {corner.name}: ngspice exited with {status}, see {log_path}")
 
-    leakage, points = parse_log(text, cell.name, corner.name, arc)
+    if cell.flop:
+        leakage, points = flop.parse_log(text, cell.name, corner.name)
+        measured = flop.tables(cell, corner.name, corner.vdd, leakage, points)
+    else:
+        leakage, points = parse_log(text, cell.name, corner.name, arc)
+        measured = tables(cell.name, corner.name, corner.vdd, arc, leakage, points,
+                          settle_ns=cell.settle_ns)
     result = {
         "cell": cell.name,
         "corner": corner.name,
@@ -51,7 +60,7 @@ def characterise(cell: Cell, corner: Corner, netlist: Path, folder: Path) -> dic
         "temp": corner.temp,
         "index_1": list(TRANSITIONS_NS),
         "index_2": [load / 1000 for load in loads_ff(cell.name)],
-        **tables(cell.name, corner.name, corner.vdd, arc, leakage, points, settle_ns=cell.settle_ns),
+        **measured,
     }
     write_atomic(result_path, json.dumps(result, indent=1) + "\n")
     return result
