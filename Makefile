@@ -9,8 +9,8 @@ SHELL      := /bin/bash
 
 PYTHON     := .venv/bin/python
 HOST_PYTHON ?= python3
-CELLS       = undel__inv_2 undel__clkbuf_4 undel__dly2_1 undel__dly4_1 undel__tap_1
-LOGIC_CELLS = undel__inv_2 undel__clkbuf_4 undel__dly2_1 undel__dly4_1
+CELLS       = undel__inv_2 undel__clkbuf_4 undel__dly2_1 undel__dly4_1 undel__div2_1 undel__tap_1
+LOGIC_CELLS = undel__div2_1 undel__inv_2 undel__clkbuf_4 undel__dly2_1 undel__dly4_1
 CORNERS     = tt ss
 MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES    := $(shell find undel -name '*.py') tech/sky130hs.toml spec/sizing.toml

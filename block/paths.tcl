@@ -3,11 +3,10 @@
 # Divider and reset paths of the routed block
 # ------------------------------------------------------------------------------
 
-set paths_report $::env(REPORTS_DIR)/6_paths.rpt
+set ::paths_report $::env(REPORTS_DIR)/6_paths.rpt
 
 proc paths_title { title } {
-  global paths_report
-  set stream [open $paths_report a]
+  set stream [open $::paths_report a]
   puts $stream "\n=========================================================================="
   puts $stream $title
   puts $stream "--------------------------------------------------------------------------"
@@ -23,8 +22,8 @@ set dividers [lsort [lmap cell [get_cells -filter "ref_name == undel__div2_1" *]
 if { [llength $dividers] == 0 } {
   utl::error FLW 9002 "undel: the block has no undel__div2_1 for the paths report"
 }
-close [open $paths_report w]
-puts "undel: paths of [llength $dividers] dividers in $paths_report"
+close [open $::paths_report w]
+puts "undel: paths of [llength $dividers] dividers in $::paths_report"
 
 # Each Q is the source of a generated clock, so OpenSTA starts these paths at
 # Q and counts the tree and CLK to Q as the clock's source latency. They are
@@ -34,14 +33,14 @@ puts "undel: paths of [llength $dividers] dividers in $paths_report"
 foreach divider $dividers {
   foreach kind { max min } {
     paths_title "divider $divider $kind"
-    report_checks -path_delay $kind -through [get_pins $divider/Q] >> $paths_report
+    report_checks -path_delay $kind -through [get_pins $divider/Q] >> $::paths_report
   }
 
   foreach next $dividers {
     if { [net_of $next/CLK] eq [net_of $divider/Q] } {
       paths_title "divider $divider next $next"
       report_checks -path_delay max -through [get_pins $divider/Q] \
-        -rise_to [get_pins $next/CLK] -unconstrained >> $paths_report
+        -rise_to [get_pins $next/CLK] -unconstrained >> $::paths_report
     }
   }
 }
@@ -53,5 +52,5 @@ set reset_pins [get_pins [lmap divider $dividers { string cat $divider/RESET_B }
 foreach kind { max min } {
   paths_title "reset $kind"
   report_checks -path_delay $kind -to $reset_pins -unconstrained \
-    -group_path_count [llength $dividers] >> $paths_report
+    -group_path_count [llength $dividers] >> $::paths_report
 }

@@ -147,7 +147,13 @@ that test.
        211 / 213 ps
      - 2
      - closed by tests/test_liberty.py, which reads 211 / 213 ps and never
-       the clear arc's 258 ps
+       the clear arc's 258 ps; for undel__div2_1 the Liberty writer's read
+       back and the Verilog writer select its CLK to Q (rising_edge) and
+       RESET_B to Q (clear) arcs by related pin and timing type
+       (tests/test_flop_char.py::test_read_back_selects_arcs_by_type_not_order,
+       tests/test_verilog.py::test_divider_arcs_by_type_not_order), and the
+       delay bench of the sign-off run of part 5b took CLK to Q at 292.0 ps,
+       not the clear arc
    * - DR-06
      - With A0 at 100 MHz and A1 at 37 MHz, S rising at 0 ns and falling
        at 20 ns lets A0 request again while A1's enable is still in its
@@ -275,8 +281,8 @@ that test.
        undel__div2_1
      - 5
      - router part in CI (tests/test_route.py, the interleaved pair with
-       and without its band items); drc and lvs of undel__div2_1 open for
-       part 5b
+       and without its band items); drc and lvs of undel__div2_1 passed in
+       the sign-off run of part 5b
    * - DR-16
      - liberty-parser reads the platform's 72 MB hs Liberty in about 55 s,
        against 1 minute for the whole Liberty, Verilog, datasheet and
@@ -302,12 +308,15 @@ that test.
        divider's terminal list); tests/test_plan.py (both neighbours of an
        opened pad 0.34 um away); drc and lvs of undel__div2_1 in part 5b
      - 5
-     - open: the draft divider's terminal list does not route (listed
-       misses test_divider_terminal_list_routes and
-       test_divider_draft_is_drawn). Split gates put each clock net's pads
-       in a lower and an upper pad row, so each clock net needs two trunks
-       and the latch boundary needs eight against seven tracks and the
-       band row
+     - closed for undel__div2_1: its column order routes in 23 sites with
+       eight branch channels, and drc, lvs and abutment passed in the
+       sign-off run of part 5b. The router now tries first the choices
+       that open fewer branch channels, which took the best order of a
+       first scratch search from 24 to 23 sites. The draft terminal list
+       in tests/cases still does not
+       route (listed misses test_divider_terminal_list_routes and
+       test_divider_draft_is_drawn), because split gates put each clock
+       net's pads in a lower and an upper pad row
    * - DR-19
      - The DLY4 fault patch is a hunk at the code that joins net mid, and
        part 5a moves that code, so the patch stops applying and faults
@@ -320,7 +329,9 @@ that test.
      - 5
      - closed for the DLY4 fault: the patch now removes the band-row trunk
        of net mid in the painter, and signoff faults caught it in lvs in
-       the run of make test of part 5a
+       the run of make test of part 5a; the DIV2 fault rebuilds only the
+       divider's GDS, and faults passed 2 of 2 in the sign-off run of
+       part 5b
    * - DR-21
      - Zero source resistance leaves undel__inv_2 at 73.6 ps against
        70 ps, and the hs layouts take 73.4 to 79.3 ps (inv_2) and 175.7 to

@@ -634,8 +634,16 @@ def run_paths(tmp_path, stub: str) -> subprocess.CompletedProcess:
     lefs += [ROOT / "cells" / cell / f"{cell}.lef" for cell in ROW_CELLS if cell != block.DIVIDER]
     lefs += [CASES / "divider_stub.lef"]
     lines = [f"read_lef {lef}" for lef in lefs]
+
+    # the stub stands in for the library's own divider, which is taken out
+    # of a copy of the tt Liberty so that OpenSTA sees one divider only
+    library = read_library(LIBERTY)
+    library.groups = [group for group in library.groups
+                      if not (group.group_name == "cell" and str(group.args[0]).strip('"') == block.DIVIDER)]
+    others = tmp_path / "others.lib"
+    others.write_text(str(library))
     lines += [f"read_liberty {CASES / stub}",
-              f"read_liberty {LIBERTY}",
+              f"read_liberty {others}",
               f"read_verilog {ROOT / 'block' / 'block.v'}",
               "link_design undel_block",
               f"read_sdc {ROOT / 'block' / 'constraint.sdc'}",

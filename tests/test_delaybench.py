@@ -565,6 +565,7 @@ def test_divider_on_schematic(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+_ps) = (\S+)$", result.stdout)}
 
-    # 199.6 ps rising and 197.8 ps falling in the run that set this window
+    # 156.4 ps rising and 168.9 ps falling in the latch study's run of the
+    # same schematic at these sizes
     for edge in ("rise", "fall"):
-        assert 160 <= values[f"undel__div2_1_{edge}_ps"] <= 240, values
+        assert 130 <= values[f"undel__div2_1_{edge}_ps"] <= 200, values

@@ -27,7 +27,7 @@ from undel.schematic import cdl
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/flop"
-GOOD = (CASES / "tt_schematic.log").read_text()
+GOOD = (CASES / "tt_schematic.txt").read_text()
 NAME = "undel__div2_1"
 TT = Corner("tt", "tt", 1.8, 25)
 NETS = {"clock": "clk", "clear": "reset_b"}
@@ -70,7 +70,7 @@ def patched(*lines):
 
 
 def case(name):
-    lines = (CASES / f"{name}.log").read_text().splitlines()
+    lines = (CASES / f"{name}.txt").read_text().splitlines()
     return patched(*[line for line in lines if not line.startswith("*")])
 
 
@@ -140,12 +140,16 @@ def test_point_runs_the_sequence_on_the_window():
     ramp = window.ramp_ns * 1e-9
     starts = [start * 1e-9 for start in event_starts(window)]
 
-    # one half window for each event, from the DC state with RESET_B low and CLK low
-    assert starts == pytest.approx([(START_NS + k * window.half_ns) * 1e-9 for k in range(7)])
+    # a half window for each edge that moves Q, the ramp and the settle time
+    # for the release and the falling CLK, and 1.5 ns more for the clear
+    short = window.ramp_ns + 0.5
+    lengths = [short, window.half_ns, short, window.half_ns, short, window.half_ns, short,
+               window.half_ns + 1.5]
+    assert starts == pytest.approx([(START_NS + sum(lengths[:k])) * 1e-9 for k in range(8)])
     assert flat(clear) == pytest.approx(flat([(0, 0), (starts[0], 0), (starts[0] + ramp, 1.8),
-                                              (starts[6], 1.8), (starts[6] + ramp, 0)]))
+                                              (starts[7], 1.8), (starts[7] + ramp, 0)]))
     edges = [(0, 0)]
-    for k, (before, after) in zip(range(1, 6), [(0, 1.8), (1.8, 0)] * 3):
+    for k, (before, after) in zip(range(1, 7), [(0, 1.8), (1.8, 0)] * 3):
         edges += [(starts[k], before), (starts[k] + ramp, after)]
     assert flat(clock) == pytest.approx(flat(edges))
     for points in (clock, clear):
@@ -153,10 +157,10 @@ def test_point_runs_the_sequence_on_the_window():
 
     transients = [line.split() for line in lines if line.startswith("tran ")]
     assert len(transients) == 1
-    assert float(transients[0][1]) == pytest.approx(window.max_step_ns * 1e-9)
-    assert float(transients[0][4]) == pytest.approx(window.max_step_ns * 1e-9)
+    assert float(transients[0][1]) == pytest.approx(0.01e-9)
+    assert float(transients[0][4]) == pytest.approx(0.01e-9)
     assert float(transients[0][2]) == pytest.approx((stop_ns(window)) * 1e-9)
-    assert stop_ns(window) == pytest.approx(START_NS + 7 * window.half_ns + TAIL_NS)
+    assert stop_ns(window) == pytest.approx(START_NS + sum(lengths) + TAIL_NS)
     assert [line.split()[5] for line in lines if line.startswith('echo "RESULT event 2 2')] == \
         [event.name for event in EVENTS]
 
@@ -167,7 +171,7 @@ def test_point_measures_each_edge_it_causes():
     assert "trig v(clk) val=0.9" in measures["e2_delay"] and "targ v(q) val=0.9" in measures["e2_delay"]
     assert "rise=1 targ v(q) val=0.9" in measures["e2_delay"] and measures["e2_delay"].endswith("rise=1")
     assert measures["e4_delay"].endswith("fall=1") and "v(clk) val=0.9" in measures["e4_delay"]
-    assert "trig v(reset_b) val=0.9" in measures["e7_delay"] and measures["e7_delay"].endswith("fall=1")
+    assert "trig v(reset_b) val=0.9" in measures["e8_delay"] and measures["e8_delay"].endswith("fall=1")
     assert "trig v(q) val=1.44" in measures["e4_transition"] and "targ v(q) val=0.36" in measures["e4_transition"]
     assert "i(vclear)" in measures["e1_input"] and "i(vclk)" in measures["e3_input"]
     assert "max v(reset_b) from=0" in measures["e0_reset_b"]
@@ -229,7 +233,7 @@ BAD = [
     ("garbled_field",      "CLK fall 1 at 0.1 ns, 5 fF: unexpected field 'input'"),
     ("garbled_number",     "CLK fall 2 at 0.1 ns, 5 fF supply: '-1.40586.1E-14' is no number"),
     ("garbled_line",       "tt: unparsed result line 'RESULT evnt 2 2"),
-    ("unknown_event",      "tt: unparsed result line 'RESULT event 2 2 clock_fall_3"),
+    ("unknown_event",      "tt: unparsed result line 'RESULT event 2 2 clock_fall_4"),
     ("index_out_of_range", "table index '7' out of range"),
     ("extra_field",        "CLK fall 1 at 0.01 ns, 120 fF: unexpected field 'delay=1e-10'"),
     ("repeated_event",     "CLK rise 3 at 0.03 ns, 2 fF: given twice"),
@@ -360,38 +364,40 @@ def test_energy_capacitance_and_leakage_by_hand(divider):
 
     # Q rises on CLK at 0.1 ns and 5 fF: supply charge times VDD, less the
     # leakage of CLK&RESET_B&Q over the window and the load's C V^2
-    hand = 2.29283e-14 * vdd - 7.28903e-10 * vdd * window.half_ns * 1e-9 - 5e-15 * vdd ** 2
+    hand = 2.34038e-14 * vdd - 9.75047e-10 * vdd * window.half_ns * 1e-9 - 5e-15 * vdd ** 2
     assert point(clock, "rise_power") == pytest.approx(hand * 1e12, rel=1e-9)
-    assert point(clock, "rise_power") == pytest.approx(0.02507, abs=1e-5)
+    assert point(clock, "rise_power") == pytest.approx(0.02592, abs=1e-5)
 
-    # Q falls on CLK and on RESET_B, with no load term
-    hand = 1.20802e-14 * vdd - 8.85943e-10 * vdd * window.half_ns * 1e-9
+    # Q falls on CLK and on RESET_B, with no load term, the clear with CLK
+    # low
+    hand = 1.25354e-14 * vdd - 8.64662e-10 * vdd * window.half_ns * 1e-9
     assert point(clock, "fall_power") == pytest.approx(hand * 1e12, rel=1e-9)
-    hand = 1.6895e-14 * vdd - 7.22091e-10 * vdd * window.half_ns * 1e-9
+    hand = 1.4022e-14 * vdd - 6.25665e-10 * vdd * (window.half_ns + 1.5) * 1e-9
     assert point(clear, "fall_power") == pytest.approx(hand * 1e12, rel=1e-9)
 
-    # falling CLK and RESET_B release at 0.1 ns and 10 fF, the falls averaged
-    window = Window(0.1, 10.0, 1, 0.0)
-    falls = [1.30058e-14 * vdd - 5.68206e-10 * vdd * window.half_ns * 1e-9,
-             1.40613e-14 * vdd - 1.04664e-09 * vdd * window.half_ns * 1e-9]
+    # falling CLK and RESET_B release at 0.1 ns and 10 fF, the falls
+    # averaged, each over the ramp and the settle time
+    short = Window(0.1, 10.0, 1, 0.0).ramp_ns + 0.5
+    falls = [1.53277e-14 * vdd - 5.6007e-10 * vdd * short * 1e-9,
+             1.64221e-14 * vdd - 1.27969e-09 * vdd * short * 1e-9]
     inputs = result["inputs"]
     assert inputs["CLK"]["fall_power"][2] == pytest.approx(sum(falls) / 2 * 1e12, rel=1e-9)
-    release = 1.55706e-15 * vdd - 1.04664e-09 * vdd * window.half_ns * 1e-9
+    release = 1.68263e-15 * vdd - 1.27969e-09 * vdd * short * 1e-9
     assert inputs["RESET_B"]["rise_power"][2] == pytest.approx(release * 1e12, rel=1e-9)
     assert "rise_power" not in inputs["CLK"] and "fall_power" not in inputs["RESET_B"]
 
     # charge over swing at 0.1 ns and 10 fF, in pF
-    assert inputs["CLK"]["rise_capacitance"] == pytest.approx((3.74145e-15 + 3.74501e-15) / 2 / vdd * 1e12)
-    assert inputs["CLK"]["fall_capacitance"] == pytest.approx((3.7461e-15 + 3.73854e-15) / 2 / vdd * 1e12)
-    assert inputs["RESET_B"]["rise_capacitance"] == pytest.approx(4.90069e-15 / vdd * 1e12)
-    assert inputs["RESET_B"]["fall_capacitance"] == pytest.approx(4.79568e-15 / vdd * 1e12)
+    assert inputs["CLK"]["rise_capacitance"] == pytest.approx((4.76917e-15 + 4.78811e-15) / 2 / vdd * 1e12)
+    assert inputs["CLK"]["fall_capacitance"] == pytest.approx((4.77251e-15 + 4.75463e-15) / 2 / vdd * 1e12)
+    assert inputs["RESET_B"]["rise_capacitance"] == pytest.approx(5.94969e-15 / vdd * 1e12)
+    assert inputs["RESET_B"]["fall_capacitance"] == pytest.approx(5.77066e-15 / vdd * 1e12)
     assert inputs["CLK"]["clock"] is True and "clock" not in inputs["RESET_B"]
 
     # leakage from the late window of each state, in nW
     leakage = {item["when"]: item["value"] for item in result["leakage"]}
-    assert leakage["!CLK&RESET_B&!Q"] == pytest.approx(1.04664e-09 * vdd * 1e9)
-    assert leakage["!CLK&RESET_B&Q"] == pytest.approx(5.68206e-10 * vdd * 1e9)
-    assert leakage["CLK&!RESET_B"] == pytest.approx(7.22091e-10 * vdd * 1e9)
+    assert leakage["!CLK&RESET_B&!Q"] == pytest.approx(1.27969e-09 * vdd * 1e9)
+    assert leakage["!CLK&RESET_B&Q"] == pytest.approx(5.6007e-10 * vdd * 1e9)
+    assert leakage["CLK&!RESET_B"] == pytest.approx(8.42901e-10 * vdd * 1e9)
     assert len(leakage) == 6
 
 
@@ -421,8 +427,8 @@ def test_liberty_of_the_divider_reads_back(divider):
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         assert clock.get_groups(name)[0].get_array("values").shape == (7, 7)
     assert not clear.get_groups("cell_rise") and not clear.get_groups("rise_transition")
-    assert clear.get_groups("cell_fall")[0].get_array("values")[2][2] == pytest.approx(0.205611)
-    assert clock.get_groups("cell_rise")[0].get_array("values")[2][2] == pytest.approx(0.199649)
+    assert clear.get_groups("cell_fall")[0].get_array("values")[2][2] == pytest.approx(0.421283)
+    assert clock.get_groups("cell_rise")[0].get_array("values")[2][2] == pytest.approx(0.156887)
 
     pin = cell.get_groups("pin", "CLK")[0]
     assert pin["clock"] == "true"
@@ -496,10 +502,10 @@ def run_command(tmp_path, divider, log):
 
 
 def test_run_writes_the_result_of_a_good_log(tmp_path, divider):
-    done, folder = run_command(tmp_path, divider, CASES / "tt_schematic.log")
+    done, folder = run_command(tmp_path, divider, CASES / "tt_schematic.txt")
     assert done.returncode == 0, done.stderr
     result = json.loads((folder / "result.json").read_text())
-    assert result["arcs"][0]["cell_rise"][2][2] == pytest.approx(0.199649)
+    assert result["arcs"][0]["cell_rise"][2][2] == pytest.approx(0.156887)
     assert 'echo "RESULT event 6 6 clear' in (folder / "char.sp").read_text()
 
 

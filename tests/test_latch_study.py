@@ -101,11 +101,17 @@ def test_c2mos_keeps_the_other_devices():
 
 
 def test_c2mos_sizes_are_the_cells():
+    # input clocked inverters as the transmission gates, the master's NOR as
+    # the NAND, every other device as the cell's own of the same name
     tg = {device.name: device for device in tg_cell().devices}
     for device in c2mos_cell().devices:
-        if device.name[2] in "kia":
-            assert device.width == tg["MNf1" if device.kind == "nfet" else "MPf1"].width
-            assert device.length == 0.15
+        if device.name[2] in "ki":
+            assert device.width == tg["MNt1" if device.kind == "nfet" else "MPt1"].width
+        elif device.name[2] == "a":
+            assert device.width == tg["MNa1" if device.kind == "nfet" else "MPa1"].width
+        else:
+            assert device.width == tg[device.name].width
+        assert device.length == 0.15
 
 
 def test_missing_sizes_fail(tmp_path):

@@ -195,8 +195,6 @@ def test_divider_arc_missing_or_of_other_type_fails(library, arc):
     assert str(error.value) == f"undel__div2_1: cell undel__div2_1 has no timing arc {arc}"
 
 
-@pytest.mark.xfail(strict=True, reason="the build command draws the layout before it writes any view, "
-                                       "and the divider does not route yet (net m2)")
 def test_divider_build_writes_model(tmp_path):
     status, out = build(tmp_path, DIV2, CASES / "verilog_div2.lib", DIV2_TARGETS)
     assert status == 0

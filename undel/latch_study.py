@@ -81,16 +81,16 @@ def c2mos_devices() -> list[Device]:
         nfet("MNr", "rst", "RESET_B", "VGND"),        pfet("MPr", "rst", "RESET_B", "VPWR"),
 
         # master: input while CLK is low, NOR with the inverted reset, feedback while CLK is high
-        nfet("MNk1", "m1", "ckb", "ni1"),             pfet("MPk1", "m1", "ck", "pi1"),
-        nfet("MNi1", "ni1", "s1", "VGND"),            pfet("MPi1", "pi1", "s1", "VPWR"),
+        nfet("MNk1", "m1", "ckb", "ni1", "wn_tg"),    pfet("MPk1", "m1", "ck", "pi1", "wp_tg"),
+        nfet("MNi1", "ni1", "s1", "VGND", "wn_tg"),   pfet("MPi1", "pi1", "s1", "VPWR", "wp_tg"),
         nfet("MNf1", "m1", "ck", "nf"),               pfet("MPf2", "m1", "ckb", "pf"),
         nfet("MNf2", "nf", "m2", "VGND"),             pfet("MPf1", "pf", "m2", "VPWR"),
-        nfet("MNa1", "m2", "m1", "VGND"),             pfet("MPa1", "pa", "m1", "VPWR"),
-        nfet("MNa2", "m2", "rst", "VGND"),            pfet("MPa2", "m2", "rst", "pa"),
+        nfet("MNa1", "m2", "m1", "VGND", "wn_nand"),  pfet("MPa1", "pa", "m1", "VPWR", "wp_nand"),
+        nfet("MNa2", "m2", "rst", "VGND", "wn_nand"), pfet("MPa2", "m2", "rst", "pa", "wp_nand"),
 
         # slave: input while CLK is high, NOR with the inverted reset, feedback while CLK is low
-        nfet("MNk2", "s1", "ck", "ni2"),              pfet("MPk2", "s1", "ckb", "pi2"),
-        nfet("MNi2", "ni2", "m2", "VGND"),            pfet("MPi2", "pi2", "m2", "VPWR"),
+        nfet("MNk2", "s1", "ck", "ni2", "wn_tg"),     pfet("MPk2", "s1", "ckb", "pi2", "wp_tg"),
+        nfet("MNi2", "ni2", "m2", "VGND", "wn_tg"),   pfet("MPi2", "pi2", "m2", "VPWR", "wp_tg"),
         nfet("MNg1", "s1", "ckb", "ng"),              pfet("MPg2", "s1", "ck", "pg"),
         nfet("MNg2", "ng", "s2", "VGND"),             pfet("MPg1", "pg", "s2", "VPWR"),
         nfet("MNo1", "s2", "s1", "VGND"),             pfet("MPo1", "po", "s1", "VPWR"),
@@ -539,10 +539,11 @@ def document(results: dict[str, Figures], version: str) -> str:
             f"({tg.devices} devices)."),
         paragraph(
             "The C2MOS variant replaces each transmission gate with a clocked inverter whose "
-            "clock devices sit next to the output, sized as the cell's feedback inverters.",
+            "clock devices sit next to the output, sized as the cell's transmission gates.",
             "With the master's NAND kept, reset would hold m2 high and the slave's clocked "
             "inverter would pull s1 low while CLK is high, so the master takes a NOR with the "
-            f"inverted reset, as the slave does ({c2mos.devices} devices).",
+            "inverted reset, as the slave does, sized as the cell's NAND "
+            f"({c2mos.devices} devices).",
             "Q falls when s1 rises, which in this variant goes through the two series pfets of "
             "the slave's clocked inverter."),
         paragraph(

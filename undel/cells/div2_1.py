@@ -23,14 +23,14 @@ def devices() -> list[Device]:
         nfet("MNr", "rst", "RESET_B", "VGND"),        pfet("MPr", "rst", "RESET_B", "VPWR"),
 
         # master: open while CLK is low, NAND with RESET_B, feedback while CLK is high
-        nfet("MNt1", "m1", "ckb", "s1"),              pfet("MPt1", "m1", "ck", "s1"),
+        nfet("MNt1", "m1", "ckb", "s1", "wn_tg"),     pfet("MPt1", "m1", "ck", "s1", "wp_tg"),
         nfet("MNf1", "m1", "ck", "nf"),               pfet("MPf2", "m1", "ckb", "pf"),
         nfet("MNf2", "nf", "m2", "VGND"),             pfet("MPf1", "pf", "m2", "VPWR"),
-        nfet("MNa2", "na", "RESET_B", "VGND"),        pfet("MPa2", "m2", "RESET_B", "VPWR"),
-        nfet("MNa1", "m2", "m1", "na"),               pfet("MPa1", "m2", "m1", "VPWR"),
+        nfet("MNa2", "na", "RESET_B", "VGND", "wn_nand"), pfet("MPa2", "m2", "RESET_B", "VPWR", "wp_nand"),
+        nfet("MNa1", "m2", "m1", "na", "wn_nand"),    pfet("MPa1", "m2", "m1", "VPWR", "wp_nand"),
 
         # slave: open while CLK is high, NOR with the inverted reset, feedback while CLK is low
-        nfet("MNt2", "s1", "ck", "m2"),               pfet("MPt2", "s1", "ckb", "m2"),
+        nfet("MNt2", "s1", "ck", "m2", "wn_tg"),      pfet("MPt2", "s1", "ckb", "m2", "wp_tg"),
         nfet("MNg1", "s1", "ckb", "ng"),              pfet("MPg2", "s1", "ck", "pg"),
         nfet("MNg2", "ng", "s2", "VGND"),             pfet("MPg1", "pg", "s2", "VPWR"),
         nfet("MNo1", "s2", "s1", "VGND"),             pfet("MPo1", "po", "s1", "VPWR"),
@@ -42,21 +42,25 @@ def devices() -> list[Device]:
 
 
 def columns() -> list:
+    # The reset inverter shares the rail and the RESET_B poly line of the
+    # master's NAND, so RESET_B has one contact in the cell
     rail = Diff("VGND", "VPWR")
     return [
-        Diff("ckb", "ckb"), Gate("MNc0", "MPc0"), rail, Gate("MNc1", "MPc1"), Diff("ck", "ck"),
+        rail, Gate("MNc0", "MPc0"), Diff("ckb", "ckb"),
         Break(),
-        rail, Gate("MNr", "MPr"), Diff("rst", "rst"),
+        Diff("Q", "Q"), Gate("MNq", "MPq"), rail,
+        Gate("MNo1", "MPo1"), Diff("s2", "po"), Gate("MNo2", "MPo2"), Diff("VGND", "s2"),
+        Break(),
+        rail, Gate("MNg2", "MPg1"), Gate("MNg1", "MPg2"), Diff("s1", "s1"), Gate("MNt2", "MPt2"),
+        Diff("m2", "m2"),
+        Break(),
+        Diff("ck", "ck"), Gate("MNc1", "MPc1"), rail,
         Break(),
         Diff("s1", "s1"), Gate("MNt1", "MPt1"), Diff("m1", "m1"), Gate("MNf1", "MPf2"),
-        Gate("MNf2", "MPf1"), rail, Gate("MNa2", "MPa2"), Diff("na", "m2"), Gate("MNa1", "MPa1"),
-        Diff("m2", "VPWR"),
+        Gate("MNf2", "MPf1"), rail,
         Break(),
-        Diff("m2", "m2"), Gate("MNt2", "MPt2"), Diff("s1", "s1"), Gate("MNg1", "MPg2"),
-        Gate("MNg2", "MPg1"), rail, Gate("MNo1", "MPo1"), Diff("s2", "po"), Gate("MNo2", "MPo2"),
-        Diff("VGND", "s2"),
-        Break(),
-        rail, Gate("MNq", "MPq"), Diff("Q", "Q"),
+        Diff("rst", "rst"), Gate("MNr", "MPr"), rail, Gate("MNa2", "MPa2"), Diff("na", "m2"),
+        Gate("MNa1", "MPa1"), Diff("m2", "VPWR"),
     ]
 
 
@@ -68,5 +72,5 @@ def build() -> Cell:
         columns=columns(),
         function={"Q": "IQ"},
         flop={"clocked_on": "CLK", "next_state": "IQN", "clear": "!RESET_B"},
-        size_names=("wn", "wp", "wn_ck", "wp_ck", "wn_q", "wp_q"),
+        size_names=("wn", "wp", "wn_ck", "wp_ck", "wn_tg", "wp_tg", "wn_nand", "wp_nand", "wn_q", "wp_q"),
     )

@@ -11,7 +11,7 @@ from pathlib import Path
 from undel.cell import Cell
 from undel.char import CharError
 from undel.char.deck import SUPPLY_NETS, check_netlist
-from undel.char.plan import (SETTLED_SHARE, SLEW_HIGH, SLEW_LOW, START_NS, TAIL_NS,
+from undel.char.plan import (SETTLE_NS, SETTLED_SHARE, SLEW_HIGH, SLEW_LOW, START_NS, TAIL_NS,
                              TRANSITIONS_NS, Corner, Window, drive, loads_ff)
 from undel.char.results import CAPACITANCE_POINT, number
 
@@ -25,6 +25,15 @@ LEAKAGE_WINDOW_NS     = 2000.0
 LEAKAGE_MAX_STEP_NS   = 100.0
 LEAKAGE_TRANSITION_NS = 0.1
 LEAKAGE_SETTLED_SHARE = 0.01
+
+# The corners of the stimulus are breakpoints, so ngspice steps finely
+# through every ramp whatever this bound. It bounds the settle phases only,
+# which a bound of a twentieth of the fastest ramp made six times longer.
+MAX_STEP_NS = 0.01
+
+# The clear with CLK low passes the reset inverter, the slave's NOR and its
+# feedback before Q moves, so it waits this much longer
+CLEAR_SETTLE_NS = 1.5
 
 # Load of the point whose CLK fall and RESET_B release energies go in the
 # input pins' tables, which have no load index
@@ -55,7 +64,9 @@ class Event:
 EDGE_FIELDS = ("q", "supply", "input")
 ARC_FIELDS = ("delay", "transition") + EDGE_FIELDS
 
-# Stimulus of every table point, in order
+# Stimulus of every table point, in order. The clear is taken with CLK low,
+# where it goes through the reset inverter, the slave's NOR and its feedback,
+# the slower of the two clock levels.
 EVENTS = (
     Event("reset",        "reset phase",     "",      "",     0, ("q", "reset_b")),
     Event("release",      "RESET_B release", "clear", "rise", 0, EDGE_FIELDS),
@@ -64,6 +75,7 @@ EVENTS = (
     Event("clock_rise_2", "CLK rise 2",      "clock", "rise", 0, ARC_FIELDS),
     Event("clock_fall_2", "CLK fall 2",      "clock", "fall", 0, EDGE_FIELDS),
     Event("clock_rise_3", "CLK rise 3",      "clock", "rise", 1, ("q",)),
+    Event("clock_fall_3", "CLK fall 3",      "clock", "fall", 1, ("q",)),
     Event("clear",        "RESET_B clear",   "clear", "fall", 0, ARC_FIELDS + ("reset_b",)),
 )
 EVENT_BY_NAME = {event.name: event for event in EVENTS}
@@ -87,7 +99,7 @@ STATE_AFTER = {
     "clock_fall_1": "!CLK&RESET_B&Q",
     "clock_rise_2": "CLK&RESET_B&!Q",
     "clock_fall_2": "!CLK&RESET_B&!Q",
-    "clear":        "CLK&!RESET_B",
+    "clear":        "!CLK&!RESET_B",
 }
 
 
@@ -125,13 +137,31 @@ def grid(cell: str) -> list[tuple[int, int]]:
     return [(i, j) for i in range(len(TRANSITIONS_NS)) for j in range(len(loads_ff(cell)))]
 
 
+def changes_q(event: Event) -> bool:
+    previous = EVENTS[EVENTS.index(event) - 1]
+    return event.q_after != previous.q_after
+
+
+def event_ns(window: Window, event: Event) -> float:
+    """Length of an event: an edge that leaves Q still has no load to wait for."""
+    if event.name == "clear":
+        return window.half_ns + CLEAR_SETTLE_NS
+    if changes_q(event):
+        return window.half_ns
+    return window.ramp_ns + SETTLE_NS + window.settle_ns
+
+
 def event_starts(window: Window) -> list[float]:
     """Start of each edge event in ns; the reset phase ends at the first."""
-    return [START_NS + k * window.half_ns for k in range(len(EVENTS) - 1)]
+    starts, time = [], START_NS
+    for event in EVENTS[1:]:
+        starts.append(time)
+        time += event_ns(window, event)
+    return starts
 
 
 def stop_ns(window: Window) -> float:
-    return START_NS + (len(EVENTS) - 1) * window.half_ns + TAIL_NS
+    return event_starts(window)[-1] + event_ns(window, EVENTS[-1]) + TAIL_NS
 
 
 # ==============================================================================
@@ -195,7 +225,7 @@ def measure_lines(event: Event, prefix: str, start: float, end: float, vdd: floa
 def point_lines(vdd: float, i: int, j: int, window: Window, nets: dict[str, str]) -> list[str]:
     # The whole sequence runs in one transient from the DC state with the
     # clear asserted, because the flop's state lives only in the transient.
-    step = seconds(window.max_step_ns)
+    step = seconds(MAX_STEP_NS)
     clock, clear = stimulus(window, vdd)
     lines = [f"* point {i} {j}: {window.transition_ns} ns, {window.load_ff:g} fF",
              f"alter cload = {window.load_ff:g}e-15",
@@ -204,7 +234,8 @@ def point_lines(vdd: float, i: int, j: int, window: Window, nets: dict[str, str]
              f"tran {step} {seconds(stop_ns(window))} 0 {step}"]
 
     starts = event_starts(window)
-    bounds = [(0.0, starts[0])] + [(start, start + window.half_ns) for start in starts]
+    bounds = [(0.0, starts[0])] + [(start, start + event_ns(window, event))
+                                   for start, event in zip(starts, EVENTS[1:])]
     for event, (start, end) in zip(EVENTS, bounds):
         prefix = f"e{EVENTS.index(event)}"
         lines += measure_lines(event, prefix, start, end, vdd, nets)
@@ -433,11 +464,11 @@ def check_sequence(cell: str, corner: str, vdd: float, i: int, j: int, events: d
                         f"not low at the end of the clear ({clear['reset_b']:.4g} V)")
 
 
-def edge_energy(step: str, values: dict, vdd: float, leakage: float, window: Window,
+def edge_energy(step: str, values: dict, vdd: float, leakage: float, duration_ns: float,
                 load_ff: float, q_rises: bool) -> float:
     """Energy in J from VPWR over one event, less leakage and the load's charge."""
     supplied = -values["supply"] * vdd
-    energy = supplied - leakage * window.half_ns * 1e-9
+    energy = supplied - leakage * duration_ns * 1e-9
     if q_rises:
         if supplied <= 0:
             raise CharError(f"{step}: the supply gave no energy on a rising Q")
@@ -488,8 +519,8 @@ def tables(cell: Cell, corner: str, vdd: float, leakage: dict, points: dict) -> 
             if abs(values["q"] - rail) > SETTLED_SHARE * vdd:
                 raise CharError(f"{step}: Q {edge} did not settle within the window "
                                 f"({values['q']:.4g} V)")
-            energy = edge_energy(step, values, vdd, power[STATE_AFTER[event_name]], window,
-                                 loads[j], edge == "rise")
+            energy = edge_energy(step, values, vdd, power[STATE_AFTER[event_name]],
+                                 event_ns(window, EVENT_BY_NAME[event_name]), loads[j], edge == "rise")
             table[f"cell_{edge}"][i][j] = values["delay"] * 1e9
             table[f"{edge}_transition"][i][j] = values["transition"] * 1e9
             table[f"{edge}_power"][i][j] = energy * 1e12
@@ -498,11 +529,11 @@ def tables(cell: Cell, corner: str, vdd: float, leakage: dict, points: dict) -> 
         falls = []
         for event_name in ("clock_fall_1", "clock_fall_2"):
             step = point_name(name, corner, EVENT_BY_NAME[event_name], i, j)
-            falls.append(edge_energy(step, events[event_name], vdd,
-                                     power[STATE_AFTER[event_name]], window, loads[j], False))
+            falls.append(edge_energy(step, events[event_name], vdd, power[STATE_AFTER[event_name]],
+                                     event_ns(window, EVENT_BY_NAME[event_name]), loads[j], False))
         step = point_name(name, corner, EVENT_BY_NAME["release"], i, j)
         release = edge_energy(step, events["release"], vdd, power[STATE_AFTER["release"]],
-                              window, loads[j], False)
+                              event_ns(window, EVENT_BY_NAME["release"]), loads[j], False)
         if j == INPUT_POWER_LOAD:
             clock_fall_power[i] = sum(falls) / len(falls) * 1e12
             release_power[i] = release * 1e12

@@ -40,6 +40,7 @@ The flow uses the tools below, as installed on the `chip` machine.
 | Python 3.11      | generator, with gdstk, numpy, liberty-parser and pytest pinned in `pyproject.toml` |
 | Magic            | LEF abstracts (`scripts/lef.tcl`), with the kit's `sky130A.magicrc`  |
 | ngspice          | characterisation, one session and one thread for each cell and corner |
+| Icarus Verilog   | tests of the Verilog models (`iverilog`, `vvp`)                      |
 | OpenROAD-flow-scripts | `$FLOW_HOME`, the routed block on the sky130hs platform, with OpenROAD, Yosys and KLayout |
 | `signoff`        | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, specification rows, rebuilt views, the routed block and planted faults |
 | sky130A          | `$PDK_ROOT`, device models and rule decks                            |
@@ -66,6 +67,7 @@ The library holds the cells below at this stage.
 | undel__clkbuf_4 | X = A           | A, X, VGND, VNB, VPB, VPWR    | 7     | clkbuf_4        | 6        |
 | undel__dly2_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 11    | dlygate4sd2_1   | 8        |
 | undel__dly4_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 13    | dlygate4sd3_1   | 8        |
+| undel__div2_1   | Q toggles on rising CLK, cleared while RESET_B is low | CLK, RESET_B, Q, VGND, VNB, VPB, VPWR | 23 | dfrtp_1 | 23 |
 | undel__tap_1    | well tap        | VGND, VPWR                    | 1     | tapvpwrvgnd_1   | 1        |
 
 Device sizes are in `spec/sizing.toml`. They are starting values until the
@@ -123,7 +125,65 @@ input held for only 3 ns the delays were up to 4 % shorter in one-off
 ngspice runs (design review, case D-4), and both cells stayed in their
 windows.
 
-### 3.3 Layout back end
+### 3.3 Divider
+
+undel__div2_1 is a static master-slave toggle flip-flop with local clock
+inverters (ckb, ck). Each latch is a transmission gate followed by a gate
+that takes the reset, with a clocked-inverter feedback. The master's gate is
+a NAND with RESET_B and the slave's a NOR with the inverted reset (rst), so
+Q clears at either clock level and stays cleared when RESET_B rises while CLK
+is high. The master's input is the slave's node s1 and Q is an inverter of
+s1. No node is dynamic, so the state holds with CLK stopped at either level.
+The transmission-gate latches were chosen over clocked-inverter latches from
+a study on the schematic netlists at tt (`doc/div2_latch_study.md`).
+
+The cell has 28 devices in 23 sites, the width of hs dfrtp_1. The column
+order was found by a scratch search over the order and orientation of its
+parts (clock inverters, reset inverter, latches, output inverter), keeping
+orders that the planner placed within 22 sites before routing and routing
+those. The reset inverter shares a rail column and the RESET_B poly line with
+the master's NAND, so RESET_B has one contact. A planted fault,
+`tests/faults/div2_reset_contact_removed.patch`, leaves out that contact, and
+the sign-off run must catch it in lvs.
+
+The table below gives the named sizes, in um, from `spec/sizing.toml`.
+
+| Devices                               | nfet W      | pfet W      |
+|---------------------------------------|-------------|-------------|
+| clock inverters                       | wn_ck 0.84  | wp_ck 1.20  |
+| transmission gates                    | wn_tg 0.54  | wp_tg 0.84  |
+| master NAND                           | wn_nand 0.84 | wp_nand 0.84 |
+| feedback, slave NOR, reset inverter   | wn 0.42     | wp 0.42     |
+| output inverter                       | wn_q 0.64   | wp_q 1.20   |
+
+The figures below are from characterisation of the extracted layout in the
+run of `make update-views` for this part, at 0.1 ns input transition and
+5 fF. The target at tt is 250 ps on the slower edge of CLK to Q, and at ss
+2.5 times that.
+
+| Corner | CLK to Q rise | CLK to Q fall | RESET_B to Q | CLK capacitance | RESET_B capacitance |
+|--------|---------------|---------------|--------------|-----------------|---------------------|
+| tt     | 291.7 ps      | 280.3 ps      | 754.0 ps     | 3.07 fF         | 4.17 fF             |
+| ss     | 408.1 ps      | 398.9 ps      | 1123.8 ps    | 3.02 fF         | 4.09 fF             |
+
+RESET_B to Q is given with CLK low, the slower clock level, where the clear
+passes the reset inverter, the slave's NOR and the slave's feedback, all of
+the smallest size, before Q falls.
+
+The cell misses its tt target by 42 ps, and the row stays on the pending
+list. On the schematic netlist the same circuit with smaller devices gave
+200 ps. In the extracted layout ck settles 125 ps after CLK, and the slave
+node s1 falls with a 120 ps slope, because the clock nets and s1 cross most
+of the cell on two met1 trunks each and every diffusion carries its junction
+capacitance. Wider devices gain little within the row. The sizes tried are
+listed with the pending row.
+
+Internal energy at tt, from the same tables, is 53.7 fJ for a rising CLK
+that raises Q, 48.9 fJ for one that lowers Q and 55.5 fJ for a falling CLK,
+so one input clock cycle takes 106.8 fJ on average, and 8.1 fJ more for a
+5 fF load on Q.
+
+### 3.4 Layout back end
 
 The gdstk back end draws what the cell's columns place, in three steps
 behind `draw(cell, tech)`. `undel/layout/plan.py` turns the columns into
@@ -192,6 +252,28 @@ same window and less C·V² of the load on a rising output. Input capacitance
 is the input charge over the swing at 0.1 ns and the fourth load of the
 table. Leakage is given for every input state.
 
+The divider's state lives only in a transient, so each table point of
+undel__div2_1 is one transient from the DC state with RESET_B low and CLK
+low. RESET_B is released, three rising and two falling CLK edges follow, and
+RESET_B falls at the end, each edge a ramp of the point's transition. The
+first two rising edges give CLK to Q rising and falling, and the last edge
+gives the clear arc, indexed by the RESET_B transition. The energy of a
+rising CLK goes in Q's tables for CLK, that of a falling CLK in pin CLK and
+that of the release in pin RESET_B, so each event is counted once. An edge
+that leaves Q still is given the ramp and 0.5 ns, with no wait for the load,
+and the transient's step is bounded at 10 ps, because the corners of the
+stimulus are breakpoints at which ngspice steps finely through each ramp.
+Leakage is taken in each of the six states of CLK, RESET_B and Q, held for
+20 us in one more transient. The characteriser stops with one line, and
+writes nothing for that corner, when reset never clears Q, Q does not
+toggle on a rising CLK or any event ends with Q away from a rail. Recovery,
+removal, pulse widths and min_period are not characterised yet, and stand on
+`signoff/pending`. Sign-off re-simulates the divider's delays but not its
+pin energies, so `tests/test_div2_energy.py` compares them at 0.1 ns and
+5 fF with a second simulation of its own stimulus, within 3 % (6 % for the
+release of RESET_B, whose window in the characteriser ends while the cell
+still draws 0.7 fJ).
+
 Verilog path delays are read from the tt Liberty at each cell's target
 condition in `spec/targets.toml`. The same file feeds the delay bench
 `benches/delay.sp` and its rows in `signoff/targets.toml`, both generated by
@@ -201,7 +283,9 @@ condition in `spec/targets.toml`. The same file feeds the delay bench
 
 `block/` holds a clock-distribution block built from every row cell: a tree of
 undel__clkbuf_4, inverted outputs, a strobe path through undel__inv_2,
-undel__dly2_1 and undel__dly4_1, and undel__tap_1 in every row. `make block` runs it through OpenROAD-flow-scripts
+undel__dly2_1 and undel__dly4_1, a ripple chain of three undel__div2_1 clocked
+from one leaf of the tree (each Q clocking the next, RESET_B from the port
+reset_b, outputs clk_div[2:0]), and undel__tap_1 in every row. `make block` runs it through OpenROAD-flow-scripts
 on the sky130hs platform in `build/block/` (`python -m undel.block run`), with
 one core and OR_SEED 1, and `signoff run` judges the routed block's DRC, LVS
 and use of every row cell. The run checks that every instance of `block/block.v`
@@ -220,7 +304,8 @@ The stock flow needs the settings below, each with its reason in
 | DONT_BUFFER_PORTS = 1         | port buffers would be hs cells                               |
 | DONT_USE_CELLS                | every hs cell but fill_1, _2, _4 and _8, which have no devices |
 | PRE_RESIZE_TCL                | a slew and capacitance check stands in for repair_design     |
-| PRE_CTS_TCL                   | clock-tree synthesis runs only where a clock sink exists     |
+| PRE_CTS_TCL                   | clock-tree synthesis is left out until the library has a data buffer |
+| POST_FINAL_REPORT_TCL         | the divider and reset paths for `block/README.md` (`block/paths.tcl`) |
 | KLAYOUT_TECH_FILE             | the platform's file loses every routed wire in KLayout 0.30  |
 
 The resizer takes no cell whose name holds clkbuf as a data buffer, and the

@@ -4,11 +4,13 @@
 
 The block distributes one clock through a tree of undel__clkbuf_4 with a fan-out of two at each
 level, to true outputs from the last level and, through undel__inv_2, to inverted ones from the
-level before. A strobe input runs through four undel__inv_2 to its own output. The netlist,
-constraints and flow settings are block.v, constraint.sdc and config.mk. Every figure below comes
-from the run of `make block` (python -m undel.block run), which takes the netlist through
-OpenROAD-flow-scripts on the sky130hs platform in build/block, on one core with OR_SEED 1,
-at the typical corner of the flow (tt, 25 C, 1.8 V, the library's tt Liberty).
+level before. A ripple chain of three undel__div2_1 is clocked from the first true output
+(clk_out[0]) and divides the clock by 2, 4 and 8 on clk_div[0] to clk_div[2], and reset_b clears
+every stage while it is low. A strobe input runs through four undel__inv_2 to its own output.
+The netlist, constraints and flow settings are block.v, constraint.sdc and config.mk. Every
+figure below comes from the run of `make block` (python -m undel.block run), which takes the
+netlist through OpenROAD-flow-scripts on the sky130hs platform in build/block, on one core with
+OR_SEED 1, at the typical corner of the flow (tt, 25 C, 1.8 V, the library's tt Liberty).
 
 ## 1 Timing
 
@@ -16,10 +18,10 @@ The table below gives the timing at the end of the flow against the 5 ns clock.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack | 1.002 ns |
+| Worst setup slack | 0.995 ns |
 | Total negative setup slack | 0.000 ns |
-| Worst hold slack | 1.405 ns |
-| Highest clock frequency | 253.1 MHz |
+| Worst hold slack | 1.408 ns |
+| Highest clock frequency | 252.6 MHz |
 | Slew limit violations | 0 |
 | Capacitance limit violations | 0 |
 
@@ -27,8 +29,31 @@ The worst path of each kind is listed below.
 
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
-| setup | clk | clk_out[13] | 3.00 ns | 4.00 ns | 1.00 ns |
-| hold | clk | clkn_out[2] | 0.41 ns | -1.00 ns | 1.41 ns |
+| setup | clk | clk_out[0] | 3.00 ns | 4.00 ns | 1.00 ns |
+| hold | clk | clkn_out[1] | 0.41 ns | -1.00 ns | 1.41 ns |
+
+### 1.1 Divider chain
+
+Each divider's Q is the source of a generated clock of constraint.sdc, so OpenSTA starts the
+divider's paths at Q and counts the tree and the CLK to Q delay as that clock's source latency.
+The table below gives, for each divider in turn, the worst setup and hold paths from Q to its
+output port and the arrival of Q's rising edge at the next stage's CLK, and then the worst
+paths from the reset input to a RESET_B pin. A path that ends on no timing check is listed as
+unconstrained. Times count from a rising edge of clk, so a path launched by a later edge of a
+divided clock carries that edge's time.
+
+| Check | Startpoint | Endpoint | Arrival | Required | Slack |
+|---|---|---|---|---|---|
+| setup | u_divide_0/Q | clk_div[0] | 0.82 ns | 4.00 ns | 3.18 ns |
+| hold | u_divide_0/Q | clk_div[0] | 5.80 ns | 4.00 ns | 1.80 ns |
+| unconstrained | u_divide_0/Q | u_divide_1/CLK | 0.82 ns | none | none |
+| setup | u_divide_1/Q | clk_div[1] | 1.21 ns | 4.00 ns | 2.79 ns |
+| hold | u_divide_1/Q | clk_div[1] | 11.19 ns | 9.00 ns | 2.19 ns |
+| unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.21 ns | none | none |
+| setup | u_divide_2/Q | clk_div[2] | 1.57 ns | 4.00 ns | 2.43 ns |
+| hold | u_divide_2/Q | clk_div[2] | 21.55 ns | 19.00 ns | 2.55 ns |
+| unconstrained | reset_b | u_divide_0/RESET_B | 3.50 ns | none | none |
+| unconstrained | reset_b | u_divide_2/RESET_B | 3.50 ns | none | none |
 
 ## 2 Area
 
@@ -39,8 +64,8 @@ The table below gives the floorplan and the share of the core that holds cells o
 | Die area | 1879.7 um2 |
 | Core area | 991.0 um2 |
 | Rows | 10 |
-| Cell area without fill | 481.1 um2 |
-| Utilisation | 48.5 % |
+| Cell area without fill | 591.4 um2 |
+| Utilisation | 59.7 % |
 
 ## 3 Cells
 
@@ -48,11 +73,12 @@ The routed block holds the cells below, read from its final DEF.
 
 | Cell | Count |
 |---|---|
-| sky130_fd_sc_hs__fill_1 | 27 |
-| sky130_fd_sc_hs__fill_2 | 24 |
+| sky130_fd_sc_hs__fill_1 | 20 |
+| sky130_fd_sc_hs__fill_2 | 21 |
 | sky130_fd_sc_hs__fill_4 | 11 |
-| sky130_fd_sc_hs__fill_8 | 25 |
+| sky130_fd_sc_hs__fill_8 | 18 |
 | undel__clkbuf_4 | 31 |
+| undel__div2_1 | 3 |
 | undel__dly2_1 | 1 |
 | undel__dly4_1 | 1 |
 | undel__inv_2 | 12 |
