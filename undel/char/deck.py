@@ -88,6 +88,30 @@ def check_netlist(cell: Cell, netlist: Path) -> None:
         raise CharError(f"{netlist}: no transistor")
 
 
+def port_nets(cell: Cell, nets: dict[str, str]) -> list[str]:
+    """Deck net of each port of the cell, in port order."""
+    found = []
+    for port in cell.port_names:
+        if port in nets:
+            found.append(nets[port])
+        elif port in SUPPLY_NETS:
+            found.append(SUPPLY_NETS[port])
+        else:
+            raise CharError(f"{cell.name}: port {port} has no place in the characterisation deck")
+    return found
+
+
+def head_lines(cell: Cell, corner: Corner, netlist: Path, model_library: str) -> list[str]:
+    return [
+        f"* {cell.name} characterisation at {corner.name}, {corner.vdd} V, {corner.temp:g} C",
+        f'.lib "{model_library}" {corner.process}',
+        f'.include "{netlist.resolve()}"',
+        f".temp {corner.temp:g}",
+        "",
+        f"vsupply vpwr 0 {corner.vdd}",
+    ]
+
+
 def seconds(ns: float) -> str:
     return f"{ns * 1e-9:.6g}"
 
@@ -130,24 +154,8 @@ def deck(cell: Cell, corner: Corner, netlist: Path, model_library: str) -> str:
     check_netlist(cell, netlist)
     vdd = corner.vdd
 
-    nets = []
-    for port in cell.port_names:
-        if port == arc.related_pin:
-            nets.append("in")
-        elif port == arc.pin:
-            nets.append("out")
-        elif port in SUPPLY_NETS:
-            nets.append(SUPPLY_NETS[port])
-        else:
-            raise CharError(f"{cell.name}: port {port} has no place in the characterisation deck")
-
-    lines = [
-        f"* {cell.name} characterisation at {corner.name}, {vdd} V, {corner.temp:g} C",
-        f'.lib "{model_library}" {corner.process}',
-        f'.include "{netlist.resolve()}"',
-        f".temp {corner.temp:g}",
-        "",
-        f"vsupply vpwr 0 {vdd}",
+    nets = port_nets(cell, {arc.related_pin: "in", arc.pin: "out"})
+    lines = head_lines(cell, corner, netlist, model_library) + [
         f"vin in 0 pulse(0 {vdd} 0 1p 1p 1n 2n)",
         "cload out 0 1f",
         f"xdut {' '.join(nets)} {cell.name}",

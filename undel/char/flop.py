@@ -10,10 +10,10 @@ from pathlib import Path
 
 from undel.cell import Cell
 from undel.char import CharError
-from undel.char.deck import SUPPLY_NETS, check_netlist
+from undel.char.deck import check_netlist, head_lines, port_nets
 from undel.char.plan import (SETTLE_NS, SETTLED_SHARE, SLEW_HIGH, SLEW_LOW, START_NS, TAIL_NS,
                              TRANSITIONS_NS, Corner, Window, drive, loads_ff)
-from undel.char.results import CAPACITANCE_POINT, number
+from undel.char.results import CAPACITANCE_POINT, number, result_lines
 
 # Q within this share of VDD from a rail is at that logic level
 LEVEL_SHARE = 0.1
@@ -283,26 +283,8 @@ def deck(cell: Cell, corner: Corner, netlist: Path, model_library: str,
     vdd = corner.vdd
     nets = {"clock": "clk", "clear": "reset_b"}
 
-    ports = []
-    for port in cell.port_names:
-        if port == pins.clock:
-            ports.append(nets["clock"])
-        elif port == pins.clear:
-            ports.append(nets["clear"])
-        elif port == pins.output:
-            ports.append("q")
-        elif port in SUPPLY_NETS:
-            ports.append(SUPPLY_NETS[port])
-        else:
-            raise CharError(f"{cell.name}: port {port} has no place in the characterisation deck")
-
-    lines = [
-        f"* {cell.name} characterisation at {corner.name}, {vdd} V, {corner.temp:g} C",
-        f'.lib "{model_library}" {corner.process}',
-        f'.include "{netlist.resolve()}"',
-        f".temp {corner.temp:g}",
-        "",
-        f"vsupply vpwr 0 {vdd}",
+    ports = port_nets(cell, {pins.clock: nets["clock"], pins.clear: nets["clear"], pins.output: "q"})
+    lines = head_lines(cell, corner, netlist, model_library) + [
         f"vclk {nets['clock']} 0 pwl(0 0 1n 0)",
         f"vclear {nets['clear']} 0 pwl(0 0 1n 0)",
         "cload q 0 1f",
@@ -363,12 +345,7 @@ def parse_log(text: str, cell: str, corner: str,
     expected = grid(cell) if points is None else points
     leakage, points, done = {}, {}, False
 
-    for line in text.splitlines():
-        if line.startswith("Error") and "measure" not in line and "no such variable" not in line:
-            raise CharError(f"{where}: ngspice: {line.strip()}")
-        if not line.startswith("RESULT"):
-            continue
-        words = line.split()
+    for line, words in result_lines(text, where):
         if words[1:] == ["done"]:
             if done:
                 raise CharError(f"{where}: RESULT done given twice")

@@ -27,18 +27,22 @@ def number(text: str, where: str) -> float:
     return value
 
 
+def result_lines(text: str, where: str):
+    """Each RESULT line and its words; an ngspice error stops the reading."""
+    for line in text.splitlines():
+        if line.startswith("Error") and "measure" not in line and "no such variable" not in line:
+            raise CharError(f"{where}: ngspice: {line.strip()}")
+        if line.startswith("RESULT"):
+            yield line, line.split()
+
+
 def parse_log(text: str, cell: str, corner: str, arc: Arc) -> tuple[dict, dict]:
     """Leakage by state and raw measures by table point, from the RESULT lines."""
     where = f"{cell} {corner}"
     leakage, points, done = {}, {}, False
     states = {arc.related_pin, f"!{arc.related_pin}"}
 
-    for line in text.splitlines():
-        if line.startswith("Error") and "measure" not in line and "no such variable" not in line:
-            raise CharError(f"{where}: ngspice: {line.strip()}")
-        if not line.startswith("RESULT"):
-            continue
-        words = line.split()
+    for line, words in result_lines(text, where):
         if words[1:] == ["done"]:
             done = True
         elif len(words) == 4 and words[1] == "leakage" and words[2] in states:
