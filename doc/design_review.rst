@@ -152,7 +152,7 @@ that test.
        RESET_B to Q (clear) arcs by related pin and timing type
        (tests/test_flop_char.py::test_read_back_selects_arcs_by_type_not_order,
        tests/test_verilog.py::test_divider_arcs_by_type_not_order), and the
-       delay bench of the sign-off run of part 5b took CLK to Q at 292.0 ps,
+       delay bench of the sign-off run of part 5b took CLK to Q at 282.8 ps,
        not the clear arc
    * - DR-06
      - With A0 at 100 MHz and A1 at 37 MHz, S rising at 0 ns and falling

@@ -5,6 +5,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -356,48 +357,62 @@ def test_q_edges_land_in_their_own_tables(divider, rise, fall):
     assert 0.25 not in [value for line in clock["cell_fall"] + clock["cell_rise"] for value in line]
 
 
+def logged(event: str, i: int, j: int, name: str) -> float:
+    """One figure of the good log, read by its own pattern."""
+    line = next(line for line in GOOD.splitlines() if line.startswith(f"RESULT event {i} {j} {event} "))
+    return float(re.search(rf"\b{name}=(\S+)", line)[1])
+
+
+def leaked(state: str) -> float:
+    line = next(line for line in GOOD.splitlines() if line.startswith(f"RESULT leakage {state} "))
+    return -float(re.search(r"\blate=(\S+)", line)[1])
+
+
 def test_energy_capacitance_and_leakage_by_hand(divider):
     result = judge(GOOD, divider)
     clock, clear = result["arcs"]
     vdd = 1.8
-    window = Window(0.1, 5.0, 1, 0.0)
+    half = 0.1 / 0.6 + 0.5 + 0.08 * 5.0
 
     # Q rises on CLK at 0.1 ns and 5 fF: supply charge times VDD, less the
     # leakage of CLK&RESET_B&Q over the window and the load's C V^2
-    hand = 2.34038e-14 * vdd - 9.75047e-10 * vdd * window.half_ns * 1e-9 - 5e-15 * vdd ** 2
+    hand = (-logged("clock_rise_1", 2, 2, "supply") * vdd
+            - leaked("CLK&RESET_B&Q") * vdd * half * 1e-9 - 5e-15 * vdd ** 2)
     assert point(clock, "rise_power") == pytest.approx(hand * 1e12, rel=1e-9)
-    assert point(clock, "rise_power") == pytest.approx(0.02592, abs=1e-5)
+    assert point(clock, "rise_power") == pytest.approx(0.02492, abs=1e-5)
 
     # Q falls on CLK and on RESET_B, with no load term, the clear with CLK
-    # low
-    hand = 1.25354e-14 * vdd - 8.64662e-10 * vdd * window.half_ns * 1e-9
+    # low and 1.5 ns longer
+    hand = -logged("clock_rise_2", 2, 2, "supply") * vdd - leaked("CLK&RESET_B&!Q") * vdd * half * 1e-9
     assert point(clock, "fall_power") == pytest.approx(hand * 1e12, rel=1e-9)
-    hand = 1.4022e-14 * vdd - 6.25665e-10 * vdd * (window.half_ns + 1.5) * 1e-9
+    hand = -logged("clear", 2, 2, "supply") * vdd - leaked("!CLK&!RESET_B") * vdd * (half + 1.5) * 1e-9
     assert point(clear, "fall_power") == pytest.approx(hand * 1e12, rel=1e-9)
 
     # falling CLK and RESET_B release at 0.1 ns and 10 fF, the falls
     # averaged, each over the ramp and the settle time
-    short = Window(0.1, 10.0, 1, 0.0).ramp_ns + 0.5
-    falls = [1.53277e-14 * vdd - 5.6007e-10 * vdd * short * 1e-9,
-             1.64221e-14 * vdd - 1.27969e-09 * vdd * short * 1e-9]
+    short = 0.1 / 0.6 + 0.5
+    falls = [-logged("clock_fall_1", 2, 3, "supply") * vdd - leaked("!CLK&RESET_B&Q") * vdd * short * 1e-9,
+             -logged("clock_fall_2", 2, 3, "supply") * vdd - leaked("!CLK&RESET_B&!Q") * vdd * short * 1e-9]
     inputs = result["inputs"]
     assert inputs["CLK"]["fall_power"][2] == pytest.approx(sum(falls) / 2 * 1e12, rel=1e-9)
-    release = 1.68263e-15 * vdd - 1.27969e-09 * vdd * short * 1e-9
+    release = -logged("release", 2, 3, "supply") * vdd - leaked("!CLK&RESET_B&!Q") * vdd * short * 1e-9
     assert inputs["RESET_B"]["rise_power"][2] == pytest.approx(release * 1e12, rel=1e-9)
     assert "rise_power" not in inputs["CLK"] and "fall_power" not in inputs["RESET_B"]
 
     # charge over swing at 0.1 ns and 10 fF, in pF
-    assert inputs["CLK"]["rise_capacitance"] == pytest.approx((4.76917e-15 + 4.78811e-15) / 2 / vdd * 1e12)
-    assert inputs["CLK"]["fall_capacitance"] == pytest.approx((4.77251e-15 + 4.75463e-15) / 2 / vdd * 1e12)
-    assert inputs["RESET_B"]["rise_capacitance"] == pytest.approx(5.94969e-15 / vdd * 1e12)
-    assert inputs["RESET_B"]["fall_capacitance"] == pytest.approx(5.77066e-15 / vdd * 1e12)
+    rises = -logged("clock_rise_1", 2, 3, "input") - logged("clock_rise_2", 2, 3, "input")
+    lowers = logged("clock_fall_1", 2, 3, "input") + logged("clock_fall_2", 2, 3, "input")
+    assert inputs["CLK"]["rise_capacitance"] == pytest.approx(rises / 2 / vdd * 1e12)
+    assert inputs["CLK"]["fall_capacitance"] == pytest.approx(lowers / 2 / vdd * 1e12)
+    assert inputs["RESET_B"]["rise_capacitance"] == pytest.approx(-logged("release", 2, 3, "input") / vdd * 1e12)
+    assert inputs["RESET_B"]["fall_capacitance"] == pytest.approx(logged("clear", 2, 3, "input") / vdd * 1e12)
+    assert inputs["CLK"]["rise_capacitance"] == pytest.approx(0.0026553, abs=1e-7)
     assert inputs["CLK"]["clock"] is True and "clock" not in inputs["RESET_B"]
 
     # leakage from the late window of each state, in nW
     leakage = {item["when"]: item["value"] for item in result["leakage"]}
-    assert leakage["!CLK&RESET_B&!Q"] == pytest.approx(1.27969e-09 * vdd * 1e9)
-    assert leakage["!CLK&RESET_B&Q"] == pytest.approx(5.6007e-10 * vdd * 1e9)
-    assert leakage["CLK&!RESET_B"] == pytest.approx(8.42901e-10 * vdd * 1e9)
+    for state in ("!CLK&RESET_B&!Q", "!CLK&RESET_B&Q", "CLK&!RESET_B"):
+        assert leakage[state] == pytest.approx(leaked(state) * vdd * 1e9)
     assert len(leakage) == 6
 
 
@@ -427,8 +442,8 @@ def test_liberty_of_the_divider_reads_back(divider):
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         assert clock.get_groups(name)[0].get_array("values").shape == (7, 7)
     assert not clear.get_groups("cell_rise") and not clear.get_groups("rise_transition")
-    assert clear.get_groups("cell_fall")[0].get_array("values")[2][2] == pytest.approx(0.421283)
-    assert clock.get_groups("cell_rise")[0].get_array("values")[2][2] == pytest.approx(0.156887)
+    assert clear.get_groups("cell_fall")[0].get_array("values")[2][2] == pytest.approx(0.403979)
+    assert clock.get_groups("cell_rise")[0].get_array("values")[2][2] == pytest.approx(0.151055)
 
     pin = cell.get_groups("pin", "CLK")[0]
     assert pin["clock"] == "true"
@@ -505,7 +520,7 @@ def test_run_writes_the_result_of_a_good_log(tmp_path, divider):
     done, folder = run_command(tmp_path, divider, CASES / "tt_schematic.txt")
     assert done.returncode == 0, done.stderr
     result = json.loads((folder / "result.json").read_text())
-    assert result["arcs"][0]["cell_rise"][2][2] == pytest.approx(0.156887)
+    assert result["arcs"][0]["cell_rise"][2][2] == pytest.approx(0.151055)
     assert 'echo "RESULT event 6 6 clear' in (folder / "char.sp").read_text()
 
 

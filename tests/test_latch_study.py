@@ -101,12 +101,13 @@ def test_c2mos_keeps_the_other_devices():
 
 
 def test_c2mos_sizes_are_the_cells():
-    # input clocked inverters as the transmission gates, the master's NOR as
+    # input clocked inverters as their latch's transmission gate, the master's NOR as
     # the NAND, every other device as the cell's own of the same name
     tg = {device.name: device for device in tg_cell().devices}
     for device in c2mos_cell().devices:
         if device.name[2] in "ki":
-            assert device.width == tg["MNt1" if device.kind == "nfet" else "MPt1"].width
+            gate = f"M{device.name[1]}t{device.name[3]}"
+            assert device.width == tg[gate].width
         elif device.name[2] == "a":
             assert device.width == tg["MNa1" if device.kind == "nfet" else "MPa1"].width
         else:

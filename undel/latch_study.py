@@ -81,8 +81,8 @@ def c2mos_devices() -> list[Device]:
         nfet("MNr", "rst", "RESET_B", "VGND"),        pfet("MPr", "rst", "RESET_B", "VPWR"),
 
         # master: input while CLK is low, NOR with the inverted reset, feedback while CLK is high
-        nfet("MNk1", "m1", "ckb", "ni1", "wn_tg"),    pfet("MPk1", "m1", "ck", "pi1", "wp_tg"),
-        nfet("MNi1", "ni1", "s1", "VGND", "wn_tg"),   pfet("MPi1", "pi1", "s1", "VPWR", "wp_tg"),
+        nfet("MNk1", "m1", "ckb", "ni1", "wn_tm"),    pfet("MPk1", "m1", "ck", "pi1", "wp_tm"),
+        nfet("MNi1", "ni1", "s1", "VGND", "wn_tm"),   pfet("MPi1", "pi1", "s1", "VPWR", "wp_tm"),
         nfet("MNf1", "m1", "ck", "nf"),               pfet("MPf2", "m1", "ckb", "pf"),
         nfet("MNf2", "nf", "m2", "VGND"),             pfet("MPf1", "pf", "m2", "VPWR"),
         nfet("MNa1", "m2", "m1", "VGND", "wn_nand"),  pfet("MPa1", "pa", "m1", "VPWR", "wp_nand"),
@@ -539,7 +539,7 @@ def document(results: dict[str, Figures], version: str) -> str:
             f"({tg.devices} devices)."),
         paragraph(
             "The C2MOS variant replaces each transmission gate with a clocked inverter whose "
-            "clock devices sit next to the output, sized as the cell's transmission gates.",
+            "clock devices sit next to the output, sized as the cell's transmission gate of the same latch.",
             "With the master's NAND kept, reset would hold m2 high and the slave's clocked "
             "inverter would pull s1 low while CLK is high, so the master takes a NOR with the "
             "inverted reset, as the slave does, sized as the cell's NAND "

@@ -23,7 +23,7 @@ def devices() -> list[Device]:
         nfet("MNr", "rst", "RESET_B", "VGND"),        pfet("MPr", "rst", "RESET_B", "VPWR"),
 
         # master: open while CLK is low, NAND with RESET_B, feedback while CLK is high
-        nfet("MNt1", "m1", "ckb", "s1", "wn_tg"),     pfet("MPt1", "m1", "ck", "s1", "wp_tg"),
+        nfet("MNt1", "m1", "ckb", "s1", "wn_tm"),     pfet("MPt1", "m1", "ck", "s1", "wp_tm"),
         nfet("MNf1", "m1", "ck", "nf"),               pfet("MPf2", "m1", "ckb", "pf"),
         nfet("MNf2", "nf", "m2", "VGND"),             pfet("MPf1", "pf", "m2", "VPWR"),
         nfet("MNa2", "na", "RESET_B", "VGND", "wn_nand"), pfet("MPa2", "m2", "RESET_B", "VPWR", "wp_nand"),
@@ -72,5 +72,6 @@ def build() -> Cell:
         columns=columns(),
         function={"Q": "IQ"},
         flop={"clocked_on": "CLK", "next_state": "IQN", "clear": "!RESET_B"},
-        size_names=("wn", "wp", "wn_ck", "wp_ck", "wn_tg", "wp_tg", "wn_nand", "wp_nand", "wn_q", "wp_q"),
+        size_names=("wn", "wp", "wn_ck", "wp_ck", "wn_tm", "wp_tm", "wn_tg", "wp_tg", "wn_nand", "wp_nand",
+                    "wn_q", "wp_q"),
     )

@@ -151,7 +151,8 @@ The table below gives the named sizes, in um, from `spec/sizing.toml`.
 | Devices                               | nfet W      | pfet W      |
 |---------------------------------------|-------------|-------------|
 | clock inverters                       | wn_ck 0.84  | wp_ck 1.20  |
-| transmission gates                    | wn_tg 0.54  | wp_tg 0.84  |
+| master transmission gate              | wn_tm 0.42  | wp_tm 0.42  |
+| slave transmission gate               | wn_tg 0.54  | wp_tg 0.96  |
 | master NAND                           | wn_nand 0.84 | wp_nand 0.84 |
 | feedback, slave NOR, reset inverter   | wn 0.42     | wp 0.42     |
 | output inverter                       | wn_q 0.64   | wp_q 1.20   |
@@ -163,24 +164,25 @@ run of `make update-views` for this part, at 0.1 ns input transition and
 
 | Corner | CLK to Q rise | CLK to Q fall | RESET_B to Q | CLK capacitance | RESET_B capacitance |
 |--------|---------------|---------------|--------------|-----------------|---------------------|
-| tt     | 291.7 ps      | 280.3 ps      | 754.0 ps     | 3.07 fF         | 4.17 fF             |
-| ss     | 408.1 ps      | 398.9 ps      | 1123.8 ps    | 3.02 fF         | 4.09 fF             |
+| tt     | 282.6 ps      | 267.0 ps      | 728.1 ps     | 3.07 fF         | 4.17 fF             |
+| ss     | 393.9 ps      | 377.4 ps      | 1067.8 ps    | 3.02 fF         | 4.09 fF             |
 
 RESET_B to Q is given with CLK low, the slower clock level, where the clear
 passes the reset inverter, the slave's NOR and the slave's feedback, all of
 the smallest size, before Q falls.
 
-The cell misses its tt target by 42 ps, and the row stays on the pending
-list. On the schematic netlist the same circuit with smaller devices gave
-200 ps. In the extracted layout ck settles 125 ps after CLK, and the slave
-node s1 falls with a 120 ps slope, because the clock nets and s1 cross most
-of the cell on two met1 trunks each and every diffusion carries its junction
-capacitance. Wider devices gain little within the row. The sizes tried are
-listed with the pending row.
+The cell misses its tt target by 33 ps, and the row stays on the pending
+list. The schematic netlist at the same sizes gives 162.8 ps on its slower
+edge (latch study). In the extracted layout ck settles 123 ps after CLK, and
+the slave node s1 falls with a slope of about 120 ps, because the clock nets
+and s1 cross most of the cell on two met1 trunks each and every diffusion
+carries its junction capacitance. Wider devices gain little within the row,
+and a smaller master transmission gate, which is off the CLK to Q path,
+lightens both clock nets. The sizes tried are listed with the pending row.
 
-Internal energy at tt, from the same tables, is 53.7 fJ for a rising CLK
-that raises Q, 48.9 fJ for one that lowers Q and 55.5 fJ for a falling CLK,
-so one input clock cycle takes 106.8 fJ on average, and 8.1 fJ more for a
+Internal energy at tt, from the same tables, is 52.3 fJ for a rising CLK
+that raises Q, 48.8 fJ for one that lowers Q and 53.7 fJ for a falling CLK,
+so one input clock cycle takes 104.3 fJ on average, and 8.1 fJ more for a
 5 fF load on Q.
 
 ### 3.4 Layout back end

@@ -44,14 +44,14 @@ divided clock carries that edge's time.
 
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
-| setup | u_divide_0/Q | clk_div[0] | 0.82 ns | 4.00 ns | 3.18 ns |
-| hold | u_divide_0/Q | clk_div[0] | 5.80 ns | 4.00 ns | 1.80 ns |
-| unconstrained | u_divide_0/Q | u_divide_1/CLK | 0.82 ns | none | none |
-| setup | u_divide_1/Q | clk_div[1] | 1.21 ns | 4.00 ns | 2.79 ns |
-| hold | u_divide_1/Q | clk_div[1] | 11.19 ns | 9.00 ns | 2.19 ns |
-| unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.21 ns | none | none |
-| setup | u_divide_2/Q | clk_div[2] | 1.57 ns | 4.00 ns | 2.43 ns |
-| hold | u_divide_2/Q | clk_div[2] | 21.55 ns | 19.00 ns | 2.55 ns |
+| setup | u_divide_0/Q | clk_div[0] | 0.81 ns | 4.00 ns | 3.19 ns |
+| hold | u_divide_0/Q | clk_div[0] | 5.79 ns | 4.00 ns | 1.79 ns |
+| unconstrained | u_divide_0/Q | u_divide_1/CLK | 0.81 ns | none | none |
+| setup | u_divide_1/Q | clk_div[1] | 1.19 ns | 4.00 ns | 2.81 ns |
+| hold | u_divide_1/Q | clk_div[1] | 11.16 ns | 9.00 ns | 2.16 ns |
+| unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.19 ns | none | none |
+| setup | u_divide_2/Q | clk_div[2] | 1.54 ns | 4.00 ns | 2.46 ns |
+| hold | u_divide_2/Q | clk_div[2] | 21.52 ns | 19.00 ns | 2.52 ns |
 | unconstrained | reset_b | u_divide_0/RESET_B | 3.50 ns | none | none |
 | unconstrained | reset_b | u_divide_2/RESET_B | 3.50 ns | none | none |
 

@@ -16,11 +16,11 @@ with the inverted reset in the slave and Q an inverter of the slave node s1
 
 The C2MOS variant replaces each transmission gate with a clocked inverter
 whose clock devices sit next to the output, sized as the cell's transmission
-gates. With the master's NAND kept, reset would hold m2 high and the slave's
-clocked inverter would pull s1 low while CLK is high, so the master takes a
-NOR with the inverted reset, as the slave does, sized as the cell's NAND (32
-devices). Q falls when s1 rises, which in this variant goes through the two
-series pfets of the slave's clocked inverter.
+gate of the same latch. With the master's NAND kept, reset would hold m2 high
+and the slave's clocked inverter would pull s1 low while CLK is high, so the
+master takes a NOR with the inverted reset, as the slave does, sized as the
+cell's NAND (32 devices). Q falls when s1 rises, which in this variant goes
+through the two series pfets of the slave's clocked inverter.
 
 Both variants take their sizes from the entry undel__div2_1 of
 spec/sizing.toml. Before any figure is taken, each run shows that Q toggles on
@@ -43,14 +43,14 @@ the cell's input is not counted.
 
 | Latches           | Devices | CLK to Q rise (ps) | CLK to Q fall (ps) | Slower edge (ps) | Energy per cycle (fJ) |
 |-------------------|---------|--------------------|--------------------|------------------|-----------------------|
-| Transmission gate | 28      | 156.4              | 168.9              | 168.9 (fall)     | 61.3                  |
-| C2MOS             | 32      | 178.4              | 202.7              | 202.7 (fall)     | 66.8                  |
+| Transmission gate | 28      | 150.4              | 162.8              | 162.8 (fall)     | 59.0                  |
+| C2MOS             | 32      | 170.0              | 179.4              | 179.4 (fall)     | 64.1                  |
 
 ## 3 Choice
 
-The transmission-gate latches are faster on the slower edge, with 168.9 ps
-against 202.7 ps for the C2MOS latches. The transmission-gate latches use less
-energy per cycle, with 61.3 fJ against 66.8 fJ for the C2MOS latches. The
+The transmission-gate latches are faster on the slower edge, with 162.8 ps
+against 179.4 ps for the C2MOS latches. The transmission-gate latches use less
+energy per cycle, with 59.0 fJ against 64.1 fJ for the C2MOS latches. The
 transmission-gate latches need fewer devices, 28 against 32.
 
 The table favours the transmission-gate latches, and undel__div2_1 keeps them.
