@@ -467,8 +467,9 @@ below gives.
        buffer, so with every hs cell on DONT_USE_CELLS repair_design and
        clock_tree_synthesis stop with RSZ-0022.
      - A check of the worst slew and capacitance slacks, with the clocks
-       propagated, stands in for repair_design, and
-       clock-tree synthesis is left out while the block has no clock sink.
+       propagated, stands in for repair_design, and clock-tree synthesis
+       is left out. The three dividers of part 5b are the block's clock
+       sinks and hang off the netlist's own undel__clkbuf_4 tree.
      - open until the library has a data buffer (pending rows
        block:repair_design and block:clock_tree_synthesis)
    * - B-3

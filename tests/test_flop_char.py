@@ -141,11 +141,12 @@ def test_point_runs_the_sequence_on_the_window():
     ramp = window.ramp_ns * 1e-9
     starts = [start * 1e-9 for start in event_starts(window)]
 
-    # a half window for each edge that moves Q, the ramp and the settle time
-    # for the release and the falling CLK, and 1.5 ns more for the clear
+    # the ramp and the settle time for the release and the falling CLK,
+    # 0.05 ns a fF more for each edge that moves Q, and 1.5 ns more for the
+    # clear
     short = window.ramp_ns + 0.5
-    lengths = [short, window.half_ns, short, window.half_ns, short, window.half_ns, short,
-               window.half_ns + 1.5]
+    moving = short + 0.05 * 5.0
+    lengths = [short, moving, short, moving, short, moving, short, moving + 1.5]
     assert starts == pytest.approx([(START_NS + sum(lengths[:k])) * 1e-9 for k in range(8)])
     assert flat(clear) == pytest.approx(flat([(0, 0), (starts[0], 0), (starts[0] + ramp, 1.8),
                                               (starts[7], 1.8), (starts[7] + ramp, 0)]))
@@ -372,7 +373,7 @@ def test_energy_capacitance_and_leakage_by_hand(divider):
     result = judge(GOOD, divider)
     clock, clear = result["arcs"]
     vdd = 1.8
-    half = 0.1 / 0.6 + 0.5 + 0.08 * 5.0
+    half = 0.1 / 0.6 + 0.5 + 0.05 * 5.0
 
     # Q rises on CLK at 0.1 ns and 5 fF: supply charge times VDD, less the
     # leakage of CLK&RESET_B&Q over the window and the load's C V^2

@@ -31,6 +31,11 @@ LEAKAGE_SETTLED_SHARE = 0.01
 # which a bound of a twentieth of the fastest ramp made six times longer.
 MAX_STEP_NS = 0.01
 
+# At ss with 120 fF and a 1.5 ns ramp this gives 9.0 ns, where the delay
+# and transition of the ss tables put Q within 1 % of its rail after about
+# 6.4 ns. The reader checks that level at the end of every window.
+SETTLE_NS_PER_FF = 0.05
+
 # The clear with CLK low passes the reset inverter, the slave's NOR and its
 # feedback before Q moves, so it waits this much longer
 CLEAR_SETTLE_NS = 1.5
@@ -144,11 +149,11 @@ def changes_q(event: Event) -> bool:
 
 def event_ns(window: Window, event: Event) -> float:
     """Length of an event: an edge that leaves Q still has no load to wait for."""
-    if event.name == "clear":
-        return window.half_ns + CLEAR_SETTLE_NS
-    if changes_q(event):
-        return window.half_ns
-    return window.ramp_ns + SETTLE_NS + window.settle_ns
+    still = window.ramp_ns + SETTLE_NS + window.settle_ns
+    if not changes_q(event):
+        return still
+    moving = still + SETTLE_NS_PER_FF * window.load_ff / window.drive
+    return moving + CLEAR_SETTLE_NS if event.name == "clear" else moving
 
 
 def event_starts(window: Window) -> list[float]:

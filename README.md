@@ -165,7 +165,7 @@ run of `make update-views` for this part, at 0.1 ns input transition and
 | Corner | CLK to Q rise | CLK to Q fall | RESET_B to Q | CLK capacitance | RESET_B capacitance |
 |--------|---------------|---------------|--------------|-----------------|---------------------|
 | tt     | 282.6 ps      | 267.0 ps      | 728.1 ps     | 3.07 fF         | 4.17 fF             |
-| ss     | 393.9 ps      | 377.4 ps      | 1067.8 ps    | 3.02 fF         | 4.09 fF             |
+| ss     | 393.9 ps      | 377.4 ps      | 1067.8 ps    | 3.02 fF         | 4.08 fF             |
 
 RESET_B to Q is given with CLK low, the slower clock level, where the clear
 passes the reset inverter, the slave's NOR and the slave's feedback, all of
@@ -180,8 +180,8 @@ carries its junction capacitance. Wider devices gain little within the row,
 and a smaller master transmission gate, which is off the CLK to Q path,
 lightens both clock nets. The sizes tried are listed with the pending row.
 
-Internal energy at tt, from the same tables, is 52.3 fJ for a rising CLK
-that raises Q, 48.8 fJ for one that lowers Q and 53.7 fJ for a falling CLK,
+Internal energy at tt, from the same tables, is 52.2 fJ for a rising CLK
+that raises Q, 48.7 fJ for one that lowers Q and 53.8 fJ for a falling CLK,
 so one input clock cycle takes 104.3 fJ on average, and 8.1 fJ more for a
 5 fF load on Q.
 
@@ -263,8 +263,10 @@ gives the clear arc, indexed by the RESET_B transition. The energy of a
 rising CLK goes in Q's tables for CLK, that of a falling CLK in pin CLK and
 that of the release in pin RESET_B, so each event is counted once. An edge
 that leaves Q still is given the ramp and 0.5 ns, with no wait for the load,
-and the transient's step is bounded at 10 ps, because the corners of the
-stimulus are breakpoints at which ngspice steps finely through each ramp.
+an edge that moves Q 0.05 ns a fF more, and the reader checks that Q is
+within 1 % of its rail at the end of every window. The transient's step is
+bounded at 10 ps, because the corners of the stimulus are breakpoints at
+which ngspice steps finely through each ramp.
 Leakage is taken in each of the six states of CLK, RESET_B and Q, held for
 20 us in one more transient. The characteriser stops with one line, and
 writes nothing for that corner, when reset never clears Q, Q does not
@@ -332,7 +334,7 @@ The repository is laid out as follows.
 | `benches/`           | delay bench (generated) and the step-cost probe          |
 | `block/`             | routed block: netlist, constraints, flow settings and its report |
 | `signoff/`           | sign-off configuration, generated target rows and pending list |
-| `doc/`               | design review table                                      |
+| `doc/`               | design review table and the divider's latch study        |
 | `tests/`             | pytest suite; own inputs in `tests/cases/`, taken files in `tests/fixtures/`, planted faults in `tests/faults/` |
 
 GDS, extraction output, waveforms, SPEF, DEF and logs are never committed.
