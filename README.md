@@ -174,9 +174,9 @@ the smallest size, before Q falls.
 The cell misses its tt target by 33 ps, and the row stays on the pending
 list. The schematic netlist at the same sizes gives 162.8 ps on its slower
 edge (latch study). In the extracted layout ck settles 123 ps after CLK, and
-the slave node s1 falls with a slope of about 120 ps, because the clock nets
-and s1 cross most of the cell on two met1 trunks each and every diffusion
-carries its junction capacitance. Wider devices gain little within the row,
+the slave node s1 falls with a slope of about 120 ps. Each clock net runs on
+two met1 trunks (ckb over two thirds of the cell), s1 on one trunk over half
+of it, and every diffusion carries its junction capacitance. Wider devices gain little within the row,
 and a smaller master transmission gate, which is off the CLK to Q path,
 lightens both clock nets. The sizes tried are listed with the pending row.
 
