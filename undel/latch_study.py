@@ -22,33 +22,33 @@ from undel import cells
 from undel.cell import Cell, CellError, Device, load_sizes
 from undel.cells.div2_1 import nfet, pfet
 from undel.char import CharError
-from undel.char.plan import COMBINED_LIBRARY, model_library
+from undel.char.plan import COMBINED_LIBRARY, RAMP_PER_INDEX, model_library
 from undel.files import write_atomic
 from undel.schematic import cdl
+from undel.targets import load_targets
 
 CELL    = "undel__div2_1"
 C2MOS   = "div2_1_c2mos"
 SIZING  = Path(__file__).resolve().parents[1] / "spec" / "sizing.toml"
 COMMAND = "python -m undel.latch_study doc/div2_latch_study.md"
 
+# The cell's delay target, with its load and input transition
+TARGET = load_targets(Path(__file__).resolve().parents[1] / "spec" / "targets.toml")[CELL]
+
 # Run conditions
 CORNER        = "tt"
 VDD           = 1.8
 TEMP_C        = 25
-LOAD_FF       = 5.0
-TRANSITION_NS = 0.1
+LOAD_FF       = TARGET.load_ff
+TRANSITION_NS = TARGET.transition_ns
 PERIOD_NS     = 4.0
 FIRST_EDGE_NS = 2.0
 MAX_STEP_PS   = 2.0
-
-# CLK to Q slower edge at tt and 5 fF, Undel architecture, section 8
-TARGET_PS = 250.0
+TARGET_PS     = TARGET.slow_max_ps
+RAMP_NS       = TRANSITION_NS * RAMP_PER_INDEX
 
 # Q counts as a logic level within this share of VDD from the rail
 LEVEL_SHARE = 0.1
-
-# The 20 to 80 % time of a straight ramp is 0.6 of its full swing
-RAMP_NS = TRANSITION_NS / 0.6
 
 # One session per variant, and the machine is shared
 WORKERS = 2

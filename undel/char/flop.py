@@ -11,8 +11,8 @@ from pathlib import Path
 from undel.cell import Cell
 from undel.char import CharError
 from undel.char.deck import check_netlist, head_lines, port_nets
-from undel.char.plan import (SETTLE_NS, SETTLED_SHARE, SLEW_HIGH, SLEW_LOW, START_NS, TAIL_NS,
-                             TRANSITIONS_NS, Corner, Window, drive, loads_ff)
+from undel.char.plan import (RAMP_PER_INDEX, SETTLE_NS, SETTLED_SHARE, SLEW_HIGH, SLEW_LOW,
+                             START_NS, TAIL_NS, TRANSITIONS_NS, Corner, Window, drive, loads_ff)
 from undel.char.results import CAPACITANCE_POINT, number, result_lines
 
 # Q within this share of VDD from a rail is at that logic level
@@ -255,7 +255,7 @@ def leakage_lines(vdd: float, nets: dict[str, str]) -> list[str]:
     # leakage moved by tens of percent with the step size. Internal stack
     # nodes settle over microseconds, so every state is held for 20 us.
     hold, width = LEAKAGE_HOLD_NS, LEAKAGE_WINDOW_NS
-    ramp = LEAKAGE_TRANSITION_NS / (SLEW_HIGH - SLEW_LOW)
+    ramp = LEAKAGE_TRANSITION_NS * RAMP_PER_INDEX
     clock, clear = [(0.0, 0.0)], [(0.0, 0.0)]
     for k, (_, clock_level, clear_level, _) in enumerate(LEAKAGE_STATES[1:], start=1):
         for points, target in ((clock, clock_level * vdd), (clear, clear_level * vdd)):
