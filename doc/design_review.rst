@@ -134,7 +134,8 @@ that test.
      - 4
      - open: signoff refuses ``--release`` with ``--only``, so the
        pending row requirements:review:dr04_abutment_release gives the
-       count (115 junctions laid for five row cells, none left out)
+       count (150 junctions laid for six row cells in part 5b, none left
+       out)
    * - DR-05
      - At 0.1 ns and 5 fF, hs dfrtp_1 CLK to Q is 211 / 213 ps, and the
        plan took the 258 ps clear arc instead, so its 300 ps DIV2 target
