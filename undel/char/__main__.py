@@ -13,9 +13,10 @@ from pathlib import Path
 from undel import cells
 from undel.cell import CellError
 from undel.char import CharError
+from undel.char.constraints import characterise_constraints
 from undel.char.liberty_writer import lef_area, liberty_text
 from undel.char.plan import load_corner
-from undel.char.run import characterise
+from undel.char.run import MODEL_LIBRARY_TEXT, characterise
 from undel.files import write_atomic
 
 
@@ -25,19 +26,37 @@ def run(args) -> None:
     characterise(cell, corner, Path(args.netlist), Path(args.folder))
 
 
+def constraints(args) -> None:
+    corner = load_corner(args.corner, args.config)
+    cell = cells.resolved(args.cell, args.sizing)
+    if not cell.flop:
+        raise CharError(f"{cell.name} is no flop, so it has no constraints to search")
+    characterise_constraints(cell, corner, Path(args.netlist), Path(args.folder), MODEL_LIBRARY_TEXT)
+
+
+def read_result(path: Path, corner: str) -> dict:
+    try:
+        result = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharError(f"{path} is missing") from None
+    except json.JSONDecodeError as error:
+        raise CharError(f"{path}: {error}") from None
+    if result.get("corner") != corner:
+        raise CharError(f"{path}: result of corner {result.get('corner')!r}, not {corner}")
+    return result
+
+
 def liberty(args) -> None:
     corner = load_corner(args.corner, args.config)
     results = {}
     for path in map(Path, args.results):
-        try:
-            result = json.loads(path.read_text())
-        except FileNotFoundError:
-            raise CharError(f"{path} is missing") from None
-        except json.JSONDecodeError as error:
-            raise CharError(f"{path}: {error}") from None
-        if result.get("corner") != corner.name:
-            raise CharError(f"{path}: result of corner {result.get('corner')!r}, not {corner.name}")
+        result = read_result(path, corner.name)
         results[result["cell"]] = result
+    for path in map(Path, args.constraints):
+        result = read_result(path, corner.name)
+        if result["cell"] not in results:
+            raise CharError(f"{path}: constraints of {result['cell']}, which has no result")
+        results[result["cell"]]["constraints"] = result
 
     entries = []
     for name in args.cells:
@@ -61,17 +80,24 @@ def main(argv=None) -> int:
     one.add_argument("--netlist", required=True)
     one.add_argument("--folder", required=True)
 
+    search = commands.add_parser("constraints", help="search one flop's constraints at one corner")
+    search.add_argument("cell")
+    search.add_argument("--corner", required=True)
+    search.add_argument("--netlist", required=True)
+    search.add_argument("--folder", required=True)
+
     lib = commands.add_parser("liberty", help="write the Liberty of one corner")
     lib.add_argument("--corner", required=True)
     lib.add_argument("--cells", nargs="+", required=True)
     lib.add_argument("--lef", default="build/lef")
+    lib.add_argument("--constraints", action="append", default=[])
     lib.add_argument("--out", required=True)
     lib.add_argument("results", nargs="*")
 
     args = parser.parse_args(argv)
     where = f"{getattr(args, 'cell', 'liberty')} at {args.corner}"
     try:
-        run(args) if args.command == "run" else liberty(args)
+        {"run": run, "constraints": constraints, "liberty": liberty}[args.command](args)
     except (CharError, CellError) as error:
         message = str(error)
         if not message.startswith(getattr(args, "cell", "liberty")):

@@ -13,13 +13,17 @@ from liberty.types import Attribute, EscapedString, Group
 
 from undel.cell import Cell
 from undel.char import CharError
+from undel.char.flop import pins_of
 from undel.char.plan import SLEW_HIGH, SLEW_LOW, TRANSITIONS_NS, Corner
+from undel.char.search import written
 from undel.liberty import LibertyError, find_timing
 from undel.liberty import text as read_text
 
 DELAY_TEMPLATE = "undel_delay_7x7"
 POWER_TEMPLATE = "undel_power_7x7"
 INPUT_POWER_TEMPLATE = "undel_power_7"
+CONSTRAINT_TEMPLATE = "undel_constraint_3x3"
+CONSTRAINT_TABLES = ("recovery", "removal")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 FLOP_STATE = ("IQ", "IQN")
@@ -72,7 +76,7 @@ def input_table(name: str, index_1, values) -> Group:
     ])
 
 
-def templates(input_power: bool) -> list[Group]:
+def templates(input_power: bool, constraints: bool = False) -> list[Group]:
     placeholder = [row(range(1, len(TRANSITIONS_NS) + 1))]
     groups = []
     for kind, name, first in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
@@ -90,6 +94,14 @@ def templates(input_power: bool) -> list[Group]:
         groups.append(Group("power_lut_template", [text(INPUT_POWER_TEMPLATE)], attributes=[
             attribute("variable_1", "input_transition_time"),
             attribute("index_1", placeholder),
+        ]))
+    if constraints:
+        places = [row(range(1, 4))]
+        groups.append(Group("lu_table_template", [text(CONSTRAINT_TEMPLATE)], attributes=[
+            attribute("variable_1", "constrained_pin_transition"),
+            attribute("variable_2", "related_pin_transition"),
+            attribute("index_1", places),
+            attribute("index_2", places),
         ]))
     return groups
 
@@ -131,6 +143,7 @@ def logic_cell(cell: Cell, result: dict, area: float) -> Group:
         group.groups.append(flop_group(cell))
     group.groups += pg_pins(cell)
 
+    checks = constraint_checks(cell, result.get("constraints")) if cell.flop else {}
     for name, capacitance in result["inputs"].items():
         rise, fall = capacitance["rise_capacitance"], capacitance["fall_capacitance"]
         pin = Group("pin", [text(name)], attributes=[attribute("direction", "input")])
@@ -144,10 +157,13 @@ def logic_cell(cell: Cell, result: dict, area: float) -> Group:
             attribute("related_power_pin", text("VPWR")),
             attribute("related_ground_pin", text("VGND")),
         ]
+        attributes, timings = checks.get(name, ([], []))
+        pin.attributes += attributes
         powers = input_power_tables(capacitance)
         if powers:
             pin.groups.append(Group("internal_power", [], groups=[
                 input_table(power, index_1, capacitance[power]) for power in powers]))
+        pin.groups += timings
         group.groups.append(pin)
 
     # one pin group for every output, holding each of its arcs
@@ -185,6 +201,43 @@ def flop_group(cell: Cell) -> Group:
                         f"and holds {', '.join(extra) or 'nothing'} besides")
     return Group("ff", [text(name) for name in FLOP_STATE], attributes=[
         attribute(key, text(cell.flop[key])) for key in FLOP_KEYS])
+
+
+def constraint_values(result: dict | None, cell: str) -> dict:
+    """Written values in ns: boundaries in ps moved to their safe side."""
+    if result is None:
+        raise CharError(f"{cell}: no constraint result")
+    if result.get("cell") != cell:
+        raise CharError(f"{cell}: constraint result belongs to {result.get('cell')!r}")
+    found = result["boundary_ps"]
+    size = len(result["transitions_ns"])
+    values = {}
+    for name in CONSTRAINT_TABLES:
+        table_ps = found[name]
+        if len(table_ps) != size or any(len(line) != size for line in table_ps):
+            raise CharError(f"{cell}: {name} table shape differs from its index")
+        values[name] = [[written(value) / 1000 for value in line] for line in table_ps]
+    for name in ("clock_high", "clock_low", "clear_low", "min_period"):
+        values[name] = written(found[name]) / 1000
+    return values
+
+
+def constraint_checks(cell: Cell, result: dict | None) -> dict[str, tuple[list, list]]:
+    """Attributes and timing groups of the clock and clear pins."""
+    pins = pins_of(cell)
+    values = constraint_values(result, cell.name)
+    index = result["transitions_ns"]
+    clock = [attribute("min_period", num(values["min_period"])),
+             attribute("min_pulse_width_high", num(values["clock_high"])),
+             attribute("min_pulse_width_low", num(values["clock_low"]))]
+    clear = [attribute("min_pulse_width_low", num(values["clear_low"]))]
+    timings = []
+    for name in CONSTRAINT_TABLES:
+        timings.append(Group("timing", [], attributes=[
+            attribute("related_pin", text(pins.clock)),
+            attribute("timing_type", f"{name}_rising"),
+        ], groups=[table("rise_constraint", CONSTRAINT_TEMPLATE, index, index, values[name])]))
+    return {pins.clock: (clock, []), pins.clear: (clear, timings)}
 
 
 def tap_cell(cell: Cell, area: float) -> Group:
@@ -234,7 +287,8 @@ def library(corner: Corner, cells: list[tuple[Cell, dict | None, float]]) -> Gro
     input_power = any(input_power_tables(capacitance)
                       for _, result, _ in cells if result is not None
                       for capacitance in result["inputs"].values())
-    root.groups += templates(input_power)
+    constraints = any(cell.flop for cell, _, _ in cells)
+    root.groups += templates(input_power, constraints)
 
     for cell, result, area in cells:
         if cell.role == "logic":
@@ -298,6 +352,9 @@ def check_read_back(body: str, cells: list[tuple[Cell, dict | None, float]]) -> 
                         continue
                     compare(where, name, block, arc[name])
 
+        if cell.flop:
+            check_constraints(cell, read_cell, result.get("constraints"))
+
         for name, capacitance in result["inputs"].items():
             where = f"{cell.name}: pin {name}"
             pins = read_cell.get_groups("pin", name)
@@ -311,6 +368,25 @@ def check_read_back(body: str, cells: list[tuple[Cell, dict | None, float]]) -> 
                 raise CharError(f"{where}: {len(blocks)} internal_power groups read back")
             for power in powers:
                 compare(where, power, blocks[0], [capacitance[power]])
+
+
+def check_constraints(cell: Cell, read_cell: Group, result: dict | None) -> None:
+    pins = pins_of(cell)
+    values = constraint_values(result, cell.name)
+    for pin, key, name in ((pins.clock, "min_period", "min_period"),
+                           (pins.clock, "min_pulse_width_high", "clock_high"),
+                           (pins.clock, "min_pulse_width_low", "clock_low"),
+                           (pins.clear, "min_pulse_width_low", "clear_low")):
+        found = read_cell.get_groups("pin", pin)[0].get_attributes(key)
+        if len(found) != 1 or abs(float(found[0]) - values[name]) > 1e-7:
+            raise CharError(f"{cell.name}: pin {pin} {key} reads back differently")
+    for name in CONSTRAINT_TABLES:
+        try:
+            timing = find_timing(read_cell, pins.clear, pins.clock, f"{name}_rising")
+        except LibertyError as error:
+            raise CharError(f"{cell.name}: {error}") from None
+        compare(f"{cell.name}: {pins.clock} to {pins.clear} ({name}_rising)", "rise_constraint",
+                timing, values[name])
 
 
 def compare(where: str, name: str, block: Group, values) -> None:
