@@ -18,8 +18,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "period"
 NETLIST = ROOT / "build" / "extracted" / "undel__div2_1.spice"
 
-# Stand-in excerpt until the divider's constraints are in lib/undel__tt_025C_1v80.lib
-LIBRARY = CASES / "undel__div2_1_tt.lib"
+# The stand-in excerpt serves until the divider's constraints are in
+# lib/undel__tt_025C_1v80.lib
+STAND_IN = CASES / "undel__div2_1_tt.lib"
+LIBRARY = STAND_IN
 
 CELL = "undel__div2_1"
 VDD = 1.8
@@ -236,14 +238,14 @@ def test_verdict_without_reference_fails():
 
 
 def test_recovery_value_read():
-    assert recovery_ns(LIBRARY) == pytest.approx(0.02211719)
-    assert recovery_ns(LIBRARY, 0.01, 1.5) == pytest.approx(-0.15337109)
-    assert recovery_ns(LIBRARY, 1.5, 0.01) == pytest.approx(0.87211719)
+    assert recovery_ns(STAND_IN) == pytest.approx(0.02211719)
+    assert recovery_ns(STAND_IN, 0.01, 1.5) == pytest.approx(-0.15337109)
+    assert recovery_ns(STAND_IN, 1.5, 0.01) == pytest.approx(0.87211719)
 
 
 def test_recovery_off_the_grid_fails():
     with pytest.raises(LibertyError, match="no point 0.2"):
-        recovery_ns(LIBRARY, 0.2, 0.1)
+        recovery_ns(STAND_IN, 0.2, 0.1)
 
 
 @pytest.mark.parametrize("name, words", [("undel__div2_1_missing.lib", "missing"),
