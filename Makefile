@@ -11,6 +11,7 @@ PYTHON     := .venv/bin/python
 HOST_PYTHON ?= python3
 CELLS       = undel__inv_2 undel__clkbuf_4 undel__dly2_1 undel__dly4_1 undel__div2_1 undel__tap_1
 LOGIC_CELLS = undel__div2_1 undel__inv_2 undel__clkbuf_4 undel__dly2_1 undel__dly4_1
+FLOP_CELLS  = undel__div2_1
 CORNERS     = tt ss
 MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES    := $(shell find undel -name '*.py') tech/sky130hs.toml spec/sizing.toml
@@ -109,14 +110,21 @@ $(EXTRACTED): $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFIG
 	    || { tail -5 build/extracted/extract.log >&2; exit 1; }
 	touch $@
 
-# One ngspice session for each cell and corner, each in its own folder
+# One ngspice session for each cell and corner, each in its own folder, and
+# one more for each flop's constraint searches
 define characterisation
 build/char/$(1)/%/result.json: $(EXTRACTED) $(SOURCES) $(CONFIG)
 	$$(PYTHON) -m undel.char run $$* --corner $(1) --netlist build/extracted/$$*.spice \
 	    --folder build/char/$(1)/$$*
 
-$$(LIBERTY_$(1)): $(LOGIC_CELLS:%=build/char/$(1)/%/result.json) $(LEF)
+build/constraints/$(1)/%/result.json: $(EXTRACTED) $(SOURCES) $(CONFIG)
+	$$(PYTHON) -m undel.char constraints $$* --corner $(1) --netlist build/extracted/$$*.spice \
+	    --folder build/constraints/$(1)/$$*
+
+$$(LIBERTY_$(1)): $(LOGIC_CELLS:%=build/char/$(1)/%/result.json) \
+        $(FLOP_CELLS:%=build/constraints/$(1)/%/result.json) $(LEF)
 	$$(PYTHON) -m undel.char liberty --corner $(1) --cells $(CELLS) --out $$@ \
+	    $(FLOP_CELLS:%=--constraints build/constraints/$(1)/%/result.json) \
 	    $(LOGIC_CELLS:%=build/char/$(1)/%/result.json)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call characterisation,$(corner))))

@@ -45,12 +45,10 @@ foreach divider $dividers {
   }
 }
 
-# Reset
-# Without recovery and removal arcs in the Liberty the paths end
-# unconstrained at RESET_B, and -unconstrained still reports them.
+# Reset, against each divider's recovery and removal checks
 set reset_pins [get_pins [lmap divider $dividers { string cat $divider/RESET_B }]]
 foreach kind { max min } {
   paths_title "reset $kind"
-  report_checks -path_delay $kind -to $reset_pins -unconstrained \
+  report_checks -path_delay $kind -to $reset_pins \
     -group_path_count [llength $dividers] >> $::paths_report
 }

@@ -669,11 +669,12 @@ def test_paths_hook_on_the_block(tmp_path):
 
 
 def test_paths_hook_without_reset_checks(tmp_path):
+    # A divider with no recovery or removal check leaves the reset paths
+    # unconstrained, which the hook no longer reports
     result = run_paths(tmp_path, "divider_stub_clear_only.lib")
     assert result.returncode == 0, result.stdout + result.stderr
-    paths = block.divider_paths((tmp_path / block.PATHS).read_text(), block_chain())
-    assert [row[:3] for row in rows(paths)[-2:]] == [
-        ("unconstrained", "reset_b", "u_divide_0/RESET_B"), ("unconstrained", "reset_b", "u_divide_0/RESET_B")]
+    with pytest.raises(BlockError, match="'reset max' of the paths report holds no path"):
+        block.divider_paths((tmp_path / block.PATHS).read_text(), block_chain())
 
 
 # ==============================================================================
@@ -750,3 +751,11 @@ def test_setup_arrival_by_hand():
         transition = table_value(arc, "fall_transition", transition, capacitance, library)
 
     assert setup.arrival_ns - 2.5 == pytest.approx(arrival - 2.5, rel=0.10)
+
+
+def test_unconstrained_reset_path_fails():
+    report = case("paths.rpt")
+    unchecked = sections_of(case("paths_unchecked_reset.rpt"))["reset max"]
+    report = report.replace(sections_of(report)["reset max"], unchecked)
+    with pytest.raises(BlockError, match="'reset max' of the paths report is unconstrained"):
+        block.divider_paths(report, block_chain())

@@ -421,9 +421,13 @@ def test_energy_capacitance_and_leakage_by_hand(divider):
 # Liberty writer
 # ==============================================================================
 
+CONSTRAINTS = json.loads((CASES / "constraints_tt.json").read_text())
+
+
 def flop_result(divider, text=GOOD):
     return {"cell": NAME, "corner": "tt", "index_1": list(TRANSITIONS_NS),
-            "index_2": [load / 1000 for load in loads_ff(NAME)], **judge(text, divider)}
+            "index_2": [load / 1000 for load in loads_ff(NAME)], **judge(text, divider),
+            "constraints": json.loads(json.dumps(CONSTRAINTS))}
 
 
 def test_liberty_of_the_divider_reads_back(divider):
@@ -482,6 +486,61 @@ def test_read_back_catches_a_swapped_edge(divider):
     rise, fall = timing.get_groups("cell_rise")[0], timing.get_groups("cell_fall")[0]
     rise.group_name, fall.group_name = "cell_fall", "cell_rise"
     with pytest.raises(CharError, match="cell_rise reads back differently"):
+        check_read_back(str(root), entries)
+
+
+def pulse_values(cell, pin: str) -> dict[str, float]:
+    timing = find_timing(cell, pin, pin, "min_pulse_width")
+    return {name: float(timing.get_groups(name)[0].get_array("values")[0][0])
+            for name in ("rise_constraint", "fall_constraint") if timing.get_groups(name)}
+
+
+def test_liberty_carries_the_divider_constraints(divider):
+    text = liberty_text(TT, [(divider, flop_result(divider), 36.7632)])
+    cell = find_cell(parse_liberty(text), NAME)
+
+    # each boundary moved to its safe (larger) side by min(2 ps, 0.15 |b|)
+    recovery = find_timing(cell, "RESET_B", "CLK", "recovery_rising")
+    removal = find_timing(cell, "RESET_B", "CLK", "removal_rising")
+    rec = recovery.get_groups("rise_constraint")[0]
+    assert rec.get_array("index_1")[0].tolist() == [0.01, 0.1, 1.5]
+    assert rec.get_array("values")[1][1] == pytest.approx(0.022)
+    assert rec.get_array("values")[0][1] == pytest.approx(-0.00425)
+    assert rec.get_array("values")[2][0] == pytest.approx(0.872)
+    assert removal.get_groups("rise_constraint")[0].get_array("values")[2][1] == pytest.approx(-0.059)
+
+    # high pulse as rise_constraint, low pulse as fall_constraint
+    assert pulse_values(cell, "CLK") == pytest.approx({"rise_constraint": 0.225, "fall_constraint": 0.359})
+    assert pulse_values(cell, "RESET_B") == pytest.approx({"fall_constraint": 0.683})
+    assert float(cell.get_groups("pin", "CLK")[0]["min_period"]) == pytest.approx(0.778)
+    assert parse_liberty(text).get_groups("lu_table_template", "undel_constraint_3x3")
+
+
+def test_flop_without_constraints_fails(divider):
+    result = flop_result(divider)
+    del result["constraints"]
+    with pytest.raises(CharError, match="undel__div2_1: no constraint result"):
+        liberty_text(TT, [(divider, result, 36.7632)])
+
+
+def test_constraint_table_of_the_wrong_shape_fails(divider):
+    result = flop_result(divider)
+    result["constraints"]["boundary_ps"]["removal"].pop()
+    with pytest.raises(CharError, match="removal table shape differs from its index"):
+        liberty_text(TT, [(divider, result, 36.7632)])
+
+
+def test_read_back_catches_swapped_recovery_and_removal(divider):
+    entries = [(divider, flop_result(divider), 36.7632)]
+    root = library(TT, entries)
+    timings = root.get_groups("cell")[0].get_groups("pin", "RESET_B")[0].get_groups("timing")
+    for timing in timings:
+        kind = timing["timing_type"]
+        if kind in ("recovery_rising", "removal_rising"):
+            swapped = "removal_rising" if kind == "recovery_rising" else "recovery_rising"
+            timing.attributes = [item if item.name != "timing_type" else Attribute("timing_type", swapped)
+                                 for item in timing.attributes]
+    with pytest.raises(CharError, match="recovery_rising\\): rise_constraint reads back differently"):
         check_read_back(str(root), entries)
 
 

@@ -401,7 +401,7 @@ def divider_titles(chain: list[tuple[str, list[str]]]) -> list[tuple[str, str, b
     for divider, following in chain:
         titles += [(f"divider {divider} max", "max", True), (f"divider {divider} min", "min", True)]
         titles += [(f"divider {divider} next {name}", "max", False) for name in following]
-    return titles + [("reset max", "max", False), ("reset min", "min", False)]
+    return titles + [("reset max", "max", True), ("reset min", "min", True)]
 
 
 def divider_paths(report: str, chain: list[tuple[str, list[str]]]) -> list[TimingPath]:

@@ -16,7 +16,7 @@ from undel.char.deck import check_netlist, head_lines, port_nets
 from undel.char.flop import LEVEL_SHARE, MAX_STEP_NS, level, pins_of
 from undel.char.plan import RAMP_PER_INDEX, START_NS, Corner, loads_ff, model_library
 from undel.char.results import CAPACITANCE_POINT, number
-from undel.char.search import Boundary, Verdict, near_zero, search, written
+from undel.char.search import BRACKET_PS, Boundary, Verdict, near_zero, search, written
 from undel.char.session import Session
 from undel.files import write_atomic
 
@@ -36,24 +36,29 @@ RELAXED_PS = 2000.0
 
 # RESET_B rises this long before the first clock edge of a pulse-width or
 # period case, in the case and in its settled reference alike
-RELEASE_LEAD_NS = 0.5
+RELEASE_LEAD_NS = 0.4
+
+# A phase that sets up the state before the edge under test lasts at least
+# this long, in the case and in its settled reference alike
+PHASE_NS = 0.6
 
 # Q is read this long after the 50 % point of an edge that moves it: the
 # settled delay times WINDOW_FACTOR plus WINDOW_PAD_NS, or REFERENCE_WINDOW_NS
 # for the reference. A case whose Q is at no level then runs once more with
 # its end LONGER_FACTOR times as far out before the cell counts as unsettled.
-WINDOW_FACTOR       = 1.5
+WINDOW_FACTOR       = 1.0
 WINDOW_PAD_NS       = 0.2
-REFERENCE_WINDOW_NS = 3.0
+REFERENCE_WINDOW_NS = 2.0
 LONGER_FACTOR       = 4.0
 
 # Cycles of each duty in a min_period case: the least high phase, an even
-# split and the least low phase
+# split and the least low phase. One more rise ends the last cycle, so that
+# each short phase comes before a rise that sets Q and one that clears it.
 PERIOD_CYCLES = 2
 
-# First guesses of the searches that have no neighbour
-SEED_PS = {"recovery": 0.0, "removal": 0.0, "clock_high": 100.0, "clock_low": 100.0,
-           "clear_low": 200.0}
+# First guess of a recovery or removal table, which has no neighbour. The
+# first pulse width of a pair starts from its own settled delay.
+TABLE_SEED_PS  = 0.0
 WIDTH_FLOOR_PS = 1.0
 
 
@@ -140,9 +145,15 @@ class Case:
         return longer
 
 
-def settle_after(edge: Edge, setting: "Setting") -> float:
+def settle_after(edge: Edge, setting: "Setting", window_ns: float | None = None) -> float:
     """Time by which Q has answered an edge, and no earlier than its ramp's end."""
-    return max(edge.end_ns + 2 * MAX_STEP_NS, edge.middle_ns + setting.window_ns)
+    return max(edge.end_ns + 2 * MAX_STEP_NS, answered(edge, setting, window_ns))
+
+
+def answered(edge: Edge, setting: "Setting", window_ns: float | None = None) -> float:
+    """Time by which Q has answered an edge; a case may stop there, before a
+    slow ramp has ended, because Q no longer moves."""
+    return edge.middle_ns + (setting.window_ns if window_ns is None else window_ns)
 
 
 def case_lines(case: Case, vdd: float, load_ff: float) -> list[str]:
@@ -246,6 +257,7 @@ class Setting:
     clock_ns: float = PULSE_TRANSITION_NS
     clear_ns: float = PULSE_TRANSITION_NS
     window_ns: float = REFERENCE_WINDOW_NS
+    clear_window_ns: float = REFERENCE_WINDOW_NS
 
 
 def recovery(setting: Setting, value_ps: float, settled_ps: float | None):
@@ -255,7 +267,8 @@ def recovery(setting: Setting, value_ps: float, settled_ps: float | None):
     release_at = START_NS + max(clear_ramp / 2, clock_ramp / 2 - v)
     release = Edge("clear", release_at, setting.clear_ns, True)
     clock = Edge("clock", release_at + v, setting.clock_ns, True)
-    case = Case([release, clock], settle_after(clock, setting), optional=("delay",))
+    case = Case([release, clock], max(answered(clock, setting), release.end_ns + 2 * MAX_STEP_NS),
+                optional=("delay",))
     case.delay("delay", clock, True, setting.vdd)
     case.end()
 
@@ -271,7 +284,7 @@ def removal(setting: Setting, value_ps: float, settled_ps: float | None = None):
     clock_at = START_NS + max(clock_ramp / 2, clear_ramp / 2 - v)
     clock = Edge("clock", clock_at, setting.clock_ns, True)
     release = Edge("clear", clock_at + v, setting.clear_ns, True)
-    stop = max(settle_after(clock, setting), settle_after(release, setting))
+    stop = max(answered(clock, setting), settle_after(release, setting))
     case = Case([clock, release], stop)
     case.highest("peak", 0.0, stop)
     case.end()
@@ -289,64 +302,67 @@ def released(setting: Setting) -> Edge:
     return Edge("clear", START_NS + ramp / 2, setting.clear_ns, True)
 
 
-def clock_high(setting: Setting, value_ps: float, settled_ps: float | None):
-    """A CLK high pulse of value_ps; Q must rise on it."""
+def prepared(setting: Setting, clock_level: int, q: int) -> tuple[list[Edge], float]:
+    """Edges that leave RESET_B high, CLK at a level and Q at a level, and the
+    time from which the next edge may follow."""
+    ramp = setting.clock_ns * RAMP_PER_INDEX
+    if clock_level == 1 and q == 0:
+        # CLK rises while RESET_B still holds Q low
+        rise = Edge("clock", START_NS + ramp / 2, setting.clock_ns, True)
+        release = Edge("clear", rise.middle_ns + RELEASE_LEAD_NS, setting.clear_ns, True)
+        return [rise, release], settle_after(release, setting)
+
     release = released(setting)
+    if q == 0:
+        return [release], release.middle_ns + RELEASE_LEAD_NS
     rise = Edge("clock", release.middle_ns + RELEASE_LEAD_NS, setting.clock_ns, True)
-    fall = Edge("clock", rise.middle_ns + value_ps / 1000, setting.clock_ns, False)
-    stop = max(settle_after(rise, setting), fall.end_ns + 2 * MAX_STEP_NS)
-    case = Case([release, rise, fall], stop, optional=("delay",))
-    case.delay("delay", rise, True, setting.vdd)
+    held = max(settle_after(rise, setting), rise.middle_ns + PHASE_NS)
+    if clock_level == 1:
+        return [release, rise], held
+    fall = Edge("clock", held + ramp / 2, setting.clock_ns, False)
+    return [release, rise, fall], fall.middle_ns + max(PHASE_NS, ramp + 2 * MAX_STEP_NS)
+
+
+def clock_pulse(setting: Setting, value_ps: float, settled_ps: float | None, high: bool, q: int):
+    """A CLK pulse of value_ps from Q at q; Q must toggle on the CLK rise of
+    the pulse (high) or the one that ends it (low)."""
+    edges, ready = prepared(setting, 0 if high else 1, q)
+    first = Edge("clock", ready + setting.clock_ns * RAMP_PER_INDEX / 2, setting.clock_ns, high)
+    second = Edge("clock", first.middle_ns + value_ps / 1000, setting.clock_ns, not high)
+    rise = first if high else second
+    stop = max(answered(rise, setting), second.end_ns + 2 * MAX_STEP_NS)
+    case = Case(edges + [first, second], stop, optional=("delay",))
+    case.level("before", first.start_ns)
+    case.delay("delay", rise, q == 0, setting.vdd)
     case.end()
 
     def judge(values, where):
-        return edge_verdict(values, "delay", 1, settled_ps, setting.vdd, where)
-    return case, judge
-
-
-def clock_low(setting: Setting, value_ps: float, settled_ps: float | None):
-    """After a toggle, a CLK low pulse of value_ps; Q must fall on the next rise."""
-    release = released(setting)
-    first = Edge("clock", release.middle_ns + RELEASE_LEAD_NS, setting.clock_ns, True)
-    fall = Edge("clock", settle_after(first, setting) + first.ramp_ns / 2, setting.clock_ns, False)
-    second = Edge("clock", fall.middle_ns + value_ps / 1000, setting.clock_ns, True)
-    stop = max(settle_after(second, setting), fall.end_ns + 2 * MAX_STEP_NS)
-    case = Case([release, first, fall, second], stop, optional=("delay",))
-    case.level("before", min(fall.start_ns, second.start_ns))
-    case.delay("delay", second, False, setting.vdd)
-    case.end()
-
-    def judge(values, where):
-        if q_level(values, "before", setting.vdd, where) != 1:
-            raise CharError(f"{where}: Q did not rise on the CLK edge before the pulse")
-        return edge_verdict(values, "delay", 0, settled_ps, setting.vdd, where)
+        if q_level(values, "before", setting.vdd, where) != q:
+            raise CharError(f"{where}: Q is not at {q} before the pulse")
+        return edge_verdict(values, "delay", 1 - q, settled_ps, setting.vdd, where)
     return case, judge
 
 
 def clear_low(setting: Setting, value_ps: float, settled: tuple[float, float] | None,
               clock_level: int = 0):
-    """After a toggle, a RESET_B low pulse of value_ps at a CLK level; Q must
-    clear and then rise on the next CLK edge."""
-    release = released(setting)
-    first = Edge("clock", release.middle_ns + RELEASE_LEAD_NS, setting.clock_ns, True)
-    edges = [release, first]
-    ramp = setting.clock_ns * RAMP_PER_INDEX
-    time = settle_after(first, setting) + ramp / 2
-    if clock_level == 0:
-        edges.append(Edge("clock", time, setting.clock_ns, False))
-        time = edges[-1].end_ns + MAX_STEP_NS + setting.clear_ns * RAMP_PER_INDEX / 2
-    assert_ = Edge("clear", time, setting.clear_ns, False)
-    deassert = Edge("clear", time + value_ps / 1000, setting.clear_ns, True)
+    """A RESET_B low pulse of value_ps from Q high at a CLK level; Q must
+    clear and then rise on the next CLK rise."""
+    edges, ready = prepared(setting, clock_level, 1)
+    clear_ramp = setting.clear_ns * RAMP_PER_INDEX
+    assert_ = Edge("clear", ready + clear_ramp / 2, setting.clear_ns, False)
+    deassert = Edge("clear", assert_.middle_ns + value_ps / 1000, setting.clear_ns, True)
     edges += [assert_, deassert]
 
-    time = max(settle_after(assert_, setting), deassert.end_ns + 2 * MAX_STEP_NS) + ramp / 2
+    ramp = setting.clock_ns * RAMP_PER_INDEX
+    time = max(settle_after(assert_, setting, setting.clear_window_ns),
+               deassert.end_ns + 2 * MAX_STEP_NS) + ramp / 2
     if clock_level == 1:
         edges.append(Edge("clock", time, setting.clock_ns, False))
-        time = edges[-1].middle_ns + max(setting.window_ns, ramp + 2 * MAX_STEP_NS)
+        time = edges[-1].middle_ns + max(PHASE_NS, ramp + 2 * MAX_STEP_NS)
     last = Edge("clock", time, setting.clock_ns, True)
     edges.append(last)
 
-    case = Case(edges, settle_after(last, setting), optional=("clear", "delay"))
+    case = Case(edges, answered(last, setting), optional=("clear", "delay"))
     case.level("before", assert_.start_ns)
     case.delay("clear", assert_, False, setting.vdd)
     case.level("cleared", last.start_ns)
@@ -355,7 +371,7 @@ def clear_low(setting: Setting, value_ps: float, settled: tuple[float, float] | 
 
     def judge(values, where):
         if q_level(values, "before", setting.vdd, where) != 1:
-            raise CharError(f"{where}: Q did not rise on the CLK edge before the pulse")
+            raise CharError(f"{where}: Q is not at 1 before the pulse")
         verdict = edge_verdict(values, "clear", 0, settled and settled[0], setting.vdd,
                                where, "cleared")
         if not verdict.works:
@@ -364,7 +380,7 @@ def clear_low(setting: Setting, value_ps: float, settled: tuple[float, float] | 
     return case, judge
 
 
-def period(setting: Setting, value_ps: float, settled: tuple[float, float] | None,
+def period(setting: Setting, value_ps: float, settled: list[float] | None,
            high_ps: float, low_ps: float):
     """CLK at a period of value_ps, PERIOD_CYCLES cycles at each duty from
     the least high phase to the least low phase; Q must toggle on every rise."""
@@ -376,7 +392,9 @@ def period(setting: Setting, value_ps: float, settled: tuple[float, float] | Non
             rises.append(Edge("clock", time, setting.clock_ns, True))
             edges += [rises[-1], Edge("clock", time + high / 1000, setting.clock_ns, False)]
             time += value_ps / 1000
-    stop = max(settle_after(rises[-1], setting), edges[-1].end_ns + 2 * MAX_STEP_NS)
+    rises.append(Edge("clock", time, setting.clock_ns, True))
+    edges.append(rises[-1])
+    stop = max(answered(rises[-1], setting), edges[-1].end_ns + 2 * MAX_STEP_NS)
     names = [f"delay{k}" for k in range(len(rises))]
     case = Case(edges, stop, optional=tuple(names))
     for k, rise in enumerate(rises):
@@ -387,11 +405,11 @@ def period(setting: Setting, value_ps: float, settled: tuple[float, float] | Non
         for k, name in enumerate(names[:-1]):
             if values[name] is None:
                 return Verdict(False, f"Q did not toggle on rise {k + 1}")
-            verdict = delay_verdict(values, name, settled and settled[k % 2], where)
+            verdict = delay_verdict(values, name, settled and settled[k], where)
             if not verdict.works:
                 return verdict
         last = len(names) - 1
-        return edge_verdict(values, names[-1], 1 - last % 2, settled and settled[last % 2],
+        return edge_verdict(values, names[-1], 1 - last % 2, settled and settled[last],
                             setting.vdd, where)
     return case, judge
 
@@ -414,6 +432,8 @@ class Searcher:
         self.simulate = simulate
         self.cell, self.corner, self.vdd = cell, corner, vdd
         self.steps = 0
+        self.simulated_ns = 0.0
+        self.searches = []
 
     def where(self, constraint: str, point: str) -> str:
         return f"{self.cell} {self.corner} {constraint} at {point}"
@@ -423,10 +443,12 @@ class Searcher:
         where = f"{where}, {value_ps:.2f} ps"
         values = self.simulate(case, where)
         self.steps += 1
+        self.simulated_ns += case.stop_ns
         if level(values["q"], self.vdd) is None:
             case = case.lengthened()
             values = self.simulate(case, f"{where}, lengthened")
             self.steps += 1
+            self.simulated_ns += case.stop_ns
         return judge(values, where), values
 
     def settled(self, build, name: str, where: str) -> float:
@@ -437,8 +459,17 @@ class Searcher:
                             f"{RELAXED_PS:g} ps ({verdict.why})")
         return values[name] * 1e12
 
-    def boundary(self, build, start_ps: float, where: str, floor_ps: float | None = None) -> Boundary:
-        return search(lambda value: self.run(build, value, where)[0], start_ps, where, floor_ps)
+    def boundary(self, build, start_ps: float, where: str, floor_ps: float | None = None,
+                 known: dict[float, Verdict] | None = None) -> Boundary:
+        """A search; a value in known is not run again."""
+        known = known or {}
+        before = self.simulated_ns
+        found = search(lambda value: known[value] if value in known else self.run(build, value, where)[0],
+                       start_ps, where, floor_ps)
+        self.searches.append({"search": where.split(" ", 2)[2], "steps": found.steps,
+                              "start_ps": start_ps, "boundary_ps": found.value_ps,
+                              "simulated_ns": round(self.simulated_ns - before, 3)})
+        return found
 
     def window(self, settled_ps: float) -> float:
         return WINDOW_FACTOR * settled_ps / 1000 + WINDOW_PAD_NS
@@ -454,7 +485,7 @@ def table_searches(searcher: Searcher) -> dict:
     clock_settled = {}
     for name in ("recovery", "removal"):
         values = [[None] * len(TABLE_TRANSITIONS_NS) for _ in TABLE_TRANSITIONS_NS]
-        start = SEED_PS[name]
+        start = TABLE_SEED_PS
         for i, j in snake(len(TABLE_TRANSITIONS_NS)):
             clear_ns, clock_ns = TABLE_TRANSITIONS_NS[i], TABLE_TRANSITIONS_NS[j]
             where = searcher.where(name, point_name(clock_ns, clear_ns))
@@ -480,54 +511,73 @@ def widest(widths: list[float]) -> float:
 
 
 def pulse_searches(searcher: Searcher) -> dict:
-    """Least CLK high, CLK low and RESET_B low pulses, and min_period."""
+    """Least CLK high, CLK low and RESET_B low pulses, each the widest over
+    the states it can start from, and min_period."""
     reference = Setting(searcher.vdd)
-    found = {}
+    point = point_name(PULSE_TRANSITION_NS, PULSE_TRANSITION_NS)
+    found, settled = {}, {}
 
-    where = searcher.where("min_pulse_width CLK high", point_name(PULSE_TRANSITION_NS, PULSE_TRANSITION_NS))
-    rise_ps = searcher.settled(lambda value: clock_high(reference, value, None), "delay", where)
-    setting = Setting(searcher.vdd, window_ns=searcher.window(rise_ps))
-    found["clock_high"] = searcher.boundary(lambda value: clock_high(setting, value, rise_ps),
-                                            SEED_PS["clock_high"], where, WIDTH_FLOOR_PS).value_ps
+    # each search after the first of a pair starts from the other's boundary
+    for name, high in (("clock_high", True), ("clock_low", False)):
+        widths = []
+        start = None
+        for q in (0, 1):
+            where = searcher.where(f"min_pulse_width CLK {'high' if high else 'low'}, Q {q}", point)
+            settled_ps = searcher.settled(
+                lambda value: clock_pulse(reference, value, None, high, q), "delay", where)
+            if high:
+                settled["rise" if q == 0 else "fall"] = settled_ps
+            setting = Setting(searcher.vdd, window_ns=searcher.window(settled_ps))
+            widths.append(searcher.boundary(
+                lambda value: clock_pulse(setting, value, settled_ps, high, q),
+                settled_ps if start is None else start, where, WIDTH_FLOOR_PS).value_ps)
+            start = widths[-1]
+        found[f"{name}_by_q"] = widths
+        found[name] = widest(widths)
 
-    where = searcher.where("min_pulse_width CLK low", point_name(PULSE_TRANSITION_NS, PULSE_TRANSITION_NS))
-    fall_ps = searcher.settled(lambda value: clock_low(reference, value, None), "delay", where)
-    setting = Setting(searcher.vdd, window_ns=searcher.window(max(rise_ps, fall_ps)))
-    found["clock_low"] = searcher.boundary(lambda value: clock_low(setting, value, fall_ps),
-                                           SEED_PS["clock_low"], where, WIDTH_FLOOR_PS).value_ps
-
-    # the clear at either CLK level; the slower sets the width
-    clear = []
+    widths = []
+    start = None
     for clock_level in (0, 1):
-        state = "CLK low" if clock_level == 0 else "CLK high"
-        where = searcher.where(f"min_pulse_width RESET_B low, {state}",
-                               point_name(PULSE_TRANSITION_NS, PULSE_TRANSITION_NS))
-        build = lambda value: clear_low(reference, value, None, clock_level)
-        verdict, values = searcher.run(build, RELAXED_PS, f"{where} (settled reference)")
+        where = searcher.where(f"min_pulse_width RESET_B low, CLK {clock_level}", point)
+        verdict, values = searcher.run(lambda value: clear_low(reference, value, None, clock_level),
+                                       RELAXED_PS, f"{where} (settled reference)")
         if not verdict.works:
             raise CharError(f"{where}: the cell fails with the pulse relaxed to "
                             f"{RELAXED_PS:g} ps ({verdict.why})")
-        settled = (values["clear"] * 1e12, values["delay"] * 1e12)
-        setting = Setting(searcher.vdd, window_ns=searcher.window(max(settled)))
-        clear.append(searcher.boundary(lambda value: clear_low(setting, value, settled, clock_level),
-                                       SEED_PS["clear_low"], where, WIDTH_FLOOR_PS).value_ps)
-    found["clear_low_by_clock"] = clear
-    found["clear_low"] = widest(clear)
+        pair = (values["clear"] * 1e12, values["delay"] * 1e12)
+        setting = Setting(searcher.vdd, window_ns=searcher.window(pair[1]),
+                          clear_window_ns=searcher.window(pair[0]))
+        widths.append(searcher.boundary(lambda value: clear_low(setting, value, pair, clock_level),
+                                        pair[0] if start is None else start, where,
+                                        WIDTH_FLOOR_PS).value_ps)
+        start = widths[-1]
+    found["clear_low_by_clock"] = widths
+    found["clear_low"] = widest(widths)
 
-    # min_period over the duty cycles the written widths allow
+    # min_period over the duty cycles the written widths allow, each rise
+    # against the same rise at a relaxed period, whose short phases already
+    # hold what the widths allow
     high_ps, low_ps = written(found["clock_high"]), written(found["clock_low"])
     least = high_ps + low_ps
-    where = searcher.where("min_period", point_name(PULSE_TRANSITION_NS, PULSE_TRANSITION_NS))
-    setting = Setting(searcher.vdd, window_ns=searcher.window(max(rise_ps, fall_ps)))
-    build = lambda value: period(setting, value, (rise_ps, fall_ps), high_ps, low_ps)
+    where = searcher.where("min_period", point)
+    verdict, values = searcher.run(lambda value: period(reference, value, None, high_ps, low_ps),
+                                   RELAXED_PS, f"{where} (settled reference)")
+    if not verdict.works:
+        raise CharError(f"{where}: the cell fails with the period relaxed to {RELAXED_PS:g} ps "
+                        f"({verdict.why})")
+    rises = sum(1 for name in values if name.startswith("delay"))
+    delays = [values[f"delay{k}"] * 1e12 for k in range(rises)]
+    setting = Setting(searcher.vdd, window_ns=searcher.window(max(delays)))
+    build = lambda value: period(setting, value, delays, high_ps, low_ps)
     verdict, _ = searcher.run(build, least, where)
     if verdict.works:
         found["min_period"] = least
         found["min_period_set_by"] = "pulse widths"
     else:
-        found["min_period"] = searcher.boundary(build, least + 12.5, where, least).value_ps
+        found["min_period"] = searcher.boundary(build, least + BRACKET_PS / 2, where, least,
+                                                known={least: verdict}).value_ps
         found["min_period_set_by"] = "toggling"
-    found["settled_ps"] = {"clock_rise": rise_ps, "clock_fall": fall_ps}
+    found["settled_ps"] = settled
     return found
 
 
@@ -582,12 +632,14 @@ def characterise_constraints(cell: Cell, corner: Corner, netlist: Path, folder: 
         "transitions_ns": list(TABLE_TRANSITIONS_NS),
         "pulse_transition_ns": PULSE_TRANSITION_NS,
         "boundary_ps": {**tables, **{key: pulses[key] for key in
-                                    ("clock_high", "clock_low", "clear_low", "clear_low_by_clock",
-                                     "min_period")}},
+                                    ("clock_high", "clock_high_by_q", "clock_low", "clock_low_by_q",
+                                     "clear_low", "clear_low_by_clock", "min_period")}},
         "min_period_set_by": pulses["min_period_set_by"],
         "settled_ps": pulses["settled_ps"],
         "near_zero": near,
         "transients": searcher.steps,
+        "simulated_ns": round(searcher.simulated_ns, 3),
+        "searches": searcher.searches,
     }
     write_atomic(result_path, json.dumps(result, indent=1) + "\n")
     return result

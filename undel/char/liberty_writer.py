@@ -23,6 +23,7 @@ DELAY_TEMPLATE = "undel_delay_7x7"
 POWER_TEMPLATE = "undel_power_7x7"
 INPUT_POWER_TEMPLATE = "undel_power_7"
 CONSTRAINT_TEMPLATE = "undel_constraint_3x3"
+PULSE_TEMPLATE = "undel_pulse_1"
 CONSTRAINT_TABLES = ("recovery", "removal")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -102,6 +103,10 @@ def templates(input_power: bool, constraints: bool = False) -> list[Group]:
             attribute("variable_2", "related_pin_transition"),
             attribute("index_1", places),
             attribute("index_2", places),
+        ]))
+        groups.append(Group("lu_table_template", [text(PULSE_TEMPLATE)], attributes=[
+            attribute("variable_1", "related_pin_transition"),
+            attribute("index_1", [row([1])]),
         ]))
     return groups
 
@@ -217,9 +222,19 @@ def constraint_values(result: dict | None, cell: str) -> dict:
         if len(table_ps) != size or any(len(line) != size for line in table_ps):
             raise CharError(f"{cell}: {name} table shape differs from its index")
         values[name] = [[written(value) / 1000 for value in line] for line in table_ps]
-    for name in ("clock_high", "clock_low", "clear_low", "min_period"):
+    for name in ("clock_high", "clock_low", "min_period"):
         values[name] = written(found[name]) / 1000
+    by_clock = found["clear_low_by_clock"]
+    if len(by_clock) != 2:
+        raise CharError(f"{cell}: {len(by_clock)} RESET_B pulse widths where one for each CLK level "
+                        f"is expected")
+    values["clear_low"] = [written(value) / 1000 for value in by_clock]
     return values
+
+
+def clear_states(pins) -> tuple[str, str]:
+    """Conditions of the RESET_B pulse widths, CLK low first."""
+    return f"!{pins.clock}", pins.clock
 
 
 def constraint_checks(cell: Cell, result: dict | None) -> dict[str, tuple[list, list]]:
@@ -227,17 +242,31 @@ def constraint_checks(cell: Cell, result: dict | None) -> dict[str, tuple[list, 
     pins = pins_of(cell)
     values = constraint_values(result, cell.name)
     index = result["transitions_ns"]
-    clock = [attribute("min_period", num(values["min_period"])),
-             attribute("min_pulse_width_high", num(values["clock_high"])),
-             attribute("min_pulse_width_low", num(values["clock_low"]))]
-    clear = [attribute("min_pulse_width_low", num(values["clear_low"]))]
-    timings = []
+    pulse = [result["pulse_transition_ns"]]
+
+    def widths(pin, when, **tables):
+        condition = [attribute("when", text(when))] if when else []
+        return Group("timing", [], attributes=[
+            attribute("related_pin", text(pin)),
+            attribute("timing_type", "min_pulse_width"),
+        ] + condition, groups=[Group(name, [text(PULSE_TEMPLATE)], attributes=[
+            attribute("index_1", [row(pulse)]),
+            attribute("values", [row([value])])]) for name, value in tables.items()])
+
+    # A high pulse is a rise_constraint and a low one a fall_constraint. The
+    # RESET_B pulse differs by more than the 30 % sign-off allows between
+    # the CLK levels, so each level has its own group.
+    clock = [widths(pins.clock, "", rise_constraint=values["clock_high"],
+                    fall_constraint=values["clock_low"])]
+    clear = [widths(pins.clear, state, fall_constraint=value)
+             for state, value in zip(clear_states(pins), values["clear_low"])]
     for name in CONSTRAINT_TABLES:
-        timings.append(Group("timing", [], attributes=[
+        clear.append(Group("timing", [], attributes=[
             attribute("related_pin", text(pins.clock)),
             attribute("timing_type", f"{name}_rising"),
         ], groups=[table("rise_constraint", CONSTRAINT_TEMPLATE, index, index, values[name])]))
-    return {pins.clock: (clock, []), pins.clear: (clear, timings)}
+    return {pins.clock: ([attribute("min_period", num(values["min_period"]))], clock),
+            pins.clear: ([], clear)}
 
 
 def tap_cell(cell: Cell, area: float) -> Group:
@@ -373,13 +402,35 @@ def check_read_back(body: str, cells: list[tuple[Cell, dict | None, float]]) -> 
 def check_constraints(cell: Cell, read_cell: Group, result: dict | None) -> None:
     pins = pins_of(cell)
     values = constraint_values(result, cell.name)
-    for pin, key, name in ((pins.clock, "min_period", "min_period"),
-                           (pins.clock, "min_pulse_width_high", "clock_high"),
-                           (pins.clock, "min_pulse_width_low", "clock_low"),
-                           (pins.clear, "min_pulse_width_low", "clear_low")):
-        found = read_cell.get_groups("pin", pin)[0].get_attributes(key)
-        if len(found) != 1 or abs(float(found[0]) - values[name]) > 1e-7:
-            raise CharError(f"{cell.name}: pin {pin} {key} reads back differently")
+    found = read_cell.get_groups("pin", pins.clock)[0].get_attributes("min_period")
+    if len(found) != 1 or abs(float(found[0]) - values["min_period"]) > 1e-7:
+        raise CharError(f"{cell.name}: pin {pins.clock} min_period reads back differently")
+    expected = {(pins.clock, ""): {"rise_constraint": values["clock_high"],
+                                   "fall_constraint": values["clock_low"]}}
+    for state, value in zip(clear_states(pins), values["clear_low"]):
+        expected[(pins.clear, state)] = {"fall_constraint": value}
+
+    found = {}
+    for pin in (pins.clock, pins.clear):
+        for timing in read_cell.get_groups("pin", pin)[0].get_groups("timing"):
+            if read_text(timing["timing_type"]) == "min_pulse_width":
+                key = (pin, read_text(timing["when"]) if timing["when"] is not None else "")
+                if key in found:
+                    raise CharError(f"{cell.name}: pin {pin} min_pulse_width {key[1]} read back twice")
+                found[key] = timing
+    if set(found) != set(expected):
+        raise CharError(f"{cell.name}: min_pulse_width groups {sorted(found)} read back, "
+                        f"{sorted(expected)} written")
+    for key, tables in expected.items():
+        where = f"{cell.name}: pin {key[0]} min_pulse_width {key[1]}".rstrip()
+        for table_name in ("rise_constraint", "fall_constraint"):
+            read = found[key].get_groups(table_name)
+            if table_name not in tables:
+                if read:
+                    raise CharError(f"{where}: {table_name} read back but not written")
+                continue
+            if len(read) != 1 or abs(read[0].get_array("values") - tables[table_name]).max() > 1e-7:
+                raise CharError(f"{where}: {table_name} reads back differently")
     for name in CONSTRAINT_TABLES:
         try:
             timing = find_timing(read_cell, pins.clear, pins.clock, f"{name}_rising")
