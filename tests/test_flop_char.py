@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
-from liberty.types import Attribute
+from liberty.types import Attribute, EscapedString
 
 from undel import cells
 from undel.cell import Port
@@ -489,10 +489,13 @@ def test_read_back_catches_a_swapped_edge(divider):
         check_read_back(str(root), entries)
 
 
-def pulse_values(cell, pin: str) -> dict[str, float]:
-    timing = find_timing(cell, pin, pin, "min_pulse_width")
-    return {name: float(timing.get_groups(name)[0].get_array("values")[0][0])
-            for name in ("rise_constraint", "fall_constraint") if timing.get_groups(name)}
+def pulse_values(cell, pin: str, when: str | None = None) -> dict[str, float]:
+    timings = [timing for timing in cell.get_groups("pin", pin)[0].get_groups("timing")
+               if timing["timing_type"] == "min_pulse_width"
+               and (timing["when"].value if timing["when"] is not None else None) == when]
+    assert len(timings) == 1
+    return {name: float(timings[0].get_groups(name)[0].get_array("values")[0][0])
+            for name in ("rise_constraint", "fall_constraint") if timings[0].get_groups(name)}
 
 
 def test_liberty_carries_the_divider_constraints(divider):
@@ -511,7 +514,8 @@ def test_liberty_carries_the_divider_constraints(divider):
 
     # high pulse as rise_constraint, low pulse as fall_constraint
     assert pulse_values(cell, "CLK") == pytest.approx({"rise_constraint": 0.225, "fall_constraint": 0.359})
-    assert pulse_values(cell, "RESET_B") == pytest.approx({"fall_constraint": 0.683})
+    assert pulse_values(cell, "RESET_B", "!CLK") == pytest.approx({"fall_constraint": 0.683})
+    assert pulse_values(cell, "RESET_B", "CLK") == pytest.approx({"fall_constraint": 0.335})
     assert float(cell.get_groups("pin", "CLK")[0]["min_period"]) == pytest.approx(0.778)
     assert parse_liberty(text).get_groups("lu_table_template", "undel_constraint_3x3")
 
@@ -542,6 +546,26 @@ def test_read_back_catches_swapped_recovery_and_removal(divider):
                                  for item in timing.attributes]
     with pytest.raises(CharError, match="recovery_rising\\): rise_constraint reads back differently"):
         check_read_back(str(root), entries)
+
+
+def test_read_back_catches_swapped_clock_levels_of_the_reset_pulse(divider):
+    entries = [(divider, flop_result(divider), 36.7632)]
+    root = library(TT, entries)
+    for timing in root.get_groups("cell")[0].get_groups("pin", "RESET_B")[0].get_groups("timing"):
+        if timing["when"] is not None:
+            swapped = "CLK" if timing["when"].value == "!CLK" else "!CLK"
+            timing.attributes = [item if item.name != "when" else Attribute("when", EscapedString(swapped))
+                                 for item in timing.attributes]
+    with pytest.raises(CharError, match="min_pulse_width !CLK: fall_constraint reads back differently"):
+        check_read_back(str(root), entries)
+
+
+@pytest.mark.parametrize("widths", [[681.0], [681.0, 333.0, 300.0]])
+def test_reset_pulse_needs_one_width_for_each_clock_level(divider, widths):
+    result = flop_result(divider)
+    result["constraints"]["boundary_ps"]["clear_low_by_clock"] = widths
+    with pytest.raises(CharError, match=f"{len(widths)} RESET_B pulse widths where one for each CLK level"):
+        liberty_text(TT, [(divider, result, 36.7632)])
 
 
 def test_flop_group_needs_exactly_its_keys(divider):
