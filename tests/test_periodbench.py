@@ -111,6 +111,7 @@ def test_simulation_error_fails(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("corner, step, words", [
     ("no_period", "liberty", "has no min_period"),
+    ("old_form", "liberty", "pin CLK has no min_pulse_width timing group"),
     ("garbled", "liberty", "not a Liberty library"),
     ("missing", "liberty", "missing"),
     ("twice", "liberty", "2 lib files of corner twice"),
@@ -175,16 +176,33 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
 # Liberty figures
 # ------------------------------------------------------------------------------
 
-def clock_pin(attributes: str) -> str:
+def clock_pin(lines: str) -> str:
     return ('library ("nokit") {\n  time_unit : "1ns";\n  capacitive_load_unit (1.0, "pf");\n'
             '  nom_voltage : 1.8;\n  cell ("undel__div2_1") {\n    pin ("CLK") {\n'
-            f"{attributes}    }}\n  }}\n}}\n")
+            f"{lines}    }}\n  }}\n}}\n")
 
 
-def widths_of(tmp_path, attributes: str) -> Widths:
+def pulse_table(name: str, values: str = "0.2", points: str = "0.1") -> str:
+    return (f'        {name} ("undel_pulse_1") {{\n          index_1 ("{points}");\n'
+            f"          values ({values});\n        }}\n")
+
+
+def pulse_group(tables: str, when: str = "", related: str = "CLK") -> str:
+    condition = f'        when : "{when}";\n' if when else ""
+    return (f'      timing () {{\n        related_pin : "{related}";\n'
+            f"        timing_type : min_pulse_width;\n{condition}{tables}      }}\n")
+
+
+def both_tables(high: str = "0.2", low: str = "0.3") -> str:
+    return pulse_table("rise_constraint", f'"{high}"') + pulse_table("fall_constraint", f'"{low}"')
+
+
+def widths_of(tmp_path, period: str = "0.5", groups: str | None = None) -> Widths:
     from undel.liberty import read_library
+    lines = f"      min_period : {period};\n" if period else ""
+    lines += pulse_group(both_tables()) if groups is None else groups
     path = tmp_path / "nokit.lib"
-    path.write_text(clock_pin(attributes))
+    path.write_text(clock_pin(lines))
     return periodbench.read_widths(read_library(path), VDD)
 
 
@@ -195,26 +213,72 @@ def test_widths_read():
 
 
 def test_widths_fill_the_period(tmp_path):
-    widths = widths_of(tmp_path, "min_period : 0.5;\nmin_pulse_width_high : 0.2;\n"
-                                 "min_pulse_width_low : 0.3;\n")
-    assert widths == Widths(0.5, 0.2, 0.3)
+    assert widths_of(tmp_path) == Widths(0.5, 0.2, 0.3)
+
+
+@pytest.mark.parametrize("high, low", [("0.2", "0.3"), ("0.3", "0.2")])
+def test_high_from_rise_and_low_from_fall_in_either_order(tmp_path, high, low):
+    expected = Widths(0.5, float(high), float(low))
+    assert widths_of(tmp_path, groups=pulse_group(both_tables(high, low))) == expected
+    swapped = pulse_table("fall_constraint", f'"{low}"') + pulse_table("rise_constraint", f'"{high}"')
+    assert widths_of(tmp_path, groups=pulse_group(swapped)) == expected
 
 
 def test_widths_just_past_the_period_fail(tmp_path):
     from undel.liberty import LibertyError
-    with pytest.raises(LibertyError, match="shorter than min_pulse_width_high plus"):
-        widths_of(tmp_path, "min_period : 0.5;\nmin_pulse_width_high : 0.2;\n"
-                            "min_pulse_width_low : 0.30001;\n")
+    with pytest.raises(LibertyError, match="shorter than the least high pulse plus the least low"):
+        widths_of(tmp_path, groups=pulse_group(both_tables("0.2", "0.30001")))
 
 
 @pytest.mark.parametrize("value, words", [("0", "not a positive time"),
                                           ('"0.7"', "not a number"),
-                                          ("-0.7", "not a positive time")])
+                                          ("-0.7", "not a positive time"),
+                                          ("", "has no min_period")])
 def test_bad_period_value_fails(tmp_path, value, words):
     from undel.liberty import LibertyError
     with pytest.raises(LibertyError, match=words):
-        widths_of(tmp_path, f"min_period : {value};\nmin_pulse_width_high : 0.2;\n"
-                            "min_pulse_width_low : 0.3;\n")
+        widths_of(tmp_path, value)
+
+
+RISE = pulse_table("rise_constraint")
+FALL = pulse_table("fall_constraint", '"0.3"')
+
+
+@pytest.mark.parametrize("groups, words", [
+    ("", "pin CLK has no min_pulse_width timing group"),
+    ("      min_pulse_width_high : 0.2;\n      min_pulse_width_low : 0.3;\n",
+     "pin CLK has no min_pulse_width timing group"),
+    (pulse_group(RISE), "pin CLK min_pulse_width has no fall_constraint"),
+    (pulse_group(FALL), "pin CLK min_pulse_width has no rise_constraint"),
+    (pulse_group(RISE + FALL) * 2, "pin CLK gives 2 min_pulse_width timing groups, not 1"),
+    (pulse_group(RISE + FALL) + pulse_group(RISE + FALL, "RESET_B"),
+     "pin CLK gives 2 min_pulse_width timing groups, not 1"),
+    (pulse_group(RISE + FALL, "RESET_B"), "pin CLK min_pulse_width is conditional (when 'RESET_B')"),
+    (pulse_group(RISE + FALL, related="RESET_B"), "related_pin is 'RESET_B', not CLK"),
+    (pulse_group(RISE + RISE + FALL), "pin CLK min_pulse_width rise_constraint: 2 tables, not 1"),
+    (pulse_group(RISE + pulse_table("fall_constraint", '"0.3, 0.2"')),
+     "pin CLK min_pulse_width fall_constraint: 2 values, not 1"),
+    (pulse_group(pulse_table("rise_constraint", '"0.2", "0.1"') + FALL),
+     "pin CLK min_pulse_width rise_constraint: 2 values, not 1"),
+    (pulse_group(pulse_table("rise_constraint", '"0.2, 0.1"', "0.1, 0.2") + FALL),
+     "rise_constraint: index_1 is 0.1, 0.2, not the one point 0.1 ns"),
+    (pulse_group(RISE + pulse_table("fall_constraint", '"0.3"', "0.2")),
+     "fall_constraint: index_1 is 0.2, not the one point 0.1 ns"),
+    (pulse_group(RISE + FALL.replace('          index_1 ("0.1");\n', "")),
+     "fall_constraint: index_1 missing"),
+    (pulse_group(RISE + FALL.replace('          values ("0.3");\n', "")),
+     "fall_constraint: values missing"),
+    (pulse_group(pulse_table("rise_constraint", '"0"') + FALL),
+     "rise_constraint value is 0.0, not a positive time"),
+    (pulse_group(RISE + pulse_table("fall_constraint", '"-0.3"')),
+     "fall_constraint value is -0.3, not a positive time"),
+    (pulse_group(pulse_table("rise_constraint", '"nan"') + FALL), "holds a non-finite number"),
+    (pulse_group(RISE + pulse_table("fall_constraint", '"nokit"')), "is not a list of numbers"),
+])
+def test_bad_pulse_widths_fail(tmp_path, groups, words):
+    from undel.liberty import LibertyError
+    with pytest.raises(LibertyError, match=re.escape(words)):
+        widths_of(tmp_path, groups=groups)
 
 
 def test_duty_extremes():

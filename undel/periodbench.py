@@ -16,7 +16,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from undel.liberty import LibertyError, attribute, check_units, find_cell, read_library, text
+from undel.liberty import (LibertyError, attribute, check_units, find_cell, index, numbers,
+                           read_library, text)
 
 CELL   = "undel__div2_1"
 CLOCK  = "CLK"
@@ -92,15 +93,57 @@ def pin_group(cell, name: str):
     return pins[0]
 
 
-def positive(group, key: str, where: str) -> float:
-    value = attribute(group, key)
-    if value is None:
-        raise LibertyError(f"{where} has no {key}")
+def positive(where: str, value) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise LibertyError(f"{where}: {key} is {text(value)!r}, not a number")
+        raise LibertyError(f"{where} is {text(value)!r}, not a number")
     if not math.isfinite(value) or value <= 0:
-        raise LibertyError(f"{where}: {key} is {value}, not a positive time")
+        raise LibertyError(f"{where} is {value}, not a positive time")
     return float(value)
+
+
+def pulse_group(pin):
+    """The one min_pulse_width timing group of the clock pin."""
+    where = f"pin {CLOCK}"
+    found = [timing for timing in pin.get_groups("timing")
+             if text(attribute(timing, "timing_type")) == "min_pulse_width"]
+    if not found:
+        raise LibertyError(f"{where} has no min_pulse_width timing group")
+    if len(found) > 1:
+        raise LibertyError(f"{where} gives {len(found)} min_pulse_width timing groups, not 1")
+    related = attribute(found[0], "related_pin")
+    if related is None or text(related).split() != [CLOCK]:
+        raise LibertyError(f"{where} min_pulse_width: related_pin is "
+                           f"{'missing' if related is None else repr(text(related))}, not {CLOCK}")
+    when = attribute(found[0], "when")
+    if when is not None:
+        raise LibertyError(f"{where} min_pulse_width is conditional (when {text(when)!r})")
+    return found[0]
+
+
+def pulse_width(timing, table: str) -> float:
+    """The one value of a pulse width table at the bench's CLK transition."""
+    where = f"pin {CLOCK} min_pulse_width {table}"
+    tables = timing.get_groups(table)
+    if not tables:
+        raise LibertyError(f"pin {CLOCK} min_pulse_width has no {table}")
+    if len(tables) > 1:
+        raise LibertyError(f"{where}: {len(tables)} tables, not 1")
+
+    points = index(where, tables[0], "index_1")
+    if points is None:
+        raise LibertyError(f"{where}: index_1 missing")
+    if len(points) != 1 or abs(points[0] - CLOCK_TRANSITION_NS) > 1e-9:
+        raise LibertyError(f"{where}: index_1 is {', '.join(f'{point:g}' for point in points)}, "
+                           f"not the one point {CLOCK_TRANSITION_NS:g} ns of the bench's CLK transition")
+
+    rows = attribute(tables[0], "values")
+    if rows is None:
+        raise LibertyError(f"{where}: values missing")
+    rows = rows if isinstance(rows, list) else [rows]
+    values = [number for row in rows for number in numbers(f"{where} values", row)]
+    if len(values) != 1:
+        raise LibertyError(f"{where}: {len(values)} values, not 1")
+    return positive(f"{where} value", values[0])
 
 
 def read_widths(library, vdd: float) -> Widths:
@@ -112,12 +155,18 @@ def read_widths(library, vdd: float) -> Widths:
 
     pin = pin_group(find_cell(library, CELL), CLOCK)
     where = f"pin {CLOCK}"
-    widths = Widths(positive(pin, "min_period", where),
-                    positive(pin, "min_pulse_width_high", where),
-                    positive(pin, "min_pulse_width_low", where))
+    period = attribute(pin, "min_period")
+    if period is None:
+        raise LibertyError(f"{where} has no min_period")
+
+    # A high pulse is the rise_constraint and a low one the fall_constraint
+    timing = pulse_group(pin)
+    widths = Widths(positive(f"{where} min_period", period),
+                    pulse_width(timing, "rise_constraint"),
+                    pulse_width(timing, "fall_constraint"))
     if widths.high_ns + widths.low_ns > widths.period_ns + 1e-9:
-        raise LibertyError(f"{where}: min_period {widths.period_ns:g} ns is shorter than "
-                           f"min_pulse_width_high plus min_pulse_width_low "
+        raise LibertyError(f"{where}: min_period {widths.period_ns:g} ns is shorter than the least "
+                           f"high pulse plus the least low pulse "
                            f"({widths.high_ns + widths.low_ns:g} ns)")
     return widths
 

@@ -18,6 +18,10 @@ name = "no_period"
 lib  = ["tests/cases/period/undel__div2_1_no_period.lib"]
 
 [[corner]]
+name = "old_form"
+lib  = ["tests/cases/period/undel__div2_1_old_form.lib"]
+
+[[corner]]
 name = "garbled"
 lib  = ["tests/cases/period/undel__div2_1_garbled.lib"]
 

@@ -1,6 +1,6 @@
 /* undel__div2_1_garbled
    The CLK pin of the stand-in tt excerpt undel__div2_1_tt.lib, cut off
-   inside the pin group. */
+   inside its min_pulse_width group. */
 library ("undel__div2_1_garbled") {
   time_unit : "1ns";
   capacitive_load_unit ( \
@@ -11,4 +11,14 @@ library ("undel__div2_1_garbled") {
   cell ("undel__div2_1") {
     pin ("CLK") {
       direction : input;
-      min_period : 0.775
+      clock : true;
+      min_period : 0.77550000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.225

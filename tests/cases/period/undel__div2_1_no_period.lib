@@ -12,8 +12,26 @@ library ("undel__div2_1_no_period") {
     pin ("CLK") {
       direction : input;
       clock : true;
-      min_pulse_width_high : 0.22560000;
-      min_pulse_width_low : 0.29570000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.22560000" \
+          );
+        }
+        fall_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.29570000" \
+          );
+        }
+      }
     }
   }
 }

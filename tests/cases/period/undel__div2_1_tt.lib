@@ -1,11 +1,13 @@
 /* undel__div2_1_tt
    Stand-in excerpt of the divider's tt Liberty for the period bench tests.
-   CLK: min_period, min_pulse_width_high and min_pulse_width_low of a first
-   constraint search at tt (boundaries 773.5, 223.6 and 293.7 ps, each
-   written 2 ps longer). RESET_B: written values of a later constraint
-   search at tt, read from build/constraints/tt/undel__div2_1/result.json
-   (recovery at RESET_B 0.1 ns, CLK 0.1 ns: boundary 20.12 ps, written
-   22.12 ps). */
+   CLK: min_period and the least high and low pulses (rise_constraint and
+   fall_constraint of its min_pulse_width group) of a first constraint
+   search at tt (boundaries 773.5, 223.6 and 293.7 ps, each written 2 ps
+   longer). RESET_B: written values of a later constraint search at tt,
+   read from build/constraints/tt/undel__div2_1/result.json (recovery at
+   RESET_B 0.1 ns, CLK 0.1 ns: boundary 20.12 ps, written 22.12 ps). That
+   search gave one least RESET_B low pulse, which stands in the groups of
+   both CLK levels. */
 library ("undel__div2_1_tt") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -26,6 +28,12 @@ library ("undel__div2_1_tt") {
       "1.00000000, 2.00000000, 3.00000000" \
     );
   }
+  lu_table_template ("undel_pulse_1") {
+    variable_1 : related_pin_transition;
+    index_1 ( \
+      "1.00000000" \
+    );
+  }
   cell ("undel__div2_1") {
     ff ("IQ", "IQN") {
       next_state : "IQN";
@@ -36,12 +44,55 @@ library ("undel__div2_1_tt") {
       direction : input;
       clock : true;
       min_period : 0.77550000;
-      min_pulse_width_high : 0.22560000;
-      min_pulse_width_low : 0.29570000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.22560000" \
+          );
+        }
+        fall_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.29570000" \
+          );
+        }
+      }
     }
     pin ("RESET_B") {
       direction : input;
-      min_pulse_width_low : 0.62426563;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        when : "!CLK";
+        fall_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.62426563" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        when : "CLK";
+        fall_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.62426563" \
+          );
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;

@@ -21,6 +21,12 @@ library ("undel__div2_1_tt_half") {
       "1.00000000, 2.00000000, 3.00000000" \
     );
   }
+  lu_table_template ("undel_pulse_1") {
+    variable_1 : related_pin_transition;
+    index_1 ( \
+      "1.00000000" \
+    );
+  }
   cell ("undel__div2_1") {
     ff ("IQ", "IQN") {
       next_state : "IQN";
@@ -31,12 +37,55 @@ library ("undel__div2_1_tt_half") {
       direction : input;
       clock : true;
       min_period : 0.38775000;
-      min_pulse_width_high : 0.11280000;
-      min_pulse_width_low : 0.14785000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.11280000" \
+          );
+        }
+        fall_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.14785000" \
+          );
+        }
+      }
     }
     pin ("RESET_B") {
       direction : input;
-      min_pulse_width_low : 0.62426563;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        when : "!CLK";
+        fall_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.62426563" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        when : "CLK";
+        fall_constraint ("undel_pulse_1") {
+          index_1 ( \
+            "0.10000000" \
+          );
+          values ( \
+            "0.62426563" \
+          );
+        }
+      }
     }
     pin ("Q") {
       direction : output;
