@@ -18,10 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "period"
 NETLIST = ROOT / "build" / "extracted" / "undel__div2_1.spice"
 
-# The stand-in excerpt serves until the divider's constraints are in
-# lib/undel__tt_025C_1v80.lib
 STAND_IN = CASES / "undel__div2_1_tt.lib"
-LIBRARY = STAND_IN
+LIBRARY = ROOT / "lib" / "undel__tt_025C_1v80.lib"
 
 CELL = "undel__div2_1"
 VDD = 1.8
@@ -88,6 +86,7 @@ def recovery_ns(path, clear_ns: float = TRANSITION_NS, clock_ns: float = TRANSIT
 
 
 def clock_widths(path) -> Widths:
+    """min_period, and the least CLK pulses of the pin's min_pulse_width group."""
     return periodbench.read_widths(liberty.read_library(path), VDD)
 
 
@@ -254,6 +253,15 @@ def test_recovery_off_the_grid_fails():
 def test_recovery_from_bad_library_fails(name, words):
     with pytest.raises(LibertyError, match=words):
         recovery_ns(CASES / name)
+
+
+def test_clock_widths_read():
+    assert clock_widths(STAND_IN) == Widths(0.7755, 0.2256, 0.2957)
+
+
+def test_clock_widths_of_earlier_form_fail():
+    with pytest.raises(LibertyError, match="pin CLK has no min_pulse_width timing group"):
+        clock_widths(CASES / "undel__div2_1_old_form.lib")
 
 
 def test_measures_garbled_fail():
