@@ -9,10 +9,13 @@ current_design undel_block
 create_clock -name clk -period 5.0 [get_ports clk]
 set_clock_transition 0.1 [get_clocks clk]
 
-# Divider chain, each Q the clock of the next stage
-create_generated_clock -name clk_div2 -source [get_pins u_divide_0/CLK] -divide_by 2 [get_pins u_divide_0/Q]
-create_generated_clock -name clk_div4 -source [get_pins u_divide_1/CLK] -divide_by 2 [get_pins u_divide_1/Q]
-create_generated_clock -name clk_div8 -source [get_pins u_divide_2/CLK] -divide_by 2 [get_pins u_divide_2/Q]
+# Divider chain, each Q the clock of the next stage. Each source is where
+# the master clock is defined, not the divider's CLK pin: with the CLK pulse
+# widths of the Liberty, a source on that pin sends OpenSTA's generated-clock
+# search round the width arc from CLK to itself without end.
+create_generated_clock -name clk_div2 -source [get_ports clk] -divide_by 2 [get_pins u_divide_0/Q]
+create_generated_clock -name clk_div4 -source [get_pins u_divide_0/Q] -divide_by 2 [get_pins u_divide_1/Q]
+create_generated_clock -name clk_div8 -source [get_pins u_divide_1/Q] -divide_by 2 [get_pins u_divide_2/Q]
 
 # Strobe launched by an outside flop on the same clock
 set_input_delay 1.0 -clock clk [get_ports strobe]

@@ -3,6 +3,7 @@
 # Constraint searches, verdicts and result reading of the divider
 # ------------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 import pytest
@@ -284,3 +285,42 @@ def test_edge_before_zero():
     assert waveform([Edge("clock", ramp / 2, 0.1, True)], VDD)[0] == (0.0, 0.0)
     with pytest.raises(CharError, match="starts before 0"):
         waveform([Edge("clock", ramp / 2 - 0.001, 0.1, True)], VDD)
+
+
+# ==============================================================================
+# ngspice session
+# ==============================================================================
+
+def test_session_without_ngspice(tmp_path, monkeypatch):
+    from undel.char.session import Session
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharError, match="ngspice is not on PATH"):
+        Session(tmp_path / "deck.sp", tmp_path / "session.log")
+
+
+def test_session_whose_ngspice_stops(tmp_path, monkeypatch):
+    # A stand-in ngspice that reads nothing and exits at once
+    from undel.char.session import Session
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\nexit 1\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* stand-in\n.end\n")
+    with pytest.raises(CharError, match="ngspice stopped"):
+        Session(deck, tmp_path / "session.log")
+
+
+def test_session_replies_per_command(tmp_path):
+    from undel.char.session import Session
+    deck = tmp_path / "deck.sp"
+    deck.write_text((CASES / "rc_standin.sp").read_text())
+    session = Session(deck, tmp_path / "session.log")
+    try:
+        first = [line.strip() for line in session.command("echo first")]
+        second = [line.strip() for line in session.command("echo second")]
+        assert "first" in first and "second" not in first
+        assert "second" in second and "first" not in second
+    finally:
+        session.close()

@@ -270,13 +270,87 @@ which ngspice steps finely through each ramp.
 Leakage is taken in each of the six states of CLK, RESET_B and Q, held for
 20 us in one more transient. The characteriser stops with one line, and
 writes nothing for that corner, when reset never clears Q, Q does not
-toggle on a rising CLK or any event ends with Q away from a rail. Recovery,
-removal, pulse widths and min_period are not characterised yet, and stand on
-`signoff/pending`. Sign-off re-simulates the divider's delays but not its
+toggle on a rising CLK or any event ends with Q away from a rail. Sign-off re-simulates the divider's delays but not its
 pin energies, so `tests/test_div2_energy.py` compares them at 0.1 ns and
 5 fF with a second simulation of its own stimulus, within 3 % (6 % for the
 release of RESET_B, whose window in the characteriser ends while the cell
 still draws 0.7 fJ).
+
+### 4.1 Divider constraints
+
+The constraints of undel__div2_1 are found by searches in a make target of
+their own for each corner (`build/constraints/CORNER/undel__div2_1/`), which
+drive one interactive ngspice session through a pipe (`undel.char
+constraints`). Each search runs one transient for each value it tries, from
+the DC state with RESET_B low and CLK low, on the same extracted netlist with
+10 fF on Q and every edge a straight ramp. A value is measured between the 50 %
+points of the two edges. Every constraint here is safer at a larger value.
+
+A search starts from its neighbour's boundary with a bracket of 25 ps, doubles
+the bracket (one new point at a time, at most 6 times) only while both ends
+agree, and bisects to 0.1 ps. It may run 22 transients. The cell fails at a
+value where it does not do what the case asks, or where a delay of Q that the
+case measures leaves its settled value by more than 5 % or 2 ps, whichever is
+less. The settled value is taken from the same case with the constraint
+relaxed to 2 ns. Q away from both levels at the end of a window is a late
+edge, which fails, and the case is run once more with a window 4 times as long
+before the cell is said never to settle. The boundary is the least working
+value, and Liberty gets it moved to its safe side by min(2 ps, 0.15 |b|).
+
+The cases are given in the table below.
+
+| Constraint | Case | Works when |
+|---|---|---|
+| recovery_rising | RESET_B rises the value before CLK | Q rises on that CLK edge, in time |
+| removal_rising | RESET_B rises the value after CLK | Q stays under 10 % of VDD |
+| CLK high pulse | a CLK high pulse from Q at 0 and from Q at 1 | Q toggles on its rise, in time |
+| CLK low pulse | a CLK low pulse from Q at 0 and from Q at 1 | Q toggles on the rise that ends it, in time |
+| RESET_B low pulse | a RESET_B low pulse from Q at 1, with CLK low and with CLK high | Q clears in time, and the next CLK rise sets Q in time |
+| min_period | 2 cycles at each of the least CLK high, an even split and the least CLK low, and one rise more | Q toggles on every rise, each in time against the same rise at a 2 ns period |
+
+Recovery and removal are 3 by 3 tables of RESET_B transition by CLK
+transition at 0.01, 0.1 and 1.5 ns. The pulse widths and min_period are taken
+at 0.1 ns. A CLK pulse width is the wider of its two Q states. The RESET_B
+pulse differs between the CLK levels by more than the 30 % that sign-off
+allows, so Liberty gives it for each level with a `when`. The least period is
+searched from the sum of the written CLK widths.
+
+The table below gives the boundaries and the written values at the 0.1 ns
+point, from the constraint searches of the run of `make update-views` for part
+5c. The full tables are in the Liberty files.
+
+| Constraint | tt boundary | tt written | ss boundary | ss written |
+|---|---|---|---|---|
+| recovery_rising | 20.1 ps | 22.1 ps | 65.4 ps | 67.4 ps |
+| removal_rising | 76.7 ps | 78.7 ps | 105.0 ps | 107.0 ps |
+| CLK high pulse | 223.1 ps | 225.1 ps | 340.6 ps | 342.6 ps |
+| CLK low pulse | 357.1 ps | 359.1 ps | 578.4 ps | 580.4 ps |
+| RESET_B low pulse, CLK low | 680.8 ps | 682.8 ps | 1027.1 ps | 1029.1 ps |
+| RESET_B low pulse, CLK high | 333.3 ps | 335.3 ps | 460.3 ps | 462.3 ps |
+| min_period | 924.9 ps | 926.9 ps | 1345.4 ps | 1347.4 ps |
+
+min_period is set by toggling, not by the pulse widths, whose sum is 584.2 ps
+at tt: below 924.9 ps at least one rise of the case toggles Q more than 2 ps
+later than the same rise at a 2 ns period. The bench
+`undel.periodbench` (rows in `signoff/period.toml`) runs the divider at the
+committed min_period for 16 cycles at each duty extreme at tt and ss and
+counts the toggles. `tests/test_div2_constraint_sim.py` checks the recovery at
+0.1 ns and min_period against second simulations with their own stimulus.
+
+The CLK pulse widths are a `min_pulse_width` timing group from CLK to itself,
+which sign-off simulates. OpenSTA of the flow's OpenROAD does not return from
+its generated-clock search when a generated clock's `-source` is the
+divider's own CLK pin, because it goes round that arc, and pin attributes
+`min_pulse_width_high` and `min_pulse_width_low` do the same. A design that
+derives a clock from Q must name the master clock's source point instead, as
+`block/constraint.sdc` does (the clk port, or the Q of the stage before).
+
+At ss with CLK low the clear's push-out stays between 8 and 10 ps for RESET_B
+pulses of 700 to 900 ps, so the 2 ps rule sets the boundary at 1027.1 ps, and
+30 % short of the written value sign-off finds the cell within its own 1 %
+push-out. That point is a listed miss on `signoff/pending`.
+
+### 4.2 Verilog and benches
 
 Verilog path delays are read from the tt Liberty at each cell's target
 condition in `spec/targets.toml`. The same file feeds the delay bench

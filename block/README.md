@@ -38,9 +38,10 @@ Each divider's Q is the source of a generated clock of constraint.sdc, so OpenST
 divider's paths at Q and counts the tree and the CLK to Q delay as that clock's source latency.
 The table below gives, for each divider in turn, the worst setup and hold paths from Q to its
 output port and the arrival of Q's rising edge at the next stage's CLK, and then the worst
-paths from the reset input to a RESET_B pin. A path that ends on no timing check is listed as
-unconstrained. Times count from a rising edge of clk, so a path launched by a later edge of a
-divided clock carries that edge's time.
+paths from the reset input to a RESET_B pin, checked against the divider's recovery (max) and
+removal (min) tables. A path that ends on no timing check is listed as unconstrained. Times
+count from a rising edge of clk, so a path launched by a later edge of a divided clock carries
+that edge's time.
 
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
@@ -52,8 +53,8 @@ divided clock carries that edge's time.
 | unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.19 ns | none | none |
 | setup | u_divide_2/Q | clk_div[2] | 1.54 ns | 4.00 ns | 2.46 ns |
 | hold | u_divide_2/Q | clk_div[2] | 21.52 ns | 19.00 ns | 2.52 ns |
-| unconstrained | reset_b | u_divide_0/RESET_B | 3.50 ns | none | none |
-| unconstrained | reset_b | u_divide_2/RESET_B | 3.50 ns | none | none |
+| recovery | reset_b | u_divide_0 | 3.50 ns | 5.43 ns | 1.93 ns |
+| removal | reset_b | u_divide_2 | 3.50 ns | 1.27 ns | 2.23 ns |
 
 ## 2 Area
 
