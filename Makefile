@@ -111,7 +111,7 @@ $(EXTRACTED): $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFIG
 	touch $@
 
 # One ngspice session for each cell and corner, each in its own folder, and
-# one more for each flop's constraint searches
+# one more for each flop's constraint searches, listed first as the longest
 define characterisation
 build/char/$(1)/%/result.json: $(EXTRACTED) $(SOURCES) $(CONFIG)
 	$$(PYTHON) -m undel.char run $$* --corner $(1) --netlist build/extracted/$$*.spice \
@@ -121,8 +121,8 @@ build/constraints/$(1)/%/result.json: $(EXTRACTED) $(SOURCES) $(CONFIG)
 	$$(PYTHON) -m undel.char constraints $$* --corner $(1) --netlist build/extracted/$$*.spice \
 	    --folder build/constraints/$(1)/$$*
 
-$$(LIBERTY_$(1)): $(LOGIC_CELLS:%=build/char/$(1)/%/result.json) \
-        $(FLOP_CELLS:%=build/constraints/$(1)/%/result.json) $(LEF)
+$$(LIBERTY_$(1)): $(FLOP_CELLS:%=build/constraints/$(1)/%/result.json) \
+        $(LOGIC_CELLS:%=build/char/$(1)/%/result.json) $(LEF)
 	$$(PYTHON) -m undel.char liberty --corner $(1) --cells $(CELLS) --out $$@ \
 	    $(FLOP_CELLS:%=--constraints build/constraints/$(1)/%/result.json) \
 	    $(LOGIC_CELLS:%=build/char/$(1)/%/result.json)

@@ -69,8 +69,7 @@ parts are listed in the table below.
 3 Findings of the design review
 ===============================
 
-The findings DR-01 to DR-16, and DR-18, DR-19 and DR-21 of the review of
-revision 4, are given in the table below with the failing
+The findings DR-01 to DR-19 and DR-21 are given in the table below with the failing
 case, the fix, the test or run that covers it and the part that carries
 that test.
 
@@ -110,7 +109,15 @@ that test.
      - signoff arcs on undel__div2_1, and a unit test of the margin rule on
        both sides of zero
      - 5
-     - open
+     - closed in part 5c: ``undel/char/search.py`` bisects to 0.1 ps and
+       writes b + min(2 ps, 0.15 \|b\|); tests/test_constraints.py holds
+       the rule at 40, 5, -5 and -40 ps (works at the value, fails 30 %
+       short) and the 1 ps limit at 0.99 and 1.01 ps. No boundary of
+       either corner lies within 1 ps of zero (the nearest is -5.0 ps).
+       signoff arcs simulated one recovery, removal and pulse-width point
+       at tt and ss in the sign-off run of make test for part 5c and
+       passed each but the ss RESET_B low pulse with CLK low, which R2-4's
+       rule lists as a miss
    * - DR-03
      - DLY4 with 9 variables needs 135 points for the first population of
        differential_evolution, so a cap of 80 returns a random sample and
@@ -295,6 +302,22 @@ that test.
      - Measured step time of the comparison and hold-fix landings
      - 7, 9
      - open; the dfrtp_1 excerpt of part 2 is cut this way
+   * - DR-17
+     - A 4.5 ns transient of hs dfrtp_1 extracted with resistance takes
+       about 1 s, and a bisection from a 1 ns bracket about 14 of them, so
+       7 by 7 recovery and removal tables with the delay tables take about
+       24 minutes a corner against 8 for all characterisation.
+     - high
+     - Recovery and removal 3 by 3, pulse widths and min_period at
+       0.1 ns, each search started from its neighbour with a 25 ps bracket
+       and limited by count, the searches as make targets of their own
+       per corner, and a budget of 4 minutes on 2 cores.
+     - The measured constraint time in the closing note of part 5c
+     - 5
+     - closed in part 5c: one ngspice session a corner, 377 transients
+       at tt and 422 at ss, took 182 s and 231 s with the two corners
+       side by side on 2 cores, against 240 s; the step time of the
+       fresh clone is in the closing note
    * - DR-18
      - At the least contacted pitch two contact columns' li1 strips leave
        0.26 um against the 0.51 um an li1 branch needs, so a gate pad
@@ -362,8 +385,8 @@ the test that covers it.
 
 A second reading of the plan and the specification found four more cases.
 They were found by reading. R2-3 was then measured on a stand-in deck,
-and R2-1, R2-2 and R2-4 have no simulation yet, because the cells they
-concern are not built. Each is taken on as a rule of its part and kept on
+R2-1 and R2-4 were simulated when part 5c landed, and R2-2 has no
+simulation yet, because the loop it concerns is not built. Each is taken on as a rule of its part and kept on
 the pending list until the part lands. The cases are given in the table
 below.
 
@@ -388,7 +411,14 @@ below.
        cycles is measured at each corner and written as min_period on CLK.
        A bench runs the divider at that period.
      - 5
-     - not built yet
+     - closed in part 5c: min_period is searched over the least CLK
+       high, an even split and the least CLK low phase, and is set by
+       toggling, not by the widths (926.9 ps written at tt against
+       584.2 ps for the two widths, 1347.4 ps at ss). The bench rows
+       div2_period_* count 16 toggles in 16 cycles at both duty extremes
+       at tt and ss in the sign-off run of make test for part 5c, and
+       tests/test_div2_constraint_sim.py finds toggles missed at half the
+       period
    * - R2-2
      - grid_gap compares the grid with a fresh optimiser rerun, but
        clkbuf_4 ships the sizes in spec/sizing.toml, which ``make loop``
@@ -433,7 +463,16 @@ below.
        the constraint is tightened. The margin of DR-02 is added to it,
        and a point that then misses the 30 % rule is a listed miss.
      - 5
-     - not built yet
+     - closed in part 5c with one listed miss: every case of
+       ``undel/char/constraints.py`` fails at a push-out of min(5 %, 2 ps)
+       on each delay of Q it measures (tests/test_constraints.py shows a
+       boundary set by failure and one set by push-out on a stand-in).
+       At tt the recovery at 0.1 ns is 20.1 ps by push-out, while a
+       scratch sweep of the same case at 5 fF found Q still toggling, late,
+       with RESET_B rising 60 ps after CLK. At ss with CLK low the clear's
+       push-out stays between 8 and 10 ps from 700 to 900 ps, so the RESET_B
+       low pulse is written at 1029.1 ps and sign-off, whose own limit is
+       1 %, finds the cell undisturbed 30 % short (pending row)
 
 The stand-in deck is run as ``ngspice -b benches/probe_step_cost.sp``, with
 ``-D tmax=10p`` or ``-D tmax=100n`` for the other two step caps. Its

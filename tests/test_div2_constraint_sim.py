@@ -3,7 +3,6 @@
 # Divider recovery and min_period against second simulations
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from undel import liberty, periodbench
+from undel.char.plan import model_library
 from undel.liberty import LibertyError
 from undel.periodbench import Widths
 
@@ -43,11 +43,7 @@ MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+(\w+)\b.*|meas\S*\s+tran\s+(
 
 
 def models() -> str:
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert path.is_file(), f"{path} is missing"
-    return str(path)
+    return str(model_library())
 
 
 def netlist() -> Path:

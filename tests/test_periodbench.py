@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from undel import periodbench
+from undel.char.plan import model_library
 from undel.periodbench import BenchError, Count, Wave, Widths
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,11 +26,7 @@ FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d+)?|nan)")
 
 
 def models() -> str:
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert path.is_file(), f"{path} is missing"
-    return str(path)
+    return str(model_library())
 
 
 def write_header(folder: Path) -> Path:

@@ -26,8 +26,9 @@ A fresh machine needs two commands in the repository's root.
 `make test` is the project's test command, and `.ci/run` calls it with `-j`
 set to the machine's cores after installing what the flow uses and setting
 HOME to an empty folder. Each cell at each corner is characterised by its
-own make target in its own folder (`build/char/CORNER/CELL/`), so they run
-in parallel. `make update-views` copies freshly built views over the
+own make target in its own folder (`build/char/CORNER/CELL/`), and the
+divider's constraint searches by one more for each corner
+(`build/constraints/CORNER/undel__div2_1/`), so they run in parallel. `make update-views` copies freshly built views over the
 committed ones in `cells/`, `lib/`, `benches/`, `signoff/targets.toml` and
 `block/README.md` after a deliberate change.
 
@@ -39,7 +40,7 @@ The flow uses the tools below, as installed on the `chip` machine.
 |------------------|----------------------------------------------------------------------|
 | Python 3.11      | generator, with gdstk, numpy, liberty-parser and pytest pinned in `pyproject.toml` |
 | Magic            | LEF abstracts (`scripts/lef.tcl`), with the kit's `sky130A.magicrc`  |
-| ngspice          | characterisation, one session and one thread for each cell and corner |
+| ngspice          | characterisation, one session and one thread for each cell and corner, and one more for the divider's constraint searches, driven through a pipe with coreutils' `stdbuf` |
 | Icarus Verilog   | tests of the Verilog models (`iverilog`, `vvp`)                      |
 | OpenROAD-flow-scripts | `$FLOW_HOME`, the routed block on the sky130hs platform, with OpenROAD, Yosys and KLayout |
 | `signoff`        | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, specification rows, rebuilt views, the routed block and planted faults |
