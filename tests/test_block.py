@@ -175,13 +175,18 @@ def test_netlist_without_dividers_fails():
         block.divider_chain(case("source.v"))
 
 
-GENERATED = re.compile(r"^create_generated_clock -name (\w+) -source \[get_pins (\w+)/CLK\] -divide_by 2 "
-                       r"\[get_pins (\w+)/Q\]$", re.M)
+GENERATED = re.compile(r"^create_generated_clock -name (\w+) -source \[(get_ports clk|get_pins \w+/Q)\] "
+                       r"-divide_by 2 \[get_pins (\w+)/Q\]$", re.M)
 
 
 def test_every_divider_has_its_generated_clock():
+    # each source is where the clock of the divider's CLK is defined: the
+    # clk port for the first stage, the Q of the stage before for the others
     clocks = GENERATED.findall((ROOT / "block" / "constraint.sdc").read_text())
-    assert [(source, target) for _, source, target in clocks] == [(name, name) for name, _ in block_chain()]
+    drivers = {following[0]: name for name, following in block_chain() if following}
+    expected = [(f"get_pins {drivers[name]}/Q" if name in drivers else "get_ports clk", name)
+                for name, _ in block_chain()]
+    assert [(source, target) for _, source, target in clocks] == expected
     assert [name for name, _, _ in clocks] == ["clk_div2", "clk_div4", "clk_div8"]
 
 
