@@ -324,3 +324,54 @@ def test_session_replies_per_command(tmp_path):
         assert "second" in second and "first" not in second
     finally:
         session.close()
+
+
+# ==============================================================================
+# Whole searches on a stand-in session
+# ==============================================================================
+
+class StandInSession:
+    """Answers every case with the same measures, as a cell that never
+    changes would."""
+
+    answers: dict[str, str] = {}
+
+    def __init__(self, deck, transcript):
+        self.cases = 0
+
+    def command(self, text: str) -> list[str]:
+        self.cases += 1
+        line = [line for line in text.splitlines() if line.startswith("echo RESULT case")][0]
+        names = [word.split("=")[0] for word in line.split()[3:]]
+        values = " ".join(f"{name}={self.answers.get(name, '')}" for name in names)
+        return [f"RESULT case {values}\n"]
+
+    def close(self) -> None:
+        pass
+
+
+@pytest.mark.parametrize("answers, message", [
+    ({"q": "0.9", "peak": "0.9"},
+     "undel__div2_1 tt recovery at CLK 0.01 ns, RESET_B 0.01 ns \\(settled reference\\), 2000.00 ps: "
+     "the cell never settles"),
+    ({"q": "1.8", "peak": "0.0", "delay": "3e-10"},
+     "undel__div2_1 tt recovery at CLK 0.01 ns, RESET_B 0.01 ns: the cell works at both ends of the "
+     "widest bracket"),
+])
+def test_bad_search_stops_with_nothing_written(tmp_path, monkeypatch, answers, message):
+    from undel import cells
+    from undel.char import constraints
+    from undel.char.plan import Corner
+    from undel.char.run import MODEL_LIBRARY_TEXT
+
+    monkeypatch.setattr(constraints, "Session", StandInSession)
+    monkeypatch.setattr(StandInSession, "answers", answers)
+    cell = cells.resolved("undel__div2_1", ROOT / "spec/sizing.toml")
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "result.json").write_text("{}\n")
+    with pytest.raises(CharError, match=message):
+        constraints.characterise_constraints(cell, Corner("tt", "tt", 1.8, 25.0),
+                                             ROOT / "cells/undel__div2_1/undel__div2_1.cdl",
+                                             folder, MODEL_LIBRARY_TEXT)
+    assert not (folder / "result.json").exists()
