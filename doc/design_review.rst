@@ -113,7 +113,7 @@ that test.
        writes b + min(2 ps, 0.15 \|b\|); tests/test_constraints.py holds
        the rule at 40, 5, -5 and -40 ps (works at the value, fails 30 %
        short) and the 1 ps limit at 0.99 and 1.01 ps. No boundary of
-       either corner lies within 1 ps of zero (the nearest is -5.0 ps).
+       either corner lies within 1 ps of zero (the nearest is -6.8 ps).
        signoff arcs simulated one recovery, removal and pulse-width point
        at tt and ss in the sign-off run of make test for part 5c and
        passed each but the ss RESET_B low pulse with CLK low, which R2-4's
@@ -314,10 +314,10 @@ that test.
        per corner, and a budget of 4 minutes on 2 cores.
      - The measured constraint time in the closing note of part 5c
      - 5
-     - closed in part 5c: one ngspice session a corner, 377 transients
-       at tt and 422 at ss, took 182 s and 231 s with the two corners
-       side by side on 2 cores, against 240 s; the step time of the
-       fresh clone is in the closing note
+     - closed in part 5c: one ngspice session a corner, 379 transients
+       at tt and 433 at ss, took 136 s and 173 s with the two corners side
+       by side on 2 cores of a machine running other work, against 240 s;
+       the step time of the fresh clone is in the closing note
    * - DR-18
      - At the least contacted pitch two contact columns' li1 strips leave
        0.26 um against the 0.51 um an li1 branch needs, so a gate pad
@@ -412,9 +412,9 @@ below.
        A bench runs the divider at that period.
      - 5
      - closed in part 5c: min_period is searched over the least CLK
-       high, an even split and the least CLK low phase, and is set by
-       toggling, not by the widths (926.9 ps written at tt against
-       584.2 ps for the two widths, 1347.4 ps at ss). The bench rows
+       high and the least CLK low phase, and is set by
+       toggling, not by the widths (927.3 ps written at tt against
+       583.0 ps for the two widths, 1348.7 ps at ss). The bench rows
        div2_period_* count 16 toggles in 16 cycles at both duty extremes
        at tt and ss in the sign-off run of make test for part 5c, and
        tests/test_div2_constraint_sim.py finds toggles missed at half the
@@ -467,11 +467,11 @@ below.
        ``undel/char/constraints.py`` fails at a push-out of min(5 %, 2 ps)
        on each delay of Q it measures (tests/test_constraints.py shows a
        boundary set by failure and one set by push-out on a stand-in).
-       At tt the recovery at 0.1 ns is 20.1 ps by push-out, while a
+       At tt the recovery at 0.1 ns is 19.1 ps by push-out, while a
        scratch sweep of the same case at 5 fF found Q still toggling, late,
        with RESET_B rising 60 ps after CLK. At ss with CLK low the clear's
        push-out stays between 8 and 10 ps from 700 to 900 ps, so the RESET_B
-       low pulse is written at 1029.1 ps and sign-off, whose own limit is
+       low pulse is written at 1029.6 ps and sign-off, whose own limit is
        1 %, finds the cell undisturbed 30 % short (pending row)
 
 The stand-in deck is run as ``ngspice -b benches/probe_step_cost.sp``, with

@@ -318,7 +318,7 @@ def test_deck_runs_one_thread_at_a_fixed_step(tmp_path):
                                  ["CLK", "RESET_B", "Q", "VGND", "VNB", "VPB", "VPWR"])
     assert f'.include "{tmp_path / "header.spice"}"' in text
     assert "set num_threads=1" in text
-    assert re.search(r"(?m)^tran 1e-11 \S+ 0 1e-11$", text)
+    assert re.search(r"(?m)^tran 2e-11 \S+ 0 2e-11$", text)
     assert "xshort_low clk_short_low reset_b q_short_low 0 0 vpwr vpwr undel__div2_1" in text
     assert "cload_short_high q_short_high 0 5f" in text
 

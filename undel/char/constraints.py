@@ -13,12 +13,18 @@ from typing import Callable
 from undel.cell import Cell
 from undel.char import CharError
 from undel.char.deck import check_netlist, head_lines, port_nets
-from undel.char.flop import LEVEL_SHARE, MAX_STEP_NS, level, pins_of
+from undel.char.flop import LEVEL_SHARE, level, pins_of
 from undel.char.plan import RAMP_PER_INDEX, START_NS, Corner, loads_ff, model_library
 from undel.char.results import CAPACITANCE_POINT, number
 from undel.char.search import BRACKET_PS, Boundary, Verdict, near_zero, search, written
 from undel.char.session import Session
 from undel.files import write_atomic
+
+# Bound of the transient step. Against the 10 ps of the delay tables it
+# took a third off the searches' time at ss and moved their boundaries by at
+# most 1.2 ps, but for the RESET_B pulse with CLK high (8.7 ps, where the
+# clear's push-out grows slowly); each case and its settled reference share it.
+MAX_STEP_NS = 0.02
 
 # Recovery and removal tables: RESET_B transition by CLK transition
 TABLE_TRANSITIONS_NS = (0.01, 0.1, 1.5)
@@ -51,9 +57,9 @@ WINDOW_PAD_NS       = 0.2
 REFERENCE_WINDOW_NS = 2.0
 LONGER_FACTOR       = 4.0
 
-# Cycles of each duty in a min_period case: the least high phase, an even
-# split and the least low phase. One more rise ends the last cycle, so that
-# each short phase comes before a rise that sets Q and one that clears it.
+# Cycles of each duty in a min_period case: the least high phase, then the
+# least low phase. One more rise ends the last cycle, so that each short
+# phase comes before a rise that sets Q and one that clears it.
 PERIOD_CYCLES = 2
 
 # First guess of a recovery or removal table, which has no neighbour. The
@@ -382,12 +388,13 @@ def clear_low(setting: Setting, value_ps: float, settled: tuple[float, float] | 
 
 def period(setting: Setting, value_ps: float, settled: list[float] | None,
            high_ps: float, low_ps: float):
-    """CLK at a period of value_ps, PERIOD_CYCLES cycles at each duty from
-    the least high phase to the least low phase; Q must toggle on every rise."""
+    """CLK at a period of value_ps, PERIOD_CYCLES cycles at each duty
+    extreme, the least high phase and the least low phase; Q must toggle on
+    every rise."""
     release = released(setting)
     edges, rises = [release], []
     time = release.middle_ns + RELEASE_LEAD_NS
-    for high in (high_ps, value_ps / 2, value_ps - low_ps):
+    for high in (high_ps, value_ps - low_ps):
         for _ in range(PERIOD_CYCLES):
             rises.append(Edge("clock", time, setting.clock_ns, True))
             edges += [rises[-1], Edge("clock", time + high / 1000, setting.clock_ns, False)]

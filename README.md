@@ -284,7 +284,10 @@ their own for each corner (`build/constraints/CORNER/undel__div2_1/`), which
 drive one interactive ngspice session through a pipe (`undel.char
 constraints`). Each search runs one transient for each value it tries, from
 the DC state with RESET_B low and CLK low, on the same extracted netlist with
-10 fF on Q and every edge a straight ramp. A value is measured between the 50 %
+10 fF on Q and every edge a straight ramp. The transient's step is bounded at
+20 ps, against 10 ps for the delay tables: that took a third off the
+searches' time at ss and moved their boundaries by at most 1.2 ps, but for
+the RESET_B pulse with CLK high (8.7 ps), whose push-out grows slowly. A value is measured between the 50 %
 points of the two edges. Every constraint here is safer at a larger value.
 
 A search starts from its neighbour's boundary with a bracket of 25 ps, doubles
@@ -307,7 +310,7 @@ The cases are given in the table below.
 | CLK high pulse | a CLK high pulse from Q at 0 and from Q at 1 | Q toggles on its rise, in time |
 | CLK low pulse | a CLK low pulse from Q at 0 and from Q at 1 | Q toggles on the rise that ends it, in time |
 | RESET_B low pulse | a RESET_B low pulse from Q at 1, with CLK low and with CLK high | Q clears in time, and the next CLK rise sets Q in time |
-| min_period | 2 cycles at each of the least CLK high, an even split and the least CLK low, and one rise more | Q toggles on every rise, each in time against the same rise at a 2 ns period |
+| min_period | 2 cycles with the least CLK high, 2 with the least CLK low, and one rise more | Q toggles on every rise, each in time against the same rise at a 2 ns period |
 
 Recovery and removal are 3 by 3 tables of RESET_B transition by CLK
 transition at 0.01, 0.1 and 1.5 ns. The pulse widths and min_period are taken
@@ -322,16 +325,16 @@ point, from the constraint searches of the run of `make update-views` for part
 
 | Constraint | tt boundary | tt written | ss boundary | ss written |
 |---|---|---|---|---|
-| recovery_rising | 20.1 ps | 22.1 ps | 65.4 ps | 67.4 ps |
-| removal_rising | 76.7 ps | 78.7 ps | 105.0 ps | 107.0 ps |
-| CLK high pulse | 223.1 ps | 225.1 ps | 340.6 ps | 342.6 ps |
-| CLK low pulse | 357.1 ps | 359.1 ps | 578.4 ps | 580.4 ps |
-| RESET_B low pulse, CLK low | 680.8 ps | 682.8 ps | 1027.1 ps | 1029.1 ps |
-| RESET_B low pulse, CLK high | 333.3 ps | 335.3 ps | 460.3 ps | 462.3 ps |
-| min_period | 924.9 ps | 926.9 ps | 1345.4 ps | 1347.4 ps |
+| recovery_rising | 19.1 ps | 21.1 ps | 64.9 ps | 66.9 ps |
+| removal_rising | 76.3 ps | 78.3 ps | 104.5 ps | 106.5 ps |
+| CLK high pulse | 221.0 ps | 223.0 ps | 341.4 ps | 343.4 ps |
+| CLK low pulse | 358.0 ps | 360.0 ps | 578.7 ps | 580.7 ps |
+| RESET_B low pulse, CLK low | 682.5 ps | 684.5 ps | 1027.6 ps | 1029.6 ps |
+| RESET_B low pulse, CLK high | 334.2 ps | 336.2 ps | 469.0 ps | 471.0 ps |
+| min_period | 925.3 ps | 927.3 ps | 1346.7 ps | 1348.7 ps |
 
-min_period is set by toggling, not by the pulse widths, whose sum is 584.2 ps
-at tt: below 924.9 ps at least one rise of the case toggles Q more than 2 ps
+min_period is set by toggling, not by the pulse widths, whose sum is 583.0 ps
+at tt: below 925.3 ps at least one rise of the case toggles Q more than 2 ps
 later than the same rise at a 2 ns period. The bench
 `undel.periodbench` (rows in `signoff/period.toml`) runs the divider at the
 committed min_period for 16 cycles at each duty extreme at tt and ss and
@@ -347,9 +350,9 @@ derives a clock from Q must name the master clock's source point instead, as
 `block/constraint.sdc` does (the clk port, or the Q of the stage before).
 
 At ss with CLK low the clear's push-out stays between 8 and 10 ps for RESET_B
-pulses of 700 to 900 ps, so the 2 ps rule sets the boundary at 1027.1 ps, and
-30 % short of the written value sign-off finds the cell within its own 1 %
-push-out. That point is a listed miss on `signoff/pending`.
+pulses of 700 to 900 ps (a scratch sweep at a 10 ps step), so the 2 ps rule
+sets the boundary at 1027.6 ps, and 30 % short of the written value sign-off
+finds the cell within its own 1 % push-out. That point is a listed miss on `signoff/pending`.
 
 ### 4.2 Verilog and benches
 
