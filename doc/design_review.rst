@@ -314,8 +314,8 @@ that test.
        per corner, and a budget of 4 minutes on 2 cores.
      - The measured constraint time in the closing note of part 5c
      - 5
-     - closed in part 5c: one ngspice session a corner, 379 transients
-       at tt and 433 at ss, took 136 s and 173 s with the two corners side
+     - closed in part 5c: one ngspice session a corner, 385 transients
+       at tt and 439 at ss, took 145 s and 187 s with the two corners side
        by side on 2 cores of a machine running other work, against 240 s;
        the step time of the fresh clone is in the closing note
    * - DR-18
@@ -467,7 +467,7 @@ below.
        ``undel/char/constraints.py`` fails at a push-out of min(5 %, 2 ps)
        on each delay of Q it measures (tests/test_constraints.py shows a
        boundary set by failure and one set by push-out on a stand-in).
-       At tt the recovery at 0.1 ns is 19.1 ps by push-out, while a
+       At tt the recovery at 0.1 ns is 19.0 ps by push-out, while a
        scratch sweep of the same case at 5 fF found Q still toggling, late,
        with RESET_B rising 60 ps after CLK. At ss with CLK low the clear's
        push-out stays between 8 and 10 ps from 700 to 900 ps, so the RESET_B

@@ -497,10 +497,10 @@ def table_searches(searcher: Searcher) -> dict:
             clear_ns, clock_ns = TABLE_TRANSITIONS_NS[i], TABLE_TRANSITIONS_NS[j]
             where = searcher.where(name, point_name(clock_ns, clear_ns))
             reference = Setting(searcher.vdd, clock_ns, clear_ns)
-            if clock_ns not in clock_settled:
+            if (i, j) not in clock_settled:
                 build = lambda value: recovery(reference, value, None)
-                clock_settled[clock_ns] = searcher.settled(build, "delay", where)
-            settled_ps = clock_settled[clock_ns]
+                clock_settled[(i, j)] = searcher.settled(build, "delay", where)
+            settled_ps = clock_settled[(i, j)]
             setting = Setting(searcher.vdd, clock_ns, clear_ns, searcher.window(settled_ps))
             case = recovery if name == "recovery" else removal
             found = searcher.boundary(lambda value: case(setting, value, settled_ps), start, where)

@@ -325,7 +325,7 @@ point, from the constraint searches of the run of `make update-views` for part
 
 | Constraint | tt boundary | tt written | ss boundary | ss written |
 |---|---|---|---|---|
-| recovery_rising | 19.1 ps | 21.1 ps | 64.9 ps | 66.9 ps |
+| recovery_rising | 19.0 ps | 21.0 ps | 64.9 ps | 66.9 ps |
 | removal_rising | 76.3 ps | 78.3 ps | 104.5 ps | 106.5 ps |
 | CLK high pulse | 221.0 ps | 223.0 ps | 341.4 ps | 343.4 ps |
 | CLK low pulse | 358.0 ps | 360.0 ps | 578.7 ps | 580.7 ps |
