@@ -256,7 +256,8 @@ def test_clock_widths_read():
 
 
 def test_clock_widths_of_earlier_form_fail():
-    with pytest.raises(LibertyError, match="pin CLK has no min_pulse_width timing group"):
+    with pytest.raises(LibertyError,
+                       match="cell undel__div2_1 has no timing arc CLK to CLK \\(min_pulse_width\\)"):
         clock_widths(CASES / "undel__div2_1_old_form.lib")
 
 

@@ -111,7 +111,7 @@ def test_simulation_error_fails(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("corner, step, words", [
     ("no_period", "liberty", "has no min_period"),
-    ("old_form", "liberty", "pin CLK has no min_pulse_width timing group"),
+    ("old_form", "liberty", "cell undel__div2_1 has no timing arc CLK to CLK (min_pulse_width)"),
     ("garbled", "liberty", "not a Liberty library"),
     ("missing", "liberty", "missing"),
     ("twice", "liberty", "2 lib files of corner twice"),
@@ -245,16 +245,17 @@ FALL = pulse_table("fall_constraint", '"0.3"')
 
 
 @pytest.mark.parametrize("groups, words", [
-    ("", "pin CLK has no min_pulse_width timing group"),
+    ("", "cell undel__div2_1 has no timing arc CLK to CLK (min_pulse_width)"),
     ("      min_pulse_width_high : 0.2;\n      min_pulse_width_low : 0.3;\n",
-     "pin CLK has no min_pulse_width timing group"),
+     "cell undel__div2_1 has no timing arc CLK to CLK (min_pulse_width)"),
     (pulse_group(RISE), "pin CLK min_pulse_width has no fall_constraint"),
     (pulse_group(FALL), "pin CLK min_pulse_width has no rise_constraint"),
-    (pulse_group(RISE + FALL) * 2, "pin CLK gives 2 min_pulse_width timing groups, not 1"),
+    (pulse_group(RISE + FALL) * 2, "gives timing arc CLK to CLK (min_pulse_width) 2 times"),
     (pulse_group(RISE + FALL) + pulse_group(RISE + FALL, "RESET_B"),
-     "pin CLK gives 2 min_pulse_width timing groups, not 1"),
+     "gives timing arc CLK to CLK (min_pulse_width) 2 times"),
     (pulse_group(RISE + FALL, "RESET_B"), "pin CLK min_pulse_width is conditional (when 'RESET_B')"),
-    (pulse_group(RISE + FALL, related="RESET_B"), "related_pin is 'RESET_B', not CLK"),
+    (pulse_group(RISE + FALL, related="RESET_B"),
+     "cell undel__div2_1 has no timing arc CLK to CLK (min_pulse_width)"),
     (pulse_group(RISE + RISE + FALL), "pin CLK min_pulse_width rise_constraint: 2 tables, not 1"),
     (pulse_group(RISE + pulse_table("fall_constraint", '"0.3, 0.2"')),
      "pin CLK min_pulse_width fall_constraint: 2 values, not 1"),

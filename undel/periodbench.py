@@ -16,8 +16,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from undel.liberty import (LibertyError, attribute, check_units, find_cell, index, numbers,
-                           read_library, text)
+from undel.liberty import (LibertyError, attribute, check_units, find_cell, find_timing, index,
+                           numbers, read_library, text)
 
 CELL   = "undel__div2_1"
 CLOCK  = "CLK"
@@ -86,38 +86,12 @@ def library_files(config: Path, corner: str) -> list[Path]:
     return [Path(name) for name in files]
 
 
-def pin_group(cell, name: str):
-    pins = [group for group in cell.get_groups("pin") if [text(arg) for arg in group.args] == [name]]
-    if len(pins) != 1:
-        raise LibertyError(f"cell {CELL} gives pin {name} {len(pins)} times")
-    return pins[0]
-
-
 def positive(where: str, value) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise LibertyError(f"{where} is {text(value)!r}, not a number")
     if not math.isfinite(value) or value <= 0:
         raise LibertyError(f"{where} is {value}, not a positive time")
     return float(value)
-
-
-def pulse_group(pin):
-    """The one min_pulse_width timing group of the clock pin."""
-    where = f"pin {CLOCK}"
-    found = [timing for timing in pin.get_groups("timing")
-             if text(attribute(timing, "timing_type")) == "min_pulse_width"]
-    if not found:
-        raise LibertyError(f"{where} has no min_pulse_width timing group")
-    if len(found) > 1:
-        raise LibertyError(f"{where} gives {len(found)} min_pulse_width timing groups, not 1")
-    related = attribute(found[0], "related_pin")
-    if related is None or text(related).split() != [CLOCK]:
-        raise LibertyError(f"{where} min_pulse_width: related_pin is "
-                           f"{'missing' if related is None else repr(text(related))}, not {CLOCK}")
-    when = attribute(found[0], "when")
-    if when is not None:
-        raise LibertyError(f"{where} min_pulse_width is conditional (when {text(when)!r})")
-    return found[0]
 
 
 def pulse_width(timing, table: str) -> float:
@@ -153,14 +127,18 @@ def read_widths(library, vdd: float) -> Widths:
     if not isinstance(voltage, (int, float)) or abs(voltage - vdd) > 1e-6:
         raise LibertyError(f"nom_voltage is {voltage}, not the corner's {vdd:g} V")
 
-    pin = pin_group(find_cell(library, CELL), CLOCK)
+    # A high pulse is the rise_constraint and a low one the fall_constraint
+    cell = find_cell(library, CELL)
+    timing = find_timing(cell, CLOCK, CLOCK, "min_pulse_width")
     where = f"pin {CLOCK}"
+    when = attribute(timing, "when")
+    if when is not None:
+        raise LibertyError(f"{where} min_pulse_width is conditional (when {text(when)!r})")
+    pin = [group for group in cell.get_groups("pin") if CLOCK in [text(arg) for arg in group.args]][0]
     period = attribute(pin, "min_period")
     if period is None:
         raise LibertyError(f"{where} has no min_period")
 
-    # A high pulse is the rise_constraint and a low one the fall_constraint
-    timing = pulse_group(pin)
     widths = Widths(positive(f"{where} min_period", period),
                     pulse_width(timing, "rise_constraint"),
                     pulse_width(timing, "fall_constraint"))

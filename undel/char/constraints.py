@@ -13,7 +13,7 @@ from typing import Callable
 from undel.cell import Cell
 from undel.char import CharError
 from undel.char.deck import check_netlist, head_lines, port_nets
-from undel.char.flop import LEVEL_SHARE, level, pins_of
+from undel.char.flop import LEVEL_SHARE, level, pins_of, pwl, seconds
 from undel.char.plan import RAMP_PER_INDEX, START_NS, Corner, loads_ff, model_library
 from undel.char.results import CAPACITANCE_POINT, number
 from undel.char.search import BRACKET_PS, Boundary, Verdict, near_zero, search, written
@@ -106,14 +106,6 @@ def waveform(edges: list[Edge], vdd: float) -> list[tuple[float, float]]:
         return min(max(total, 0.0), 1.0) * vdd
 
     return [(time, at(time)) for time in corners]
-
-
-def seconds(ns: float) -> str:
-    return f"{ns * 1e-9:.12g}"
-
-
-def pwl(points: list[tuple[float, float]]) -> str:
-    return " ".join(f"{seconds(time)} {level:.9g}" for time, level in points)
 
 
 @dataclass

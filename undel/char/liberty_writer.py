@@ -424,13 +424,10 @@ def check_constraints(cell: Cell, read_cell: Group, result: dict | None) -> None
     for key, tables in expected.items():
         where = f"{cell.name}: pin {key[0]} min_pulse_width {key[1]}".rstrip()
         for table_name in ("rise_constraint", "fall_constraint"):
-            read = found[key].get_groups(table_name)
-            if table_name not in tables:
-                if read:
-                    raise CharError(f"{where}: {table_name} read back but not written")
-                continue
-            if len(read) != 1 or abs(read[0].get_array("values") - tables[table_name]).max() > 1e-7:
-                raise CharError(f"{where}: {table_name} reads back differently")
+            if table_name in tables:
+                compare(where, table_name, found[key], [[tables[table_name]]])
+            elif found[key].get_groups(table_name):
+                raise CharError(f"{where}: {table_name} read back but not written")
     for name in CONSTRAINT_TABLES:
         try:
             timing = find_timing(read_cell, pins.clear, pins.clock, f"{name}_rising")
