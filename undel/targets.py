@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-CELL_KEYS = {"load_ff", "slow_max_ps", "fast_min_ps", "balance_max_pct"}
+CELL_KEYS = {"load_ff", "slow_max_ps", "fast_min_ps", "balance_max_pct", "clear_max_ps"}
 CONDITION_KEYS = {"transition_ns", "ss_factor"}
 
 
@@ -27,6 +27,7 @@ class Target:
     slow_max_ps: float
     fast_min_ps: float | None = None
     balance_max_pct: float | None = None
+    clear_max_ps: float | None = None
 
     @property
     def window(self) -> bool:
@@ -35,6 +36,10 @@ class Target:
     @property
     def ss_slow_max_ps(self) -> float:
         return self.ss_factor * self.slow_max_ps
+
+    @property
+    def ss_clear_max_ps(self) -> float | None:
+        return None if self.clear_max_ps is None else self.ss_factor * self.clear_max_ps
 
 
 def positive(where: str, key: str, value) -> float:
