@@ -30,6 +30,7 @@ TOLERANCE_PS = 2.0
 
 DIV2 = "undel__div2_1"
 DIV2_TARGETS = CASES / "delay_targets" / "div2.toml"
+DIV2_CLEAR_TARGETS = CASES / "delay_targets" / "div2_clear.toml"
 DIV2_STUB = CASES / "delay_stub_div2.spice"
 
 # Stand-in resistances of the window cells in kohm
@@ -68,6 +69,7 @@ def test_rows_follow_targets(tmp_path):
         "target_undel__dly2_1", "target_undel__dly2_1_fast", "target_undel__dly2_1_ss",
         "target_undel__dly4_1", "target_undel__dly4_1_fast", "target_undel__dly4_1_ss",
         "target_undel__div2_1", "target_undel__div2_1_ss",
+        "target_undel__div2_1_clear", "target_undel__div2_1_clear_ss",
         "dly_monotonic",
     }
     targets = load_targets(TARGETS)
@@ -84,6 +86,11 @@ def test_rows_follow_targets(tmp_path):
     divider, divider_ss = found["target_undel__div2_1"], found["target_undel__div2_1_ss"]
     assert (divider["max"], divider_ss["max"]) == (250, 625)
     assert "CLK to Q with 0.1 ns CLK transition into 5 fF" in divider["about"]
+
+    clear, clear_ss = found["target_undel__div2_1_clear"], found["target_undel__div2_1_clear_ss"]
+    assert clear["figure"] == clear_ss["figure"] == "delay.undel__div2_1_clear_ps"
+    assert (clear["max"], clear_ss["max"]) == (300, 750)
+    assert (clear["corners"], clear_ss["corners"]) == (["tt"], ["ss"])
 
     balance = found["clkbuf_balance"]
     assert balance["figure"] == "delay.undel__clkbuf_4_skew_pct"
@@ -258,6 +265,11 @@ def test_closed_window_is_taken(tmp_path):
     ("zero_fast", "fast_min_ps must be a positive number"),
     ("fast_above_slow", "[undel__dly2_1]: fast_min_ps 650.5 is above slow_max_ps 650"),
     ("same_fast", "undel__dly4_1: fast_min_ps 500 is also that of undel__dly2_1"),
+    ("zero_clear", "clear_max_ps must be a positive number, not 0"),
+    ("negative_clear", "clear_max_ps must be a positive number, not -300"),
+    ("boolean_clear", "clear_max_ps must be a positive number, not True"),
+    ("text_clear", "clear_max_ps must be a positive number, not '300'"),
+    ("clear_on_inverter", "undel__inv_2: clear_max_ps is a target of a flop with a clear"),
     ("no_cell", "name no cell"),
     ("absent", "is missing"),
 ])
@@ -428,6 +440,9 @@ def test_stub_steps(tmp_path, case, pairs, least):
 # The stub's bridges put 2.7 ps on both edges, and a swapped edge moves by 60 ps
 FLOP_TOLERANCE_PS = 5.0
 
+# The stub's clear came out up to 5.7 ps late, and its two levels differ by 200 ps
+CLEAR_TOLERANCE_PS = 10.0
+
 
 def pwl_points(text: str, source: str) -> list[tuple[float, str]]:
     points = re.search(rf"(?m)^{source} \S+ 0 pwl\((.*)\)$", text)[1].split()
@@ -478,9 +493,12 @@ def test_divider_measured_edges(tmp_path):
     assert "print undel__div2_1_slow_ps" in text and "undel__div2_1_skew_pct" not in text
 
 
-def stub_run(tmp_path, deck_text: str, rise_ps: float, fall_ps: float) -> dict[str, float]:
+def stub_run(tmp_path, deck_text: str, rise_ps: float, fall_ps: float,
+             clear_low_ps: float = 400, clear_high_ps: float = 200) -> dict[str, float]:
     title, body = deck_text.split("\n", 1)
-    runner = "\n".join([title, f".param vdd=1.8 div2_rise={rise_ps}p div2_fall={fall_ps}p",
+    runner = "\n".join([title,
+                        f".param vdd=1.8 div2_rise={rise_ps}p div2_fall={fall_ps}p "
+                        f"div2_clear_low={clear_low_ps}p div2_clear_high={clear_high_ps}p",
                         f'.include "{DIV2_STUB}"', body])
     (tmp_path / "run.sp").write_text(runner)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -488,13 +506,24 @@ def stub_run(tmp_path, deck_text: str, rise_ps: float, fall_ps: float) -> dict[s
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+_ps) = (\S+)$", result.stdout)}
 
 
-@pytest.mark.parametrize("rise_ps, fall_ps", [(150, 90), (90, 150)])
-def test_divider_stub_edges(tmp_path, rise_ps, fall_ps):
-    values = stub_run(tmp_path, delaybench.deck_text(load_targets(DIV2_TARGETS)), rise_ps, fall_ps)
+# Rising edge slower with the clear slower at CLK low, then the other way round
+@pytest.mark.parametrize("rise_ps, fall_ps, clear_low_ps, clear_high_ps", [
+    (150, 90, 400, 200),
+    (90, 150, 200, 400),
+])
+def test_divider_stub_edges(tmp_path, rise_ps, fall_ps, clear_low_ps, clear_high_ps):
+    deck = delaybench.deck_text(load_targets(DIV2_CLEAR_TARGETS))
+    values = stub_run(tmp_path, deck, rise_ps, fall_ps, clear_low_ps, clear_high_ps)
     assert values["undel__div2_1_rise_ps"] == pytest.approx(rise_ps, abs=FLOP_TOLERANCE_PS)
     assert values["undel__div2_1_fall_ps"] == pytest.approx(fall_ps, abs=FLOP_TOLERANCE_PS)
     assert values["undel__div2_1_slow_ps"] == pytest.approx(max(rise_ps, fall_ps), abs=FLOP_TOLERANCE_PS)
     assert values["undel__div2_1_fast_ps"] == pytest.approx(min(rise_ps, fall_ps), abs=FLOP_TOLERANCE_PS)
+
+    # The stub's clear moves Q after its level's delay and its fall delay
+    low, high = clear_low_ps + fall_ps, clear_high_ps + fall_ps
+    assert values["undel__div2_1_clear_clk_low_ps"] == pytest.approx(low, abs=CLEAR_TOLERANCE_PS)
+    assert values["undel__div2_1_clear_clk_high_ps"] == pytest.approx(high, abs=CLEAR_TOLERANCE_PS)
+    assert values["undel__div2_1_clear_ps"] == pytest.approx(max(low, high), abs=CLEAR_TOLERANCE_PS)
 
 
 def test_divider_stub_swapped_measures_caught(tmp_path):
@@ -515,6 +544,113 @@ def test_divider_without_clear_caught(tmp_path):
     values = stub_run(tmp_path, held_high, 150, 90)
     assert values["undel__div2_1_fall_ps"] < 0
     assert values["undel__div2_1_slow_ps"] > 1000
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+def test_divider_stub_clear_never_acts(tmp_path, level):
+    # A clear delay of 1 s leaves Q high at that CLK level to the end of the run
+    delays = {"clear_low_ps": 400, "clear_high_ps": 200, f"clear_{level}_ps": 1e12}
+    deck = delaybench.deck_text(load_targets(DIV2_CLEAR_TARGETS))
+    values = stub_run(tmp_path, deck, 150, 90, **delays)
+    other = "high" if level == "low" else "low"
+    assert f"undel__div2_1_clear_clk_{other}_ps" in values
+    assert f"undel__div2_1_clear_clk_{level}_ps" not in values
+    assert "undel__div2_1_clear_ps" not in values
+
+
+def test_clear_rows_only_with_clear_target(tmp_path):
+    code, deck, rows = generate(tmp_path, DIV2_TARGETS)
+    assert code == 0
+    assert set(spec_rows(rows)) == {"target_undel__div2_1", "target_undel__div2_1_ss"}
+    assert "_clear" not in deck.read_text() and "_clk_low" not in deck.read_text()
+
+    code, deck, rows = generate(tmp_path, DIV2_CLEAR_TARGETS)
+    assert code == 0
+    found = spec_rows(rows)
+    assert set(found) == {"target_undel__div2_1", "target_undel__div2_1_ss",
+                          "target_undel__div2_1_clear", "target_undel__div2_1_clear_ss"}
+    clear, clear_ss = found["target_undel__div2_1_clear"], found["target_undel__div2_1_clear_ss"]
+    assert clear["figure"] == clear_ss["figure"] == "delay.undel__div2_1_clear_ps"
+    assert (clear["max"], clear_ss["max"]) == (300, 750)
+    assert "min" not in clear and "min" not in clear_ss
+    assert (clear["corners"], clear_ss["corners"]) == (["tt"], ["ss"])
+    assert clear["cell"] == clear_ss["cell"] == DIV2
+    assert clear["unit"] == clear_ss["unit"] == "ps"
+    assert len(clear["reason"].split()) >= 3 and len(clear_ss["reason"].split()) >= 3
+    assert "RESET_B to Q at the slower CLK level, with 0.1 ns RESET_B transition into 5 fF" in clear["about"]
+    assert len(re.findall(rf"(?m)^x{DIV2}\S* .* {DIV2}$", deck.read_text())) == 3
+
+
+def test_smallest_clear_is_taken(tmp_path):
+    code, _, rows = generate(tmp_path, CASES / "delay_targets" / "smallest_clear.toml")
+    assert code == 0
+    found = spec_rows(rows)
+    assert found["target_undel__div2_1_clear"]["max"] == 0.001
+    assert found["target_undel__div2_1_clear_ss"]["max"] == pytest.approx(0.0025)
+
+
+def passes_max(figure, row):
+    return figure <= row["max"]
+
+
+@pytest.mark.parametrize("row_name, figure_ps, passed", [
+    ("target_undel__div2_1_clear",    299.999, True),
+    ("target_undel__div2_1_clear",    300.001, False),
+    ("target_undel__div2_1_clear_ss", 749.999, True),
+    ("target_undel__div2_1_clear_ss", 750.001, False),
+])
+def test_clear_limit(tmp_path, row_name, figure_ps, passed):
+    _, _, rows = generate(tmp_path, DIV2_CLEAR_TARGETS)
+    assert passes_max(figure_ps, spec_rows(rows)[row_name]) is passed
+
+
+@pytest.mark.parametrize("level, clock_levels", [
+    ("low", ["0", "0", "{vdd}", "{vdd}", "0"]),
+    ("high", ["0", "0", "{vdd}"]),
+])
+def test_clear_stimulus(tmp_path, level, clock_levels):
+    _, deck, _ = generate(tmp_path, DIV2_CLEAR_TARGETS)
+    text = deck.read_text()
+    clear = pwl_points(text, f"vundel__div2_1_reset_b_clk_{level}")
+    clock = pwl_points(text, f"vundel__div2_1_clk_clk_{level}")
+    ramp = 0.1 / 0.6
+
+    # Released with the clock low, then falling once more
+    assert [value for _, value in clear] == ["0", "0", "{vdd}", "{vdd}", "0"]
+    release, fall = clear[1][0], clear[3][0]
+    assert release == pytest.approx(1.0) and clear[2][0] - release == pytest.approx(ramp, abs=1e-5)
+    assert clear[4][0] - fall == pytest.approx(ramp, abs=1e-5)
+    assert level_at(clock, release) == level_at(clock, release + ramp) == 0.0
+
+    # The clock rises before the clear, so Q is high, and its last edge
+    # starts a half period before the clear
+    assert [value for _, value in clock] == clock_levels
+    assert clock[-2][0] + delaybench.FLOP_HALF_PERIOD_NS == pytest.approx(fall, abs=1e-5)
+    expected = 1.0 if level == "high" else 0.0
+    assert level_at(clock, fall) == level_at(clock, fall + ramp) == expected
+
+    assert f"cundel__div2_1_clk_{level} undel__div2_1_q_clk_{level} 0 5f" in text
+    stop = float(re.search(r"(?m)^tran 1p (\S+)n ", text)[1])
+    assert stop >= fall + ramp + 2.0 - 1e-6
+
+
+@pytest.mark.parametrize("level, start", [("low", "7n"), ("high", "5n")])
+def test_clear_measured_edges(tmp_path, level, start):
+    _, deck, _ = generate(tmp_path, DIV2_CLEAR_TARGETS)
+    text = deck.read_text()
+    line = re.search(rf"(?m)^meas tran undel__div2_1_clear_clk_{level}_s (.*)$", text)[1]
+    assert line == (f"trig v(undel__div2_1_reset_b_clk_{level}) val=$&half fall=1 "
+                    f"targ v(undel__div2_1_q_clk_{level}) val=$&half td={start} fall=1")
+    assert ("let undel__div2_1_clear_ps = (undel__div2_1_clear_clk_low_ps + undel__div2_1_clear_clk_high_ps "
+            "+ abs(undel__div2_1_clear_clk_low_ps - undel__div2_1_clear_clk_high_ps)) / 2") in text
+
+
+def test_clock_measures_unchanged_by_clear(tmp_path):
+    plain = delaybench.deck_text(load_targets(DIV2_TARGETS))
+    cleared = delaybench.deck_text(load_targets(DIV2_CLEAR_TARGETS))
+    for line in plain.split("\n"):
+        if line.startswith(("vundel", "xundel", "cundel", "meas ", "let ", "tran ")):
+            assert line in cleared, line
 
 
 def divider_cell(monkeypatch, **changes):

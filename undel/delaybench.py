@@ -31,6 +31,7 @@ RESOLUTION_PS = 1.0   # ps, meas finds each crossing on a time grid as coarse as
 # the wait after the last one
 FLOP_HALF_PERIOD_NS = 2.0
 FLOP_SETTLE_NS      = 2.0
+CLEAR_LEVELS        = ("low", "high")
 
 POWER  = {"VPWR": "vpwr", "VPB": "vpwr"}
 GROUND = {"VGND": "0", "VNB": "0"}
@@ -63,6 +64,10 @@ class Arc:
     @property
     def timing_type(self) -> str:
         return "rising_edge" if self.flop else "combinational"
+
+    @property
+    def timed_clear(self) -> bool:
+        return self.flop and self.target.clear_max_ps is not None
 
     def node(self, port: str, instance: str = "") -> str:
         if port in POWER:
@@ -128,6 +133,9 @@ def arc(target: Target) -> Arc:
         raise BenchError(f"{cell.name}: no supply for port {unknown[0]}")
     if cell.flop:
         return flop_arc(target, cell, inputs, outputs)
+    if target.clear_max_ps is not None:
+        raise BenchError(f"{cell.name}: clear_max_ps is a target of a flop with a clear, "
+                         f"and {cell.name} has none")
 
     if len(inputs) != 1 or len(outputs) != 1:
         raise BenchError(f"{cell.name}: the delay bench takes one input and one output, "
@@ -198,13 +206,29 @@ def clock_edges() -> list[float]:
     return [START_NS + step * FLOP_HALF_PERIOD_NS for step in (1, 2, 3)]
 
 
+def clear_edges(level: str) -> tuple[list[float], list[float]]:
+    """Start times of the clock and clear ramps of the copy cleared with the clock at level."""
+    # The clock rises once to set the output and, for a clear with the clock
+    # low, falls again. The clear falls a half period after the last clock
+    # edge, so the output has settled high and the clock holds from then on.
+    rise, fall, last = clock_edges()
+    if level == "high":
+        return [rise], [START_NS, fall]
+    return [rise, fall], [START_NS, last]
+
+
 def stop_ns(arc_list: list[Arc]) -> float:
     # The run waits for the longest extra settle time of any cell, because
     # the delay cells take far longer to switch than the drivers
     ends = [START_NS + ramp_ns(item) + SETTLE_NS + item.settle_ns
             for item in arc_list if not item.flop]
-    ends += [clock_edges()[-1] + ramp_ns(item) + FLOP_SETTLE_NS + item.settle_ns
-             for item in arc_list if item.flop]
+    for item in arc_list:
+        if not item.flop:
+            continue
+        events = [clock_edges()[-1]]
+        if item.timed_clear:
+            events += [clear_edges(level)[1][-1] for level in CLEAR_LEVELS]
+        ends.append(max(events) + ramp_ns(item) + FLOP_SETTLE_NS + item.settle_ns)
     return max(ends)
 
 
@@ -243,11 +267,15 @@ def cell_block(item: Arc) -> list[str]:
     return lines
 
 
+def clear_instance(item: Arc, level: str) -> str:
+    return f"{item.input.lower()}_{level}"
+
+
 def flop_block(item: Arc) -> list[str]:
     cell = item.cell
     load = f"{number(item.target.load_ff)}f"
     nodes = " ".join(item.node(port) for port in item.ports)
-    return [
+    lines = [
         f"* {RULE}",
         f"* {cell}, {item.output} toggles on rising {item.input}, cleared while {item.clear} is low, "
         f"{number(item.target.load_ff)} fF",
@@ -259,6 +287,30 @@ def flop_block(item: Arc) -> list[str]:
         f"c{cell} {item.node(item.output)} 0 {load}",
         "",
     ]
+    if not item.timed_clear:
+        return lines
+
+    lines += [
+        f"* {RULE}",
+        f"* {cell}, {item.clear} to {item.output} with {item.input} low and with {item.input} high, "
+        f"{number(item.target.load_ff)} fF",
+        f"* {RULE}",
+        "",
+    ]
+    for level in CLEAR_LEVELS:
+        instance = clear_instance(item, level)
+        clock_times, clear_times = clear_edges(level)
+        nodes = " ".join(item.node(port, instance) for port in item.ports)
+        lines += [
+            f"v{cell}_{item.clear.lower()}_{instance} {item.node(item.clear, instance)} 0 "
+            f"{ramps(True, clear_times, ramp_ns(item))}",
+            f"v{cell}_{item.input.lower()}_{instance} {item.node(item.input, instance)} 0 "
+            f"{ramps(True, clock_times, ramp_ns(item))}",
+            f"x{cell}_{instance} {nodes} {cell}",
+            f"c{cell}_{instance} {item.node(item.output, instance)} 0 {load}",
+            "",
+        ]
+    return lines
 
 
 def edge_measures(item: Arc) -> list[str]:
@@ -285,6 +337,26 @@ def flop_measures(item: Arc) -> list[str]:
     ]
 
 
+def clear_measures(item: Arc) -> list[str]:
+    # The search for the output's fall starts where the clear starts to
+    # fall, so a Q that never rose or a clear that never acts leaves no
+    # crossing and the measure fails. Counted from the start, a Q that fell
+    # before the clear would give a negative delay, which the larger of the
+    # two levels can hide.
+    cell = item.cell
+    names = [f"{cell}_clear_{clear_instance(item, level)}" for level in CLEAR_LEVELS]
+    lines = []
+    for level, name in zip(CLEAR_LEVELS, names):
+        instance = clear_instance(item, level)
+        start = clear_edges(level)[1][-1]
+        lines.append(f"meas tran {name}_s trig v({item.node(item.clear, instance)}) val=$&half fall=1 "
+                     f"targ v({item.node(item.output, instance)}) val=$&half td={ns(start)} fall=1")
+    lines += [f"let {name}_ps = 1e12 * {name}_s" for name in names]
+    low, high = (f"{name}_ps" for name in names)
+    lines.append(f"let {cell}_clear_ps = ({low} + {high} + abs({low} - {high})) / 2")
+    return lines + [f"print {name}" for name in (low, high, f"{cell}_clear_ps")]
+
+
 def measures(item: Arc) -> list[str]:
     cell = item.cell
     lines = [f"* {cell}"]
@@ -301,6 +373,8 @@ def measures(item: Arc) -> list[str]:
         lines.append(f"let {cell}_skew_pct = 100 * ({cell}_slow_ps - {cell}_fast_ps) / {cell}_fast_ps")
         printed.append(f"{cell}_skew_pct")
     lines += [f"print {name}" for name in printed]
+    if item.timed_clear:
+        lines += clear_measures(item)
     return lines + [""]
 
 
@@ -350,10 +424,20 @@ def deck_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
     ]
     if any(item.flop for item in arc_list):
         notes.append(
-            "A flop is placed once. Its clear is held from the DC operating point and released with "
-            "the clock low, and the clock then rises, falls and rises again, "
+            "A flop is placed once for its clock arcs. Its clear is held from the DC operating point "
+            "and released with the clock low, and the clock then rises, falls and rises again, "
             f"{number(FLOP_HALF_PERIOD_NS)} ns apart, with the same ramps. The first rising edge "
             "times the output rising and the second the output falling.")
+    cleared = [item for item in arc_list if item.timed_clear]
+    if cleared:
+        low, high = (f"_{clear_instance(cleared[0], level)}" for level in CLEAR_LEVELS)
+        notes.append(
+            f"A flop with a clear target is placed twice more (suffixes {low} and {high}), and "
+            "each copy is released and clocked as above until its output is high. The clock of "
+            f"the first copy then falls and its clear falls {number(FLOP_HALF_PERIOD_NS)} ns later. "
+            f"The clear of the second falls {number(FLOP_HALF_PERIOD_NS)} ns after the rising "
+            "edge, with the clock still high. Each copy times its clear falling to its output "
+            "falling, and the clear figure is the slower of the two.")
     for note in notes:
         lines += [f"* {line}" for line in textwrap.wrap(note, 74)] + [""]
     lines += [
@@ -471,6 +555,32 @@ def rows_text(targets: dict[str, Target], source: str = "spec/targets.toml") -> 
                 ("max", target.balance_max_pct),
                 ("unit", "%"),
                 ("about", f"{cell} difference of rise and fall delay over the faster edge, {condition}"),
+            ])
+        if item.timed_clear:
+            clear = (f"{item.clear} to {item.output} at the slower {item.input} level, with "
+                     f"{number(target.transition_ns)} ns {item.clear} transition into "
+                     f"{number(target.load_ff)} fF")
+            lines += row([
+                ("name", f"target_{cell}_clear"),
+                ("figure", f"{BENCH}.{cell}_clear_ps"),
+                ("cell", cell),
+                ("max", target.clear_max_ps),
+                ("unit", "ps"),
+                ("about", f"{cell} clear delay at tt, {clear}"),
+                ("corners", ["tt"]),
+                ("reason", f"the specification sets this target at tt, and target_{cell}_clear_ss "
+                           "holds the slow corner"),
+            ])
+            lines += row([
+                ("name", f"target_{cell}_clear_ss"),
+                ("figure", f"{BENCH}.{cell}_clear_ps"),
+                ("cell", cell),
+                ("max", target.ss_clear_max_ps),
+                ("unit", "ps"),
+                ("about", f"{cell} clear delay at ss, {clear}"),
+                ("corners", ["ss"]),
+                ("reason", f"the specification allows {number(target.ss_factor)} times the tt "
+                           "target at ss, and the tt target has its own row"),
             ])
 
     # Delay step

@@ -1,0 +1,13 @@
+# ------------------------------------------------------------------------------
+# boolean_clear.toml
+# Clear target given as a boolean
+# ------------------------------------------------------------------------------
+
+[condition]
+transition_ns = 0.1
+ss_factor     = 2.5
+
+[undel__div2_1]
+load_ff      = 5
+slow_max_ps  = 250
+clear_max_ps = true
