@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -18,11 +19,11 @@ CASES = ROOT / "tests" / "cases" / "clear"
 NETLIST = ROOT / "build" / "extracted" / "undel__div2_1.spice"
 LIBRARY = ROOT / "lib" / "undel__tt_025C_1v80.lib"
 
-CELL = "undel__div2_1"
-VDD = 1.8
+CELL                 = "undel__div2_1"
+VDD                  = 1.8
 WANTED_TRANSITION_NS = 0.1
-WANTED_LOAD_FF = 5.0
-MAX_STEP = "10p"
+WANTED_LOAD_FF       = 5.0
+MAX_STEP             = "10p"
 
 # A straight ramp whose 20 to 80 % time is the index value
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -36,12 +37,12 @@ TOLERANCE = 0.03
 # Q is set by one CLK rise. The low case has CLK fall again before RESET_B
 # falls, the high case holds it. The swing case takes its clear at CLK low
 # as a ramp whose full swing, not its 20 to 80 % time, is the index value.
-RELEASE_NS = 0.5
+RELEASE_NS    = 0.5
 CLOCK_RISE_NS = 1.0
 CLOCK_FALL_NS = 2.0
-CLEAR_NS = 3.0
-STOP_NS = 5.0
-CLEAR_RAMPS = {"low": RAMP_PER_INDEX, "high": RAMP_PER_INDEX, "swing": 1.0}
+CLEAR_NS      = 3.0
+STOP_NS       = 5.0
+CLEAR_RAMPS   = {"low": RAMP_PER_INDEX, "high": RAMP_PER_INDEX, "swing": 1.0}
 
 MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+(\w+)\b.*|meas\S*\s+tran\s+(\w+)\s.*failed!)\s*$")
 
@@ -132,6 +133,7 @@ def deck(point: dict[str, float]) -> tuple[str, list[str]]:
 # ==============================================================================
 
 def run_deck(folder: Path, text: str) -> str:
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           timeout=300, stdin=subprocess.DEVNULL)

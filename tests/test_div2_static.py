@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 from typing import NamedTuple
@@ -19,16 +20,16 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "static"
 NETLIST = ROOT / "build" / "extracted" / "undel__div2_1.spice"
 
-CELL = "undel__div2_1"
-DYNAMIC = "undel__div2_1_dynamic"
-VDD = 1.8
-RAMP_NS = 0.1 / 0.6
+CELL     = "undel__div2_1"
+DYNAMIC  = "undel__div2_1_dynamic"
+VDD      = 1.8
+RAMP_NS  = 0.1 / 0.6
 MAX_STEP = "200p"
 
-STORAGE = ("m1", "m2", "s1", "s2")
-OBSERVED = STORAGE + ("q",)
+STORAGE     = ("m1", "m2", "s1", "s2")
+OBSERVED    = STORAGE + ("q",)
 RAIL_MARGIN = 0.05
-REACH = 0.01
+REACH       = 0.01
 
 MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+(\w+)\b.*|meas\S*\s+tran\s+(\w+)\s.*failed!)\s*$")
 
@@ -38,9 +39,9 @@ MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+(\w+)\b.*|meas\S*\s+tran\s+(
 
 # CLK edges alternate rise and fall from the first, and each case stops after
 # its own count of them
-RELEASE_NS = 1.0
+RELEASE_NS     = 1.0
 CLOCK_EDGES_NS = (2.0, 3.5, 5.0, 6.5, 8.0)
-HELD_CASES = {("low", 1): 2, ("high", 0): 3, ("low", 0): 4, ("high", 1): 5}
+HELD_CASES     = {("low", 1): 2, ("high", 0): 3, ("low", 0): 4, ("high", 1): 5}
 
 # The storage nodes take one disturbance each, in the order of STORAGE, one
 # window apart. A disturbance is 10 uA for 0.5 ns (5 fC) towards the node's
@@ -48,18 +49,18 @@ HELD_CASES = {("low", 1): 2, ("high", 0): 3, ("low", 0): 4, ("high", 1): 5}
 # driving it carries its wiring (1.4 to 3 fF extracted), two to four gates and
 # its junctions, about 3 to 8 fF at a rail, so 5 fC moves it 0.6 V or more.
 # Without the slave feedback, s1 at CLK low floats together with m1 through
-# the master's gate, which takes 12 to 16 fF near mid-rail, and still keeps
-# 0.3 V (17 % of VDD). A driven node dips by under 0.3 V while its driver
+# the master's gate. The two share their charge when CLK falls and land near
+# mid-rail, where they take 12 to 16 fF, and still keep 0.3 V (17 % of VDD). A driven node dips by under 0.3 V while its driver
 # sinks the 10 uA (m1 at CLK low, through the master's gate, the most), far
 # from the switching point of the gates it drives.
-HOLD_NS = 9.5
-WINDOW_NS = 2.0
+HOLD_NS        = 9.5
+WINDOW_NS      = 2.0
 PULSE_START_NS = 0.1
-PULSE_RAMP_NS = 0.05
-PULSE_FLAT_NS = 0.45
-PULSE_AMPS = 10e-6
-READ_NS = 1.9
-STOP_NS = HOLD_NS + WINDOW_NS * len(STORAGE)
+PULSE_RAMP_NS  = 0.05
+PULSE_FLAT_NS  = 0.45
+PULSE_AMPS     = 10e-6
+READ_NS        = 1.9
+STOP_NS        = HOLD_NS + WINDOW_NS * len(STORAGE)
 
 
 def expected(level: str, q: int) -> dict[str, int]:
@@ -199,6 +200,7 @@ class Finding(NamedTuple):
 
 
 def run_deck(folder: Path, text: str) -> str:
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           timeout=300, stdin=subprocess.DEVNULL)
