@@ -577,3 +577,40 @@ test that holds the delay bench to the Liberty tables within 2 ps.
        allow for. Both cells stay inside their windows in every run above.
      - open for the hold-fix calculator (part 9)
 
+7 Cases of the review of revision 5 on the divider
+==================================================
+
+The review of revision 5 found DR-22 to DR-25, which concern the library
+beside hs cells and the flexcell back end and land with later parts. It
+also traced two cases of the divider's second drawing and found them sound.
+They are given in the table below with the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 42 12
+
+   * - ID
+     - Case
+     - Covered by
+     - Status
+   * - R5-1
+     - The divider's Liberty takes its one clear arc with CLK low, as the
+       sign-off arcs check does, so a clear target at the slower CLK level
+       reads the arc the same way.
+     - The delay bench times the clear at both CLK levels and its rows
+       target_undel__div2_1_clear and target_undel__div2_1_clear_ss take
+       the slower one. ``tests/test_div2_clear_sim.py`` holds one point of
+       the tt clear table to a second simulation with CLK low and shows
+       that the CLK-high figure lies outside its tolerance.
+     - closed
+   * - R5-2
+     - The direct clear of the second drawing (a pfet from VPWR to s1 and
+       an nfet in series with the slave feedback's pull-down, both gated by
+       RESET_B) never fights the NAND or the slave gate, at either CLK
+       level or when RESET_B rises while CLK is high, and no node becomes
+       dynamic.
+     - ``tests/test_div2_static.py`` disturbs m1, m2, s1 and s2 with CLK
+       stopped at each level and Q at each state on the extracted netlist,
+       and finds a copy without the slave feedback dynamic. Sign-off logic
+       compares the extracted cell with its Verilog model at tt and ss.
+     - closed

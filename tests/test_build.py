@@ -10,7 +10,8 @@ import pytest
 
 from undel import cells
 from undel.build import main
-from undel.cell import Cell, Diff, Port
+from undel.cell import Cell, Diff, Gate, Port
+from undel.cells import div2_1
 from undel.cells.stages import LOGIC_SUPPLIES, inverter
 from undel.layout import gdstk_backend
 from undel.layout.terminals import load_cell
@@ -192,3 +193,23 @@ def test_strap_that_cuts_a_pin(tmp_path, capsys, probe_cell, monkeypatch):
     line = refused_build(tmp_path, capsys, "undel__probe",
                          probe_cell("undel__probe", lambda: probe_inverter(strap=True)))
     assert "undel__probe" in line and "net Y" in line and "crossing" in line
+
+
+def test_reset_device_named_in_sizes_but_missing(tmp_path, capsys, monkeypatch):
+    # the divider without its clear pfet, while the sizes still name it
+    def builder():
+        cell = div2_1.build()
+        cell.devices = [device for device in cell.devices if device.name != "MPs"]
+        cell.columns = [Gate("MNg3", None) if column == Gate("MNg3", "MPs") else column
+                        for column in cell.columns]
+        return cell
+    monkeypatch.setitem(cells.BUILDERS, "undel__div2_1", builder)
+    for view in ("gds", "cdl"):
+        out = tmp_path / f"undel__div2_1.{view}"
+        assert main([view, "undel__div2_1", "--out", str(out)]) == 1
+        assert one_error_line(capsys) == "undel.build: undel__div2_1: size 'wp_clr' is given but no device takes it"
+        assert not out.exists()
+
+
+def test_every_divider_size_is_taken():
+    assert cells.resolved("undel__div2_1").name == "undel__div2_1"

@@ -85,8 +85,6 @@ def simulation():
                           cwd=ROOT, capture_output=True, text=True)
 
 
-@pytest.mark.xfail(strict=True, reason="the bench exits with 1 while a row is missed, and "
-                                       "target_undel__div2_1 is on signoff/pending")
 def test_simulation_exit_code(simulation):
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
 

@@ -220,7 +220,7 @@ def divider_schematic(tmp_path_factory):
 
 
 @pytest.mark.parametrize("pin, names", [
-    ("RESET_B", ["MNr", "MPr", "MNa2", "MPa2"]),
+    ("RESET_B", ["MNr", "MPr", "MNa2", "MPa2", "MNg3", "MPs"]),
     ("CLK", ["MNc0", "MPc0"]),
 ])
 def test_div2_schematic_gates(divider_schematic, pin, names):
@@ -232,12 +232,12 @@ def test_div2_schematic_gates(divider_schematic, pin, names):
     assert parts.wires == []
 
     # Every device has one side on a supply and the other on a node that
-    # swings against the pin
+    # swings against the pin, and each finger is one more device
     expected = 0.0
     for name in names:
         device = cell.device(name)
         card = PFET if device.is_pfet else NFET
-        expected += gate_ff(*card, device.width, device.length, 1, 2)
+        expected += device.fingers * gate_ff(*card, device.width, device.length, 1, 2)
     assert parts.total_ff == pytest.approx(expected, rel=1e-6)
 
 

@@ -41,12 +41,12 @@ def result(rise=200.0, fall=190.0, energy=55.0, devices=28) -> Figures:
 
 def test_tg_netlist_is_the_cell():
     assert netlist("tg") == cdl(cells.resolved(CELL, ROOT / "spec/sizing.toml"))
-    assert device_count(netlist("tg")) == 28
+    assert device_count(netlist("tg")) == 30
 
 
 def test_c2mos_device_count():
-    assert device_count(netlist("c2mos")) == 32
-    assert len(c2mos_cell().devices) == 32
+    assert device_count(netlist("c2mos")) == 34
+    assert len(c2mos_cell().devices) == 34
 
 
 def test_c2mos_netlist_names_its_generator():
@@ -82,7 +82,7 @@ def test_c2mos_reset_gates():
     cell = c2mos_cell()
     on_reset = sorted(device.name for device in cell.devices if device.gate == "RESET_B")
     on_rst = sorted(device.name for device in cell.devices if device.gate == "rst")
-    assert on_reset == ["MNr", "MPr"]
+    assert on_reset == ["MNg3", "MNr", "MPr", "MPs"]
     assert on_rst == ["MNa2", "MNo2", "MPa2", "MPo2"]
 
     # master NOR, parallel nfets and series pfets

@@ -329,14 +329,45 @@ def lef_obs(text, layer):
     return sorted(rects)
 
 
+def lef_signal_pins(text, layer):
+    """Rectangles of one layer in the ports of the signal pins."""
+    rects = []
+    for block in text.split("  PIN ")[1:]:
+        block = block[:block.index("  END ")]
+        if "USE SIGNAL" not in block:
+            continue
+        current = None
+        for line in block.splitlines():
+            words = line.split()
+            if words[:1] == ["LAYER"]:
+                current = words[1]
+            elif words[:1] == ["RECT"] and current == layer:
+                rects.append(tuple(round(float(value), 3) for value in words[1:5]))
+    return rects
+
+
 @pytest.mark.parametrize("name", [name for name in cells.CELLS if name != "undel__tap_1"])
 def test_lef_obs_covers_internal_met1_exactly(name):
-    # rails and straps touch the rails, so what is left is the trunks
+    # rails and straps touch the rails, so what is left is the trunks; a
+    # trunk of a pin's own net is part of that pin in the LEF
     library = drawn(name)
     internal = sorted(rect for rect in shapes(library, "met1")
                       if rect[1] > TECH.rail_width_met1 / 2 and rect[3] < TECH.row_height - TECH.rail_width_met1 / 2)
     lef = (ROOT / "cells" / name / f"{name}.lef").read_text()
-    assert lef_obs(lef, "met1") == [tuple(round(value, 3) for value in rect) for rect in internal]
+    listed = sorted(lef_obs(lef, "met1") + lef_signal_pins(lef, "met1"))
+    assert listed == [tuple(round(value, 3) for value in rect) for rect in internal]
+
+
+def test_divider_reset_trunk_is_in_its_pin():
+    lef = (ROOT / "cells" / "undel__div2_1" / "undel__div2_1.lef").read_text()
+    assert lef_signal_pins(lef, "met1") and all(rect not in lef_obs(lef, "met1")
+                                                for rect in lef_signal_pins(lef, "met1"))
+
+
+def test_signal_pin_helper_skips_supplies():
+    text = ("  PIN A\n    USE SIGNAL ;\n    PORT\n      LAYER met1 ;\n        RECT 1 1 2 2 ;\n    END\n  END A\n"
+            "  PIN VGND\n    USE GROUND ;\n    PORT\n      LAYER met1 ;\n        RECT 0 0 5 0.2 ;\n    END\n  END VGND\n")
+    assert lef_signal_pins(text, "met1") == [(1.0, 1.0, 2.0, 2.0)]
 
 
 def test_clkbuf_4_routes_its_inner_net_on_met1():

@@ -77,9 +77,6 @@ def fails(monkeypatch, capsys, environment: dict[str, str], config: Path = STAND
 # Runs on the extracted divider
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="the stand-in's low width (295.7 ps) comes from the first search, "
-                   "which timed the CLK low pulse only before a rise that clears Q; the bench counts 2 "
-                   "of 16 toggles with the short low phase")
 def test_stand_in_min_period_toggles_at_both_duties(tmp_path):
     figures = run_bench(tmp_path, "tt")
     assert (figures["min_period_ps"], figures["min_pulse_width_high_ps"],

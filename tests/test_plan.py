@@ -176,16 +176,18 @@ def test_split_gate_pads_in_two_rows():
 
 
 def test_split_gate_width_limits():
-    # the pad contacts keep 0.19 um from the diffusion above and below them
+    # the pad contacts keep 0.19 um from the n diffusion below them and
+    # 0.235 um from the p diffusion above them
     gap = RULES["licon_poly_diff_space"]
     assert round(LOWER.licon[0] - gap - 0.275, 4) == 0.575
     make_plan(transmission_gate(wn=0.575), TECH)
     with pytest.raises(LayoutRefused, match="diffusion too wide for the lower pad row of C"):
         make_plan(transmission_gate(wn=0.58), TECH)
-    assert round(3.055 - UPPER.licon[1] - gap, 4) == 1.035
-    make_plan(transmission_gate(wp=1.035), TECH)
+    gap = RULES["licon_poly_pdiff_space"]
+    assert round(3.055 - UPPER.licon[1] - gap, 4) == 0.99
+    make_plan(transmission_gate(wp=0.99), TECH)
     with pytest.raises(LayoutRefused, match="diffusion too wide for the upper pad row of B"):
-        make_plan(transmission_gate(wp=1.04), TECH)
+        make_plan(transmission_gate(wp=0.995), TECH)
 
 
 def test_split_gate_draws():

@@ -126,6 +126,13 @@ class Cell:
                 return float(sizes[item])
             return float(item)
 
+        # A size that no device takes means the description lost a device
+        # that the sizes still name, so the cell is refused before any view
+        used = {item for device in self.devices for item in (device.width, device.length) if isinstance(item, str)}
+        unused = sorted(set(sizes) - used)
+        if unused:
+            raise CellError(f"{self.name}: size {unused[0]!r} is given but no device takes it")
+
         devices = []
         for device in self.devices:
             width, length = value(device.width), value(device.length)

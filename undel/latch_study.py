@@ -76,8 +76,8 @@ def c2mos_devices() -> list[Device]:
     # is set high, and Q cleared, while CLK is high.
     return [
         # local clocks and the inverted reset
-        nfet("MNc0", "ckb", "CLK", "VGND", "wn_ck"),  pfet("MPc0", "ckb", "CLK", "VPWR", "wp_ck"),
-        nfet("MNc1", "ck", "ckb", "VGND", "wn_ck"),   pfet("MPc1", "ck", "ckb", "VPWR", "wp_ck"),
+        nfet("MNc0", "ckb", "CLK", "VGND", "wn_ck", 2), pfet("MPc0", "ckb", "CLK", "VPWR", "wp_ck", 2),
+        nfet("MNc1", "ck", "ckb", "VGND", "wn_ck", 2),  pfet("MPc1", "ck", "ckb", "VPWR", "wp_ck", 2),
         nfet("MNr", "rst", "RESET_B", "VGND"),        pfet("MPr", "rst", "RESET_B", "VPWR"),
 
         # master: input while CLK is low, NOR with the inverted reset, feedback while CLK is high
@@ -92,9 +92,12 @@ def c2mos_devices() -> list[Device]:
         nfet("MNk2", "s1", "ck", "ni2", "wn_tg"),     pfet("MPk2", "s1", "ckb", "pi2", "wp_tg"),
         nfet("MNi2", "ni2", "m2", "VGND", "wn_tg"),   pfet("MPi2", "pi2", "m2", "VPWR", "wp_tg"),
         nfet("MNg1", "s1", "ckb", "ng"),              pfet("MPg2", "s1", "ck", "pg"),
-        nfet("MNg2", "ng", "s2", "VGND"),             pfet("MPg1", "pg", "s2", "VPWR"),
+        nfet("MNg2", "ng", "s2", "ng2"),              pfet("MPg1", "pg", "s2", "VPWR"),
         nfet("MNo1", "s2", "s1", "VGND"),             pfet("MPo1", "po", "s1", "VPWR"),
         nfet("MNo2", "s2", "rst", "VGND"),            pfet("MPo2", "s2", "rst", "po"),
+
+        # direct clear of the slave, as in the cell
+        nfet("MNg3", "ng2", "RESET_B", "VGND", "wn_clr"), pfet("MPs", "s1", "RESET_B", "VPWR", "wp_clr"),
 
         # output
         nfet("MNq", "Q", "s1", "VGND", "wn_q"),       pfet("MPq", "Q", "s1", "VPWR", "wp_q"),
@@ -540,6 +543,7 @@ def document(results: dict[str, Figures], version: str) -> str:
         paragraph(
             "The C2MOS variant replaces each transmission gate with a clocked inverter whose "
             "clock devices sit next to the output, sized as the cell's transmission gate of the same latch.",
+            "Every other device, the direct clear of the slave among them, is the cell's own.",
             "With the master's NAND kept, reset would hold m2 high and the slave's clocked "
             "inverter would pull s1 low while CLK is high, so the master takes a NOR with the "
             "inverted reset, as the slave does, sized as the cell's NAND "

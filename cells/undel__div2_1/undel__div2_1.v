@@ -28,8 +28,8 @@ module undel__div2_1 (CLK, RESET_B, Q, VGND, VNB, VPB, VPWR);
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: IQN)) = (0.283, 0.267);
-        (negedge RESET_B => (Q +: RESET_B)) = 0.728;
+        (posedge CLK => (Q +: IQN)) = (0.239, 0.238);
+        (negedge RESET_B => (Q +: RESET_B)) = 0.260;
     endspecify
 endmodule
 

@@ -912,9 +912,10 @@ def check_pads(cell: Cell, columns: list[Column], pads: list[Pad], tech) -> None
                         low = feature.y1
                     if feature.y0 >= pad.row.licon[1] and (high is None or feature.y0 < high):
                         high = feature.y0
-        gap = rules["licon_poly_diff_space"]
-        if (low is not None and pad.row.licon[0] - low < gap - EPS) or \
-                (high is not None and high - pad.row.licon[1] < gap - EPS):
+        # the diffusion above a pad is p-type, which Magic keeps 0.235 um
+        # from a poly contact (licon.9 with psdm.5a), not the plain 0.19 um
+        if (low is not None and pad.row.licon[0] - low < rules["licon_poly_diff_space"] - EPS) or \
+                (high is not None and high - pad.row.licon[1] < rules["licon_poly_pdiff_space"] - EPS):
             name = "/".join(device.name for device in host.devices.values()) or f"column {pad.host}"
             raise LayoutRefused(f"{cell.name}/{name}: diffusion too wide for the {pad.row.name} "
                                 f"pad row of {pad.net}")

@@ -68,7 +68,7 @@ The library holds the cells below at this stage.
 | undel__clkbuf_4 | X = A           | A, X, VGND, VNB, VPB, VPWR    | 7     | clkbuf_4        | 6        |
 | undel__dly2_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 11    | dlygate4sd2_1   | 8        |
 | undel__dly4_1   | X = A, delayed  | A, X, VGND, VNB, VPB, VPWR    | 13    | dlygate4sd3_1   | 8        |
-| undel__div2_1   | Q toggles on rising CLK, cleared while RESET_B is low | CLK, RESET_B, Q, VGND, VNB, VPB, VPWR | 23 | dfrtp_1 | 23 |
+| undel__div2_1   | Q toggles on rising CLK, cleared while RESET_B is low | CLK, RESET_B, Q, VGND, VNB, VPB, VPWR | 24 | dfrtp_1 | 23 |
 | undel__tap_1    | well tap        | VGND, VPWR                    | 1     | tapvpwrvgnd_1   | 1        |
 
 Device sizes are in `spec/sizing.toml`. They are starting values until the
@@ -134,58 +134,58 @@ that takes the reset, with a clocked-inverter feedback. The master's gate is
 a NAND with RESET_B and the slave's a NOR with the inverted reset (rst), so
 Q clears at either clock level and stays cleared when RESET_B rises while CLK
 is high. The master's input is the slave's node s1 and Q is an inverter of
-s1. No node is dynamic, so the state holds with CLK stopped at either level.
-The transmission-gate latches were chosen over clocked-inverter latches from
-a study on the schematic netlists at tt (`doc/div2_latch_study.md`).
+s1. A pfet from VPWR to s1 and an nfet in series with the slave feedback's
+pull-down, both gated by RESET_B, clear the slave directly, so the clear does
+not wait for the reset inverter and the NOR. No node is dynamic, so the state
+holds with CLK stopped at either level (`tests/test_div2_static.py`). The
+transmission-gate latches were chosen over clocked-inverter latches from a
+study on the schematic netlists at tt (`doc/div2_latch_study.md`).
 
-The cell has 28 devices in 23 sites, the width of hs dfrtp_1. The column
-order was found by a scratch search over the order and orientation of its
-parts (clock inverters, reset inverter, latches, output inverter), keeping
-orders that the planner placed within 22 sites before routing and routing
-those. The reset inverter shares a rail column and the RESET_B poly line with
-the master's NAND, so RESET_B has one contact. A planted fault,
-`tests/faults/div2_reset_contact_removed.patch`, leaves out that contact, and
-the sign-off run must catch it in lvs.
+The cell has 30 devices in 24 sites, one more than hs dfrtp_1. From left to
+right it holds the reset inverter, the NOR and the output inverter, the slave
+feedback closed by the clear devices, and one diffusion run with the master's
+NAND, the slave transmission gate, the master transmission gate, the master
+feedback and both clock inverters. The NAND shares its m2 column with the
+slave transmission gate, both transmission gates share one s1 column, and
+each clock inverter has two fingers. `doc/div2_drawings.md` gives every
+drawing tried and why this one was kept. RESET_B reaches its gates through
+three poly contacts, on the reset inverter, the clear devices and the NAND,
+joined by a met1 trunk. A planted fault,
+`tests/faults/div2_reset_contact_removed.patch`, leaves out the contact on
+the reset inverter, where the RESET_B pin is labelled, and the sign-off run
+must catch it in lvs.
 
 The table below gives the named sizes, in um, from `spec/sizing.toml`.
 
-| Devices                               | nfet W      | pfet W      |
-|---------------------------------------|-------------|-------------|
-| clock inverters                       | wn_ck 0.84  | wp_ck 1.20  |
-| master transmission gate              | wn_tm 0.42  | wp_tm 0.42  |
-| slave transmission gate               | wn_tg 0.54  | wp_tg 0.96  |
-| master NAND                           | wn_nand 0.84 | wp_nand 0.84 |
-| feedback, slave NOR, reset inverter   | wn 0.42     | wp 0.42     |
-| output inverter                       | wn_q 0.64   | wp_q 1.20   |
+| Devices                                   | nfet W       | pfet W       |
+|-------------------------------------------|--------------|--------------|
+| clock inverters, two fingers each         | wn_ck 0.84   | wp_ck 1.20   |
+| master transmission gate                  | wn_tm 0.42   | wp_tm 0.42   |
+| slave transmission gate                   | wn_tg 0.57   | wp_tg 1.02   |
+| master NAND                               | wn_nand 0.84 | wp_nand 1.20 |
+| clear devices                             | wn_clr 0.42  | wp_clr 0.64  |
+| feedback, slave NOR, reset inverter       | wn 0.42      | wp 0.42      |
+| output inverter                           | wn_q 0.64    | wp_q 1.20    |
 
 The figures below are from characterisation of the extracted layout in the
-run of `make update-views` for this part, at 0.1 ns input transition and
-5 fF. The target at tt is 250 ps on the slower edge of CLK to Q, and at ss
-2.5 times that. RESET_B to Q has a target of its own, 300 ps at tt and 2.5
-times that at ss, taken at the slower CLK level.
+run of `make update-views` for the second drawing, at 0.1 ns input
+transition and 5 fF. The target at tt is 250 ps on the slower edge of CLK to
+Q, and at ss 2.5 times that. RESET_B to Q has a target of its own, 300 ps at
+tt and 2.5 times that at ss, taken at the slower CLK level.
 
 | Corner | CLK to Q rise | CLK to Q fall | RESET_B to Q | CLK capacitance | RESET_B capacitance |
 |--------|---------------|---------------|--------------|-----------------|---------------------|
-| tt     | 282.6 ps      | 267.0 ps      | 728.1 ps     | 3.07 fF         | 4.17 fF             |
-| ss     | 393.9 ps      | 377.4 ps      | 1067.8 ps    | 3.02 fF         | 4.08 fF             |
+| tt     | 239 ps        | 238 ps        | 260 ps       | 6.07 fF         | 7.17 fF             |
+| ss     | 338 ps        | 335 ps        | 338 ps       | 5.94 fF         | 7.04 fF             |
 
-RESET_B to Q is given with CLK low, the slower clock level, where the clear
-passes the reset inverter, the slave's NOR and the slave's feedback, all of
-the smallest size, before Q falls.
+RESET_B to Q is given with CLK low, the slower clock level. With CLK high the
+NAND also pulls s1 up through the open slave gate, so the clear is faster.
 
-The cell misses its tt target by 33 ps, and the row stays on the pending
-list. The schematic netlist at the same sizes gives 162.8 ps on its slower
-edge (latch study). In the extracted layout ck settles 123 ps after CLK, and
-the slave node s1 falls with a slope of about 120 ps. Each clock net runs on
-two met1 trunks (ckb over two thirds of the cell), s1 on one trunk over half
-of it, and every diffusion carries its junction capacitance. Wider devices gain little within the row,
-and a smaller master transmission gate, which is off the CLK to Q path,
-lightens both clock nets. The sizes tried are listed with the pending row.
-
-Internal energy at tt, from the same tables, is 52.2 fJ for a rising CLK
-that raises Q, 48.7 fJ for one that lowers Q and 53.8 fJ for a falling CLK,
-so one input clock cycle takes 104.3 fJ on average, and 8.1 fJ more for a
-5 fF load on Q.
+Internal energy at tt, from the same tables, is 58.0 fJ for a rising CLK
+that raises Q, 53.2 fJ for one that lowers Q and 66.7 fJ for a falling CLK,
+so one input clock cycle takes 122.3 fJ on average, and 8.1 fJ more for a
+5 fF load on Q. The first drawing took 104.3 fJ, and most of the rise comes
+from the second finger of each clock inverter.
 
 ### 3.4 Layout back end
 

@@ -21,7 +21,7 @@ The table below gives the timing at the end of the flow against the 5 ns clock.
 | Worst setup slack | 0.995 ns |
 | Total negative setup slack | 0.000 ns |
 | Worst hold slack | 1.408 ns |
-| Highest clock frequency | 252.6 MHz |
+| Highest clock frequency | 253.2 MHz |
 | Slew limit violations | 0 |
 | Capacitance limit violations | 0 |
 
@@ -29,8 +29,8 @@ The worst path of each kind is listed below.
 
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
-| setup | clk | clk_out[0] | 3.00 ns | 4.00 ns | 1.00 ns |
-| hold | clk | clkn_out[1] | 0.41 ns | -1.00 ns | 1.41 ns |
+| setup | clk | clk_out[0] | 3.01 ns | 4.00 ns | 0.99 ns |
+| hold | clk | clkn_out[3] | 0.41 ns | -1.00 ns | 1.41 ns |
 
 ### 1.1 Divider chain
 
@@ -45,16 +45,16 @@ that edge's time.
 
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
-| setup | u_divide_0/Q | clk_div[0] | 0.81 ns | 4.00 ns | 3.19 ns |
-| hold | u_divide_0/Q | clk_div[0] | 5.79 ns | 4.00 ns | 1.79 ns |
-| unconstrained | u_divide_0/Q | u_divide_1/CLK | 0.81 ns | none | none |
-| setup | u_divide_1/Q | clk_div[1] | 1.19 ns | 4.00 ns | 2.81 ns |
-| hold | u_divide_1/Q | clk_div[1] | 11.16 ns | 9.00 ns | 2.16 ns |
-| unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.19 ns | none | none |
-| setup | u_divide_2/Q | clk_div[2] | 1.54 ns | 4.00 ns | 2.46 ns |
-| hold | u_divide_2/Q | clk_div[2] | 21.52 ns | 19.00 ns | 2.52 ns |
-| recovery | reset_b | u_divide_0 | 3.50 ns | 5.43 ns | 1.93 ns |
-| removal | reset_b | u_divide_2 | 3.50 ns | 1.27 ns | 2.23 ns |
+| setup | u_divide_0/Q | clk_div[0] | 0.78 ns | 4.00 ns | 3.22 ns |
+| hold | u_divide_0/Q | clk_div[0] | 5.77 ns | 4.00 ns | 1.77 ns |
+| unconstrained | u_divide_0/Q | u_divide_1/CLK | 0.78 ns | none | none |
+| setup | u_divide_1/Q | clk_div[1] | 1.13 ns | 4.00 ns | 2.87 ns |
+| hold | u_divide_1/Q | clk_div[1] | 11.12 ns | 9.00 ns | 2.12 ns |
+| unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.13 ns | none | none |
+| setup | u_divide_2/Q | clk_div[2] | 1.43 ns | 4.00 ns | 2.57 ns |
+| hold | u_divide_2/Q | clk_div[2] | 21.43 ns | 19.00 ns | 2.43 ns |
+| recovery | reset_b | u_divide_0 | 3.50 ns | 5.42 ns | 1.92 ns |
+| removal | reset_b | u_divide_2 | 3.50 ns | 1.19 ns | 2.31 ns |
 
 ## 2 Area
 
@@ -65,8 +65,8 @@ The table below gives the floorplan and the share of the core that holds cells o
 | Die area | 1879.7 um2 |
 | Core area | 991.0 um2 |
 | Rows | 10 |
-| Cell area without fill | 591.4 um2 |
-| Utilisation | 59.7 % |
+| Cell area without fill | 596.2 um2 |
+| Utilisation | 60.2 % |
 
 ## 3 Cells
 
@@ -74,10 +74,10 @@ The routed block holds the cells below, read from its final DEF.
 
 | Cell | Count |
 |---|---|
-| sky130_fd_sc_hs__fill_1 | 20 |
-| sky130_fd_sc_hs__fill_2 | 21 |
-| sky130_fd_sc_hs__fill_4 | 11 |
-| sky130_fd_sc_hs__fill_8 | 18 |
+| sky130_fd_sc_hs__fill_1 | 37 |
+| sky130_fd_sc_hs__fill_2 | 23 |
+| sky130_fd_sc_hs__fill_4 | 13 |
+| sky130_fd_sc_hs__fill_8 | 14 |
 | undel__clkbuf_4 | 31 |
 | undel__div2_1 | 3 |
 | undel__dly2_1 | 1 |

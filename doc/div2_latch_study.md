@@ -12,15 +12,16 @@ netlist at tt, before the layout is fixed.
 The transmission-gate variant is the cell as described in undel/cells, with a
 transmission gate into each latch, a NAND with RESET_B in the master, a NOR
 with the inverted reset in the slave and Q an inverter of the slave node s1
-(28 devices).
+(30 devices).
 
 The C2MOS variant replaces each transmission gate with a clocked inverter
 whose clock devices sit next to the output, sized as the cell's transmission
-gate of the same latch. With the master's NAND kept, reset would hold m2 high
-and the slave's clocked inverter would pull s1 low while CLK is high, so the
-master takes a NOR with the inverted reset, as the slave does, sized as the
-cell's NAND (32 devices). Q falls when s1 rises, which in this variant goes
-through the two series pfets of the slave's clocked inverter.
+gate of the same latch. Every other device, the direct clear of the slave
+among them, is the cell's own. With the master's NAND kept, reset would hold
+m2 high and the slave's clocked inverter would pull s1 low while CLK is high,
+so the master takes a NOR with the inverted reset, as the slave does, sized as
+the cell's NAND (34 devices). Q falls when s1 rises, which in this variant
+goes through the two series pfets of the slave's clocked inverter.
 
 Both variants take their sizes from the entry undel__div2_1 of
 spec/sizing.toml. Before any figure is taken, each run shows that Q toggles on
@@ -43,15 +44,15 @@ the cell's input is not counted.
 
 | Latches           | Devices | CLK to Q rise (ps) | CLK to Q fall (ps) | Slower edge (ps) | Energy per cycle (fJ) |
 |-------------------|---------|--------------------|--------------------|------------------|-----------------------|
-| Transmission gate | 28      | 150.4              | 162.8              | 162.8 (fall)     | 59.0                  |
-| C2MOS             | 32      | 170.0              | 179.4              | 179.4 (fall)     | 64.1                  |
+| Transmission gate | 30      | 139.8              | 143.7              | 143.7 (fall)     | 75.3                  |
+| C2MOS             | 34      | 154.9              | 172.0              | 172.0 (fall)     | 81.2                  |
 
 ## 3 Choice
 
-The transmission-gate latches are faster on the slower edge, with 162.8 ps
-against 179.4 ps for the C2MOS latches. The transmission-gate latches use less
-energy per cycle, with 59.0 fJ against 64.1 fJ for the C2MOS latches. The
-transmission-gate latches need fewer devices, 28 against 32.
+The transmission-gate latches are faster on the slower edge, with 143.7 ps
+against 172.0 ps for the C2MOS latches. The transmission-gate latches use less
+energy per cycle, with 75.3 fJ against 81.2 fJ for the C2MOS latches. The
+transmission-gate latches need fewer devices, 30 against 34.
 
 The table favours the transmission-gate latches, and undel__div2_1 keeps them.
 A variant must first meet the CLK to Q target of 250 ps on the slower edge at
