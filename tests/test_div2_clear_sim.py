@@ -3,16 +3,15 @@
 # Divider clear arc against a second simulation
 # ------------------------------------------------------------------------------
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from undel import liberty, periodbench
+from undel import liberty
 from undel.char.plan import model_library
 from undel.liberty import LibertyError
+
+from divider_sim import measures as printed, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "clear"
@@ -29,9 +28,9 @@ MAX_STEP             = "10p"
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 RAMP_PER_INDEX = 1 / (SLEW_HIGH - SLEW_LOW)
 
-# The second simulation lands within 0.1 % of the characteriser. 3 %, as for
+# The second simulation lands within 1 % of the characteriser. 3 %, as for
 # the divider's energies, catches a factor of 2 and the wrong clock level,
-# which differ by a factor of 2.2 on the divider without a direct clear.
+# whose clear is a third faster on the divider with its direct clear.
 TOLERANCE = 0.03
 
 # Q is set by one CLK rise. The low case has CLK fall again before RESET_B
@@ -43,8 +42,6 @@ CLOCK_FALL_NS = 2.0
 CLEAR_NS      = 3.0
 STOP_NS       = 5.0
 CLEAR_RAMPS   = {"low": RAMP_PER_INDEX, "high": RAMP_PER_INDEX, "swing": 1.0}
-
-MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+(\w+)\b.*|meas\S*\s+tran\s+(\w+)\s.*failed!)\s*$")
 
 
 # ==============================================================================
@@ -132,35 +129,10 @@ def deck(point: dict[str, float]) -> tuple[str, list[str]]:
 # Results
 # ==============================================================================
 
-def run_deck(folder: Path, text: str) -> str:
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=300, stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
-    errors = [line for line in output.splitlines() if periodbench.NGSPICE_ERROR.search(line)]
-    assert not errors and done.returncode == 0, f"ngspice: {errors[:1] or done.returncode}"
-    return output
-
-
 def measures(output: str, names: list[str]) -> dict[str, float]:
     """Each measure's value, delays and transitions in ns."""
-    found = {}
-    for line in output.splitlines():
-        failed = MEASURE_FAILED.match(line)
-        if failed:
-            raise AssertionError(f"ngspice failed measure {(failed[2] or failed[3]).lower()}")
-        words = re.match(r"^(\w+)\s*=\s*(\S+)", line)
-        if words and words[1].lower() in names:
-            try:
-                value = float(words[2])
-            except ValueError:
-                raise AssertionError(f"{words[1]} printed as {words[2]!r}") from None
-            found[words[1].lower()] = value if words[1].lower().startswith(("set_", "end_")) else value * 1e9
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise AssertionError(f"ngspice printed nothing for {missing[0]}")
-    return found
+    return {name: value if name.startswith(("set_", "end_")) else value * 1e9
+            for name, value in printed(output, names).items()}
 
 
 def within(value: float, reference: float, tolerance: float = TOLERANCE) -> bool:
@@ -221,7 +193,7 @@ def test_input_ramp_follows_index(point, simulated):
 
 
 def test_liberty_clear_takes_index_as_20_to_80(point, simulated):
-    # The two conventions move the clear by 2 %, inside the tolerance
+    # The two conventions move the clear by about 6 %, so the nearer one tells
     found = nearer(point["delay"], ("20 to 80 %", simulated["delay_low"]), ("full swing", simulated["delay_swing"]))
     assert found == "20 to 80 %", (point["delay"], simulated["delay_low"], simulated["delay_swing"])
 

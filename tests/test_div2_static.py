@@ -4,17 +4,16 @@
 # ------------------------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 from typing import NamedTuple
 
 import pytest
 
-from undel import periodbench
 from undel.char.plan import model_library
 from undel.handcalc import base_net
 from undel.models import spice_lines
+
+from divider_sim import measures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "static"
@@ -30,8 +29,6 @@ STORAGE     = ("m1", "m2", "s1", "s2")
 OBSERVED    = STORAGE + ("q",)
 RAIL_MARGIN = 0.05
 REACH       = 0.01
-
-MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+(\w+)\b.*|meas\S*\s+tran\s+(\w+)\s.*failed!)\s*$")
 
 # ==============================================================================
 # Stimulus
@@ -197,35 +194,6 @@ class Finding(NamedTuple):
     kind: str       # rail, kept or unmoved
     when: str
     volts: float
-
-
-def run_deck(folder: Path, text: str) -> str:
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=300, stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
-    errors = [line for line in output.splitlines() if periodbench.NGSPICE_ERROR.search(line)]
-    assert not errors and done.returncode == 0, f"ngspice: {errors[:1] or done.returncode}"
-    return output
-
-
-def measures(output: str, names: list[str]) -> dict[str, float]:
-    found = {}
-    for line in output.splitlines():
-        failed = MEASURE_FAILED.match(line)
-        if failed:
-            raise AssertionError(f"ngspice failed measure {(failed[2] or failed[3]).lower()}")
-        words = re.match(r"^(\w+)\s*=\s*(\S+)", line)
-        if words and words[1].lower() in names:
-            try:
-                found[words[1].lower()] = float(words[2])
-            except ValueError:
-                raise AssertionError(f"{words[1]} printed as {words[2]!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise AssertionError(f"ngspice printed nothing for {missing[0]}")
-    return found
 
 
 def off_rail(value: float, high: int) -> bool:

@@ -317,8 +317,7 @@ def test_refuses_unequal_lengths_in_a_gate_column():
 # Internal met1 in the abstract
 # ------------------------------------------------------------------------------
 
-def lef_obs(text, layer):
-    block = text[text.index("  OBS\n"):text.index("  END\n", text.index("  OBS\n"))] if "  OBS\n" in text else ""
+def lef_rects(block, layer):
     rects, current = [], None
     for line in block.splitlines():
         words = line.split()
@@ -326,7 +325,12 @@ def lef_obs(text, layer):
             current = words[1]
         elif words[:1] == ["RECT"] and current == layer:
             rects.append(tuple(round(float(value), 3) for value in words[1:5]))
-    return sorted(rects)
+    return rects
+
+
+def lef_obs(text, layer):
+    block = text[text.index("  OBS\n"):text.index("  END\n", text.index("  OBS\n"))] if "  OBS\n" in text else ""
+    return sorted(lef_rects(block, layer))
 
 
 def lef_signal_pins(text, layer):
@@ -334,15 +338,8 @@ def lef_signal_pins(text, layer):
     rects = []
     for block in text.split("  PIN ")[1:]:
         block = block[:block.index("  END ")]
-        if "USE SIGNAL" not in block:
-            continue
-        current = None
-        for line in block.splitlines():
-            words = line.split()
-            if words[:1] == ["LAYER"]:
-                current = words[1]
-            elif words[:1] == ["RECT"] and current == layer:
-                rects.append(tuple(round(float(value), 3) for value in words[1:5]))
+        if "USE SIGNAL" in block:
+            rects += lef_rects(block, layer)
     return rects
 
 

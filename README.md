@@ -161,7 +161,7 @@ The table below gives the named sizes, in um, from `spec/sizing.toml`.
 |-------------------------------------------|--------------|--------------|
 | clock inverters, two fingers each         | wn_ck 0.84   | wp_ck 1.20   |
 | master transmission gate                  | wn_tm 0.42   | wp_tm 0.42   |
-| slave transmission gate                   | wn_tg 0.57   | wp_tg 1.02   |
+| slave transmission gate                   | wn_tg 0.57   | wp_tg 0.96   |
 | master NAND                               | wn_nand 0.84 | wp_nand 1.20 |
 | clear devices                             | wn_clr 0.42  | wp_clr 0.64  |
 | feedback, slave NOR, reset inverter       | wn 0.42      | wp 0.42      |
@@ -175,15 +175,15 @@ tt and 2.5 times that at ss, taken at the slower CLK level.
 
 | Corner | CLK to Q rise | CLK to Q fall | RESET_B to Q | CLK capacitance | RESET_B capacitance |
 |--------|---------------|---------------|--------------|-----------------|---------------------|
-| tt     | 239 ps        | 238 ps        | 260 ps       | 6.07 fF         | 7.17 fF             |
-| ss     | 338 ps        | 335 ps        | 338 ps       | 5.94 fF         | 7.04 fF             |
+| tt     | 239 ps        | 241 ps        | 260 ps       | 6.07 fF         | 7.17 fF             |
+| ss     | 339 ps        | 339 ps        | 337 ps       | 5.94 fF         | 7.04 fF             |
 
 RESET_B to Q is given with CLK low, the slower clock level. With CLK high the
 NAND also pulls s1 up through the open slave gate, so the clear is faster.
 
-Internal energy at tt, from the same tables, is 58.0 fJ for a rising CLK
-that raises Q, 53.2 fJ for one that lowers Q and 66.7 fJ for a falling CLK,
-so one input clock cycle takes 122.3 fJ on average, and 8.1 fJ more for a
+Internal energy at tt, from the same tables, is 57.8 fJ for a rising CLK
+that raises Q, 53.0 fJ for one that lowers Q and 66.6 fJ for a falling CLK,
+so one input clock cycle takes 122.0 fJ on average, and 8.1 fJ more for a
 5 fF load on Q. The first drawing took 104.3 fJ, and most of the rise comes
 from the second finger of each clock inverter.
 
@@ -321,26 +321,34 @@ allows, so Liberty gives it for each level with a `when`. The least period is
 searched from the sum of the written CLK widths.
 
 The table below gives the boundaries and the written values at the 0.1 ns
-point, from the constraint searches of the run of `make update-views` for part
-5c. The full tables are in the Liberty files.
+point, from the constraint searches of the run of `make update-views` for the
+second drawing. The full tables are in the Liberty files.
 
 | Constraint | tt boundary | tt written | ss boundary | ss written |
 |---|---|---|---|---|
-| recovery_rising | 19.0 ps | 21.0 ps | 64.9 ps | 66.9 ps |
-| removal_rising | 76.3 ps | 78.3 ps | 104.5 ps | 106.5 ps |
-| CLK high pulse | 221.0 ps | 223.0 ps | 341.4 ps | 343.4 ps |
-| CLK low pulse | 358.0 ps | 360.0 ps | 578.7 ps | 580.7 ps |
-| RESET_B low pulse, CLK low | 682.5 ps | 684.5 ps | 1027.6 ps | 1029.6 ps |
-| RESET_B low pulse, CLK high | 334.2 ps | 336.2 ps | 469.0 ps | 471.0 ps |
-| min_period | 925.3 ps | 927.3 ps | 1346.7 ps | 1348.7 ps |
+| recovery_rising | 25.1 ps | 27.1 ps | 91.3 ps | 93.3 ps |
+| removal_rising | 52.5 ps | 54.5 ps | 67.6 ps | 69.6 ps |
+| CLK high pulse | 206.0 ps | 208.0 ps | 309.6 ps | 311.6 ps |
+| CLK low pulse | 302.4 ps | 304.4 ps | 490.1 ps | 492.1 ps |
+| RESET_B low pulse, CLK low | 297.0 ps | 299.0 ps | 369.0 ps | 371.0 ps |
+| RESET_B low pulse, CLK high | 205.8 ps | 207.8 ps | 244.5 ps | 246.5 ps |
+| min_period | 793.1 ps | 795.1 ps | 1167.1 ps | 1169.1 ps |
 
-min_period is set by toggling, not by the pulse widths, whose sum is 583.0 ps
-at tt: below 925.3 ps at least one rise of the case toggles Q more than 2 ps
+min_period is set by toggling, not by the pulse widths, whose sum is 512.4 ps
+at tt: below 793.1 ps at least one rise of the case toggles Q more than 2 ps
 later than the same rise at a 2 ns period. The bench
 `undel.periodbench` (rows in `signoff/period.toml`) runs the divider at the
 committed min_period for 16 cycles at each duty extreme at tt and ss and
 counts the toggles. `tests/test_div2_constraint_sim.py` checks the recovery at
 0.1 ns and min_period against second simulations with their own stimulus.
+
+With a slow clock the recovery is large: 526 and 552 ps at tt for RESET_B
+transitions of 0.01 and 0.1 ns with 1.5 ns on CLK, where the first drawing
+had -154 and -131 ps. In a probe of the extracted cell at tt with 10 fF on Q,
+CLK to Q grew by 1.1 ps with RESET_B released 600 ps before the clock's 50 %
+point and by 4.6 ps at 400 ps, and a copy of the netlist without the clear
+pfet gave the same growth, so the 2 ps push-out rule sets these points. The
+growth was not traced further.
 
 The CLK pulse widths are a `min_pulse_width` timing group from CLK to itself,
 which sign-off simulates. OpenSTA of the flow's OpenROAD does not return from
@@ -349,11 +357,6 @@ divider's own CLK pin, because it goes round that arc, and pin attributes
 `min_pulse_width_high` and `min_pulse_width_low` do the same. A design that
 derives a clock from Q must name the master clock's source point instead, as
 `block/constraint.sdc` does (the clk port, or the Q of the stage before).
-
-At ss with CLK low the clear's push-out stays between 8 and 10 ps for RESET_B
-pulses of 700 to 900 ps (a scratch sweep at a 10 ps step), so the 2 ps rule
-sets the boundary at 1027.6 ps, and 30 % short of the written value sign-off
-finds the cell within its own 1 % push-out. That point is a listed miss on `signoff/pending`.
 
 ### 4.2 Verilog and benches
 

@@ -31,14 +31,14 @@ The sizes are given in the table below, in um, from `spec/sizing.toml`.
 |-------------------------------------------|-------------|---------------|
 | CLK and ck inverters, each of two fingers | wn_ck 0.84  | wp_ck 1.20    |
 | master transmission gate                  | wn_tm 0.42  | wp_tm 0.42    |
-| slave transmission gate                   | wn_tg 0.57  | wp_tg 1.02    |
+| slave transmission gate                   | wn_tg 0.57  | wp_tg 0.96    |
 | master NAND                               | wn_nand 0.84 | wp_nand 1.20 |
 | clear devices                             | wn_clr 0.42 | wp_clr 0.64   |
 | feedback, NOR, reset inverter             | wn 0.42     | wp 0.42       |
 | output inverter                           | wn_q 0.64   | wp_q 1.20     |
 
 The slave transmission gate is a split gate, whose pad rows limit it to
-0.57 um of nfet and 1.02 um of pfet. A single clock inverter finger is
+0.57 um of nfet and 0.99 um of pfet. A single clock inverter finger is
 limited by the rows to 0.84 / 1.20 um, so the clock inverters grow by
 fingers.
 
@@ -49,14 +49,14 @@ run of `make update-views` for this drawing, at 0.1 ns input transition and
 5 fF on Q. The targets are 250 ps on the slower edge of CLK to Q and 300 ps
 for RESET_B to Q at the slower CLK level, at tt, and 2.5 times each at ss.
 
-| Figure                                | tt        | ss         | First drawing, tt |
-|---------------------------------------|-----------|------------|-------------------|
-| CLK to Q, rise / fall                 | 239 / 238 ps | see README 3.3 | 283 / 267 ps |
-| RESET_B to Q, CLK low (Liberty arc)   | 260 ps    | see README 3.3 | 728 ps         |
-| Internal energy per input clock cycle | 122.3 fJ  | 95.1 fJ    | 104.3 fJ          |
-| CLK capacitance                       | 6.07 fF   | 5.94 fF    | 3.07 fF           |
-| RESET_B capacitance                   | 7.17 fF   | 7.04 fF    | 4.17 fF           |
-| Area                                  | 38.36 um2 |            | 36.76 um2         |
+| Figure                                | tt           | ss           | First drawing, tt |
+|---------------------------------------|--------------|--------------|-------------------|
+| CLK to Q, rise / fall                 | 239 / 241 ps | 339 / 339 ps | 283 / 267 ps      |
+| RESET_B to Q, CLK low (Liberty arc)   | 260 ps       | 337 ps       | 728 ps            |
+| Internal energy per input clock cycle | 122.0 fJ     | 94.9 fJ      | 104.3 fJ          |
+| CLK capacitance                       | 6.07 fF      | 5.94 fF      | 3.07 fF           |
+| RESET_B capacitance                   | 7.17 fF      | 7.04 fF      | 4.17 fF           |
+| Area                                  | 38.36 um2    |              | 36.76 um2         |
 
 The energy per input clock cycle is the mean of the Liberty's CLK rise
 energies for a rising and a falling Q plus the CLK fall energy, at 0.1 ns
@@ -119,7 +119,7 @@ size is the one in section 1.
 
 ## 4 Drawings tried
 
-The table below gives every drawing of the batches P1 to P14, run on
+The table below gives every drawing of the batches P1 to P15, run on
 2026-12-21. A drawing that the back end refused could not be routed or
 drawn (the router found no track assignment within its search count, or a
 pad row was too narrow for the device). Times are in ps, energies in fJ,
@@ -207,9 +207,15 @@ capacitances in fF.
 | P14-u02 | rst ~outnor sfb ~nand2 ~tg mfb clky | 2x0.84/1.20, 2x0.84/1.20, 1.20, 0.57/1.02, 1x0.64/1.20, 0.64 | 25 | 251.8 | 230.6 | 270.0 | 182.0 | 129.2 | 3.17 | 4.05 | 4.26 | 2.29 |
 | P14-u03 | ~outnor rst sfb ~nand2 ~tg mfb clky | 2x0.84/1.20, 2x0.84/1.20, 1.20, 0.57/1.02, 1x0.64/1.20, 0.64 | 25 | 243.9 | 237.9 | 268.2 | 179.1 | 125.6 | 3.13 | 3.13 | 4.86 | 2.22 |
 | P14-u04 | rst outnor sfb ~nand2 ~tg mfb clky | 2x0.84/1.20, 2x0.84/1.20, 1.20, 0.57/1.02, 1x0.70/1.20, 0.64 | 24 | 245.5 | 236.1 | 264.4 | 179.1 | 126.7 | 3.33 | 4.06 | 4.11 | 2.31 |
+| P15-w01 | ~rst ~outnor ~sfb ~nand2 ~tg mfb clky | 2x0.84/1.20, 2x0.84/1.20, 1.20, 0.57/0.96, 1x0.64/1.20, 0.64 | 24 | 239.4 | 241.0 | 261.9 | 176.3 | 124.4 | 3.10 | 2.97 | 4.46 | 2.20 |
+| P15-w02 | ~rst ~outnor ~sfb ~nand2 ~tg mfb clky | 2x0.84/1.20, 2x0.84/1.20, 1.20, 0.57/0.99, 1x0.64/1.20, 0.64 | 24 | 239.3 | 239.8 | 262.0 | 176.3 | 124.5 | 3.10 | 2.97 | 4.45 | 2.20 |
 
-P14-u01 ships. It is the narrowest drawing that met both targets, and the
-fastest of all tried. No drawing of the second circuit was routed in 23
+P15-w01 ships. P14-u01, the same drawing with a 1.02 um pfet in the slave
+gate, was a little faster, but the sign-off run found its p diffusion
+0.205 um from the upper pad row's poly contact, where Magic's licon.9 with
+psdm.5a asks for 0.235 um. The planner now keeps that spacing and refuses
+such a pfet, as it would P13-t02 and the rows of P14. P15-w01 is the
+narrowest drawing that meets both targets. No drawing of the second circuit was routed in 23
 sites. Among 2,400 random orders of the parts of P1 and P2, 59 routed, in
 25 to 29 sites. Hill climbs over the order and mirroring of the parts,
 scored by the routed length of s1, ck, ckb and m2 with a cost for every site
