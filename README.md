@@ -202,7 +202,10 @@ gates, gates with a device in one row and pads placed over a rail column use
 the main row, whose li1 reaches the two met1 tracks over the band. A split
 gate, whose two rows take different gate nets, is cut between the rows and
 puts its nfet half's pad in the lower row and its pfet half's pad in the
-upper row, each reaching one track. A contact column whose rows hold
+upper row, each reaching one track. A pad's poly contact keeps 0.19 um
+from the n diffusion below it and 0.235 um from the p diffusion above it,
+which Magic asks for under licon.9 with psdm.5a, so a split gate's nfet is
+at most 0.575 um wide and its pfet 0.99 um. A contact column whose rows hold
 different nets keeps both strips 0.17 um clear of the band, so a pad may
 sit beside it.
 
@@ -418,7 +421,7 @@ The repository is laid out as follows.
 | `benches/`           | delay bench (generated) and the step-cost probe          |
 | `block/`             | routed block: netlist, constraints, flow settings and its report |
 | `signoff/`           | sign-off configuration, generated target rows and pending list |
-| `doc/`               | design review table and the divider's latch study        |
+| `doc/`               | design review table, the divider's latch study and its drawings |
 | `tests/`             | pytest suite; own inputs in `tests/cases/`, taken files in `tests/fixtures/`, planted faults in `tests/faults/` |
 
 GDS, extraction output, waveforms, SPEF, DEF and logs are never committed.

@@ -38,7 +38,7 @@ The sizes are given in the table below, in um, from `spec/sizing.toml`.
 | output inverter                           | wn_q 0.64   | wp_q 1.20     |
 
 The slave transmission gate is a split gate, whose pad rows limit it to
-0.57 um of nfet and 0.99 um of pfet. A single clock inverter finger is
+0.575 um of nfet and 0.99 um of pfet. A single clock inverter finger is
 limited by the rows to 0.84 / 1.20 um, so the clock inverters grow by
 fingers.
 

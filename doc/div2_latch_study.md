@@ -44,14 +44,14 @@ the cell's input is not counted.
 
 | Latches           | Devices | CLK to Q rise (ps) | CLK to Q fall (ps) | Slower edge (ps) | Energy per cycle (fJ) |
 |-------------------|---------|--------------------|--------------------|------------------|-----------------------|
-| Transmission gate | 30      | 139.8              | 143.7              | 143.7 (fall)     | 75.3                  |
-| C2MOS             | 34      | 154.9              | 172.0              | 172.0 (fall)     | 81.2                  |
+| Transmission gate | 30      | 139.7              | 144.7              | 144.7 (fall)     | 75.1                  |
+| C2MOS             | 34      | 154.5              | 176.7              | 176.7 (fall)     | 80.9                  |
 
 ## 3 Choice
 
-The transmission-gate latches are faster on the slower edge, with 143.7 ps
-against 172.0 ps for the C2MOS latches. The transmission-gate latches use less
-energy per cycle, with 75.3 fJ against 81.2 fJ for the C2MOS latches. The
+The transmission-gate latches are faster on the slower edge, with 144.7 ps
+against 176.7 ps for the C2MOS latches. The transmission-gate latches use less
+energy per cycle, with 75.1 fJ against 80.9 fJ for the C2MOS latches. The
 transmission-gate latches need fewer devices, 30 against 34.
 
 The table favours the transmission-gate latches, and undel__div2_1 keeps them.
