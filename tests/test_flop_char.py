@@ -225,6 +225,7 @@ BAD = [
     ("release_q_high",     "RESET_B release at 0.4 ns, 60 fF: reset not asserted, Q is 1"),
     ("clear_never_low",    "RESET_B clear at 0.1 ns, 10 fF: reset not asserted, Q is 1"),
     ("clear_level_low",    "RESET_B clear at 0.1 ns, 10 fF: RESET_B not low at the end"),
+    ("clear_unfinished",   "RESET_B clear at 0.2 ns, 5 fF: Q at 0.9 V is at no logic level"),
     ("no_toggle_rise_1",   "CLK rise 1 at 0.1 ns, 5 fF: Q did not toggle \\(stayed at 0\\)"),
     ("no_toggle_rise_2",   "CLK rise 2 at 0.8 ns, 120 fF: Q did not toggle \\(stayed at 1\\)"),
     ("swapped_rises",      "CLK rise 1 at 0.1 ns, 5 fF: Q did not toggle \\(stayed at 0\\)"),
