@@ -30,6 +30,7 @@ CELL_LEF   := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 SIZE_TABLES := $(CORNERS:%=build/sizes/%.toml)
 BLOCK      := build/block/6_final.odb build/block/6_final.gds build/block/6_final.def
 BLOCK_REPORT := build/block/README.md
+ABUTS      := build/abuts/abuts.toml
 
 .PHONY: all views characterise block test pytest signoff update-views clean
 
@@ -73,7 +74,7 @@ endif
 # Views
 # ==============================================================================
 
-views: $(GDS) $(CDL) $(LEF) $(LIBERTY) $(VERILOG) $(BENCH)
+views: $(GDS) $(CDL) $(LEF) $(LIBERTY) $(VERILOG) $(BENCH) $(ABUTS)
 
 # Every device size run at each corner, so that a cell whose sizes a
 # corner's models reject is refused before any of its views is written
@@ -97,6 +98,10 @@ build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
 	UNDEL_CELL=$* UNDEL_GDS=$< UNDEL_LEF=$@ UNDEL_CLASS=$(if $(filter undel__tap_%,$*),welltap,core) \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) scripts/lef.tcl < /dev/null > build/lef/$*.log 2>&1 \
 	    || { tail -5 build/lef/$*.log >&2; exit 1; }
+
+# hs cells whose edges come closest to the edge band, for the abutment check
+$(ABUTS): $(GDS) tech/sky130hs.toml
+	$(PYTHON) -m undel.neighbours $(GDS) --out $@
 
 # ==============================================================================
 # Extraction and characterisation
@@ -162,6 +167,7 @@ update-views: $(CDL)
 	cp $(LIBERTY) lib/
 	cp build/targets/delay.sp benches/delay.sp
 	cp build/targets/targets.toml signoff/targets.toml
+	cp $(ABUTS) signoff/abuts.toml
 	$(MAKE) block
 	cp $(BLOCK_REPORT) block/README.md
 

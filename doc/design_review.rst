@@ -614,3 +614,76 @@ They are given in the table below with the test or run that now covers each.
        and finds a copy without the slave feedback dynamic. Sign-off logic
        compares the extracted cell with its Verilog model at tt and ss.
      - closed
+
+8 Cases of the review of revision 5 on use beside hs cells and CI
+==================================================================
+
+The review of revision 5 also found the cases below, which concern the
+library in a user's design beside hs cells, OpenROAD's reading of the
+Liberty, and the CI budget. Three defects of CI and the build were found at
+the same review and are given with them as C5-1 to C5-3. The table gives
+the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 42 12
+
+   * - ID
+     - Case
+     - Covered by
+     - Status
+   * - DR-22
+     - The hs core cells have hundreds of distinct edge profiles, far
+       beyond the junctions that an ordinary sign-off run lays, and the
+       full-width npc band of every logic cell left necks under npc.1
+       beside some of them.
+     - Every logic cell draws one edge band (``undel/layout/band.py``), and
+       the back end refuses a drawing whose band differs.
+       ``tests/test_edge_band.py`` compares the band of every logic cell in
+       both flips, and ``tests/test_neighbours.py`` holds the neighbour
+       search to stand-in hs edges just inside and just past each rule.
+       ``undel.neighbours`` measures every side of every hs core cell of the
+       platform against the band and the tap's edge in each build, and the
+       abutment check of ``signoff run`` lays the cells it names.
+     - closed for the logic cells; the tap is a listed miss
+   * - DR-23
+     - No Liberty attribute both keeps the delay cells off OpenROAD's port
+       buffers and lets its hold repair take them.
+     - DELAY_ROW
+     - DELAY_STATUS
+   * - DR-24
+     - The flexcell configuration has no routed block, and the budget rows
+       of pytest and the flexcell step were short.
+     - The budget table of the plan holds the new rows. pytest's time on
+       2 cores is measured in the closing note of part 5e. The flexcell
+       block lands with part 6.
+     - open for part 6
+   * - DR-25
+     - A flexcell variant could pass its own sign-off and break the
+       library's abutment, because flexcell's implants end elsewhere.
+     - The edge band of DR-22 is what the flexcell template step must draw.
+     - open for part 6
+   * - C5-1
+     - The ngspice session wrote its first line outside its error handling,
+       so a stand-in ngspice that exits at once raced it and the test ended
+       in BrokenPipeError.
+     - The first command carries the marker under the same handling.
+       ``tests/test_constraints.py`` drives ngspice gone before the first
+       command and gone during its reply, each order made certain, and
+       expects one CharError line.
+     - closed
+   * - C5-2
+     - pytest took 385 s on 2 cores against a 6-minute budget before the
+       grid of part 8.
+     - PYTEST_ROW
+     - PYTEST_STATUS
+   * - C5-3
+     - A layout that failed extraction showed only "Error 1", because the
+       recipe cut the line naming the mismatch, and the old done marker and
+       netlists stayed.
+     - ``scripts/extract.sh`` removes the marker and every netlist before
+       the run, prints each FAIL line of ``signoff extract`` and leaves no
+       netlist after a failure. ``tests/test_make.py`` runs make on a
+       stand-in with the real command's lines, and on a missing, empty or
+       garbled log.
+     - closed

@@ -303,3 +303,68 @@ def test_stack_pad_sits_on_its_first_gate(length):
     assert x - RULES["licon_size"] / 2 - poly0 >= RULES["licon_poly_enclosure"] - 1e-9
     assert poly1 - x - RULES["licon_size"] / 2 >= RULES["licon_poly_enclosure"] - 1e-9
     assert abs(round(x / 0.005) * 0.005 - x) < 1e-9
+
+
+# ------------------------------------------------------------------------------
+# Edge band
+# ------------------------------------------------------------------------------
+
+LOGIC_CELLS = ["undel__inv_2", "undel__clkbuf_4", "undel__dly2_1", "undel__dly4_1", "undel__div2_1"]
+
+
+def library_plan(name):
+    from undel import cells
+    from undel.cell import load_sizes
+    return make_plan(cells.get(name).resolve(load_sizes(name)), TECH)
+
+
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_li1_keeps_its_whole_spacing_from_the_sides(name):
+    plan = library_plan(name)
+    edges = [(column.x + feature.x0, column.x + feature.x1)
+             for column in plan.columns for feature in column.features if feature.layer == "li1"]
+    edges += [(x0, x1) for x0, x1, *_ in plan.extensions]
+    assert min(x0 for x0, _ in edges) >= RULES["li1_space"] - 1e-9
+    assert max(x1 for _, x1 in edges) <= plan.width - RULES["li1_space"] + 1e-9
+
+
+def test_pin_pad_leaves_the_outer_column():
+    # undel__inv_2's input takes the rail column between its fingers and
+    # reaches the track at 1.2 um, and no site is added
+    plan = library_plan("undel__inv_2")
+    pad = next(pad for pad in plan.pads if pad.net == "A")
+    assert pad.host == 4 and plan.width == pytest.approx(1.92)
+    assert plan.columns[0].x == pytest.approx(0.26)
+    assert any(x0 <= 1.2 - 0.085 + 1e-9 and x1 >= 1.2 + 0.085 - 1e-9
+               for x0, x1, net, *_ in plan.extensions if net == "A")
+
+
+def test_inner_net_pad_may_stay_on_an_outer_column():
+    plan = library_plan("undel__clkbuf_4")
+    assert next(pad.host for pad in plan.pads if pad.net == "net_a_b") == len(plan.columns) - 1
+
+
+def test_reach_cut_back_to_the_next_track():
+    # a reach held a whole pitch would put undel__dly2_1 in 12 sites
+    plan = library_plan("undel__dly2_1")
+    assert plan.width == pytest.approx(5.28)
+    x0, x1 = next((x0, x1) for x0, x1, net, *_ in plan.extensions if net == "X")
+    assert x1 == pytest.approx(4.56 + 0.085)
+
+
+def test_margin_only_where_a_pin_has_no_track():
+    # three pins over three sites leave one free track, so the probe NAND
+    # takes an empty site at each side
+    plan = make_plan(nand(), TECH)
+    assert plan.columns[0].x == pytest.approx(0.26 + TECH.site_width)
+    assert plan.width == pytest.approx(2.4)
+
+
+def test_margin_keeps_hvtp_out_of_the_band():
+    from undel.cells.stages import stacked_inverter
+    devices, columns = stacked_inverter("0", "A", "Y", 2, 0.42, 0.84, 0.5, "pfet_hvt")
+    plan = make_plan(probe(devices, columns), TECH)
+    keep = RULES["hvtp_space"]
+    assert plan.hvtp and all(x0 >= keep - 1e-9 and x1 <= plan.width - keep + 1e-9 for x0, _, x1, _ in plan.hvtp)
+    assert plan.width == pytest.approx(3.36)
+

@@ -16,7 +16,7 @@ module undel__clkbuf_4 (A, X, VGND, VNB, VPB, VPWR);
     assign X = A;
 
     specify
-        (A => X) = (0.156, 0.156);
+        (A => X) = (0.157, 0.156);
     endspecify
 endmodule
 

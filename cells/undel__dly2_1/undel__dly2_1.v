@@ -16,7 +16,7 @@ module undel__dly2_1 (A, X, VGND, VNB, VPB, VPWR);
     assign X = A;
 
     specify
-        (A => X) = (0.582, 0.607);
+        (A => X) = (0.594, 0.624);
     endspecify
 endmodule
 

@@ -16,7 +16,7 @@ module undel__dly4_1 (A, X, VGND, VNB, VPB, VPWR);
     assign X = A;
 
     specify
-        (A => X) = (1.160, 1.192);
+        (A => X) = (1.175, 1.219);
     endspecify
 endmodule
 

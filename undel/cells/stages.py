@@ -13,17 +13,19 @@ LOGIC_SUPPLIES = [
 ]
 
 
-def inverter(tag, input_net, output_net, fingers, wn, wp, length=0.15, pfet="pfet", strap=False):
-    """Devices and columns of one inverter stage with rail-side sources first."""
+def inverter(tag, input_net, output_net, fingers, wn, wp, length=0.15, pfet="pfet", strap=False,
+             output_first=False):
+    """Devices and columns of one inverter stage, rail-side sources first unless output_first."""
     nfet = Device(f"MN{tag}", "nfet", output_net, input_net, "VGND", "VNB", wn, length, fingers)
     pfet = Device(f"MP{tag}", pfet, output_net, input_net, "VPWR", "VPB", wp, length, fingers)
 
     rail = Diff("VGND", "VPWR", strap)
     out = Diff(output_net, output_net)
     gate = Gate(nfet.name, pfet.name)
-    columns = [rail]
+    first, second = (out, rail) if output_first else (rail, out)
+    columns = [first]
     for finger in range(fingers):
-        columns += [gate, out if finger % 2 == 0 else rail]
+        columns += [gate, second if finger % 2 == 0 else first]
     return [nfet, pfet], columns
 
 
@@ -46,10 +48,12 @@ def stacked_inverter(tag, input_net, output_net, depth, wn, wp, length, pfet="pf
 
 def delay_chain(name, depth, settle_ns):
     """Input inverter, two stacked long-channel stages, output inverter."""
-    first, first_columns = inverter("0", "A", "a_b", 1, "wn_in", "wp_in")
+    # The input stage puts its rail column inside, where pin A's pad can
+    # reach an li1 track that the edge band leaves free
+    first, first_columns = inverter("0", "A", "a_b", 1, "wn_in", "wp_in", output_first=True)
     one, one_columns = stacked_inverter("1", "a_b", "mid", depth, "wn_d1", "wp_d1", "l_d")
     two, two_columns = stacked_inverter("2", "mid", "x_b", depth, "wn_d2", "wp_d2", "l_d")
-    last, last_columns = inverter("3", "x_b", "X", 1, "wn_out", "wp_out")
+    last, last_columns = inverter("3", "x_b", "X", 1, "wn_out", "wp_out", output_first=True)
     return Cell(
         name=name,
         ports=[Port("A", "input"), Port("X", "output")] + LOGIC_SUPPLIES,

@@ -9,6 +9,7 @@ import gdstk
 
 from undel.cell import Cell
 from undel.layout import LayoutRefused
+from undel.layout.band import band_difference, band_shapes, reach
 from undel.layout.plan import (BAND, LOWER, MAIN, NDIFF_BOTTOM, NPC_BAND, UPPER, Plan,
                                contact_stack, crossings, is_split, li1_tracks, make_plan, pad_x,
                                pin_shapes, reached, signal_tracks, snap, track_y)
@@ -212,8 +213,12 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
             npc.append((row.licon[0] - rules["npc_licon_enclosure"], row.licon[1] + rules["npc_licon_enclosure"],
                         x - half - rules["npc_licon_enclosure"], x + half + rules["npc_licon_enclosure"]))
     canvas.rect("npc", 0, NPC_BAND[0], width, NPC_BAND[1])
-    for y0, y1, x0, x1 in merged_npc(npc[1:], rules):
+    for y0, y1, x0, x1 in edge_npc(merged_npc(npc[1:], rules), width, tech):
         canvas.rect("npc", x0, y0, x1, y1)
+    for x0, y0, x1, y1 in band_shapes(tech)["npc"]:
+        canvas.rect("npc", x0, y0, x1, y1)
+        canvas.rect("npc", width - x1, y0, width - x0, y1)
+    check_npc_contacts(cell, plan, tech)
 
     # contact columns
     for column in columns:
@@ -264,9 +269,47 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
         x, index = free[0]
         canvas.label("li1_label", port.name, x, track_y(tech, index))
 
+    differences = band_difference(canvas.cell, tech, width)
+    if differences:
+        raise LayoutRefused(f"{cell.name}: the edge band differs in " + ", ".join(differences))
+
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(canvas.cell)
     return library
+
+
+def edge_npc(pieces: list[tuple], width: float, tech) -> list[tuple]:
+    """Split-pad npc near a side, run out to the band so that no gap is left."""
+    rules = tech.rules
+    bottom, top = rules["edge_npc_bottom"], rules["edge_npc_top"]
+    near = reach(tech, "npc") + rules["npc_space"]
+    joined = []
+    for y0, y1, x0, x1 in pieces:
+        if x0 < near - 1e-9 or x1 > width - near + 1e-9:
+            if y0 < bottom - 1e-9 or y1 > top + 1e-9:
+                raise LayoutRefused(f"npc of a pad at x = {x0:g} um leaves the edge band's npc")
+            x0 = 0.0 if x0 < near - 1e-9 else x0
+            x1 = width if x1 > width - near + 1e-9 else x1
+        joined.append((y0, y1, x0, x1))
+    return joined
+
+
+def check_npc_contacts(cell: Cell, plan: Plan, tech) -> None:
+    """Refuses a diffusion contact too near the edge band's npc (licon.4)."""
+    rules = tech.rules
+    half = rules["licon_size"] / 2
+    space = rules["licon_npc_space"]
+    depth = reach(tech, "npc")
+    bottom, top = rules["edge_npc_bottom"], rules["edge_npc_top"]
+    for column in plan.columns:
+        if column.is_gate:
+            continue
+        if depth + space <= column.x - half + 1e-9 and column.x + half <= plan.width - depth - space + 1e-9:
+            continue
+        for y0, y1 in column.contacts.get("n", []) + column.contacts.get("p", []):
+            if y1 > bottom - space + 1e-9 and y0 < top + space - 1e-9:
+                raise LayoutRefused(f"{cell.name}: the diffusion contact at x = {column.x:g} um, "
+                                    f"y = {y0:g} um is under {space:g} um from the edge band's npc")
 
 
 def merged_npc(pieces: list[tuple], rules) -> list[tuple]:

@@ -6,10 +6,11 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from undel.cell import Break, Cell, Diff, Gate
 from undel.layout import LayoutRefused
+from undel.layout.band import reach
 
 GRID = 0.005
 EPS  = 1e-9
@@ -88,6 +89,7 @@ class Feature:
     net: str | None = None         # li1 net, or poly group
     segments: frozenset = frozenset()
     line: bool = False             # a gate line crossing a diffusion row
+    reach: bool = False            # li1 held for a pin to reach the next track right
 
 
 @dataclass
@@ -443,6 +445,7 @@ def gate_groups(cell: Cell, columns: list[Column]) -> list[list[int]]:
 
 def choose_pads(cell: Cell, columns: list[Column], channels: set[str], reaches: set[str]) -> list[Pad]:
     pads, hosts = [], set()
+    pins = {port.name for port in cell.signal_ports}
 
     def in_line_free(index):
         column = columns[index]
@@ -459,15 +462,16 @@ def choose_pads(cell: Cell, columns: list[Column], channels: set[str], reaches: 
                 return False
         return True
 
-    def host_free(index, away):
-        """A band-free contact column whose far side holds no gate of another net."""
+    def host_free(index, away, crowded=False):
+        """A band-free contact column whose far side holds no gate of another
+        net, or does when crowded, and placement then moves that gate clear."""
         if index < 0 or index >= len(columns) or index in hosts:
             return False
         column = columns[index]
         if not band_free(column):
             return False
         beyond = index + away
-        if 0 <= beyond < len(columns) and columns[beyond].run == column.run:
+        if not crowded and 0 <= beyond < len(columns) and columns[beyond].run == column.run:
             return False
         return True
 
@@ -479,11 +483,22 @@ def choose_pads(cell: Cell, columns: list[Column], channels: set[str], reaches: 
             continue
         choice = next((index for index in group if in_line_free(index)), None)
         if choice is None:
-            for host, away in ((group[0] - 1, -1), (group[-1] + 1, 1)):
-                if host_free(host, away):
-                    choice = host
-                    hosts.add(host)
-                    break
+            # A pin's pad on an outer column can't reach the outer li1 track,
+            # which the edge band keeps free, so a column between its gates,
+            # or one whose far gate placement must move, comes first
+            inner = [(index, 0) for index in range(group[0] + 1, group[-1])
+                     if not columns[index].is_gate] if net in pins else []
+            ends = [(group[0] - 1, -1), (group[-1] + 1, 1)]
+            outer = {0, len(columns) - 1}
+            candidates = ends + inner
+            found = [host for host, away in candidates if host_free(host, away)]
+            choice = next((host for host in found if host not in outer or net not in pins), None)
+            if choice is None and found:
+                crowded = [host for host, away in candidates
+                           if host not in outer and host_free(host, away, crowded=True)]
+                choice = crowded[0] if crowded else found[0]
+            if choice is not None:
+                hosts.add(choice)
         if choice is None:
             choice = group[0]
         pads.append(Pad(net, MAIN, choice, group, name))
@@ -557,7 +572,7 @@ def column_features(cell: Cell, column: Column, pads: list[Pad], tech, reaches=f
         for net, y0, y1 in column.strips:
             found.append(Feature("li1", -li_half, li_half, y0, y1, net))
             if f"column:{column.index}:{net}" in reaches:
-                found.append(Feature("li1", -li_half, li_half + tech.li1_pitch, *BAND, net))
+                found.append(Feature("li1", -li_half, li_half + tech.li1_pitch, *BAND, net, reach=True))
 
     # An odd-length gate's centre lies half a grid step off the grid, and its
     # pad goes to the grid point left of it
@@ -573,7 +588,8 @@ def column_features(cell: Cell, column: Column, pads: list[Pad], tech, reaches=f
         if pad.channel:
             found.append(Feature("li1", -li_half - slack, li_half, *branch_span(pad.row, tech), pad.net))
         if pad.reach:
-            found.append(Feature("li1", -li_half - slack, li_half + tech.li1_pitch, *reach_span(*row.li1), pad.net))
+            found.append(Feature("li1", -li_half - slack, li_half + tech.li1_pitch, *reach_span(*row.li1), pad.net,
+                                 reach=True))
     return found
 
 
@@ -619,10 +635,44 @@ EDGE_LAYERS = {"diff": "diff_space", "poly": "poly_space", "li1": "li1_space",
                "licon_diff": "licon_space", "licon_poly": "licon_space"}
 
 
-def place(cell: Cell, columns: list[Column], tech) -> float:
+def tighten_reaches(columns: list[Column], tech) -> bool:
+    """Cuts each held reach back to the first li1 track right of its column.
+
+    A column's place depends only on the columns before it, so a second
+    placement leaves every reaching column where it was.
+    """
+    li_half = tech.rules["li1_width"] / 2
+    changed = False
+    for column in columns:
+        for index, feature in enumerate(column.features):
+            if not feature.reach:
+                continue
+            steps = math.ceil((column.x - tech.li1_offset) / tech.li1_pitch - 1e-6)
+            track = tech.li1_offset + tech.li1_pitch * max(steps, 0)
+            if track <= column.x + EPS:
+                track += tech.li1_pitch
+            x1 = round(track + li_half - column.x, 4)
+            if x1 < feature.x1 - EPS:
+                column.features[index] = replace(feature, x1=x1)
+                changed = True
+    return changed
+
+
+def edge_keep(layer: str, rules) -> float:
+    """Distance a feature keeps from the cell's side edges.
+
+    Every layer keeps half its spacing, as the kit's cells do, except li1,
+    which keeps its whole spacing so that the edge band holds only the rails
+    and no hs li1 at its own edge can come closer than li.3 allows.
+    """
+    space = rules[EDGE_LAYERS[layer]]
+    return space if layer == "li1" else space / 2
+
+
+def place(cell: Cell, columns: list[Column], tech, margin=(0.0, 0.0)) -> float:
     rules = tech.rules
     for column in columns:
-        low = max(rules[EDGE_LAYERS[f.layer]] / 2 - f.x0 for f in column.features)
+        low = margin[0] + max(edge_keep(f.layer, rules) - f.x0 for f in column.features)
         for earlier in columns[:column.index]:
             for first in earlier.features:
                 for second in column.features:
@@ -654,8 +704,8 @@ def place(cell: Cell, columns: list[Column], tech) -> float:
         else:
             column.x = snap_up(low)
 
-    right = max(column.x + f.x1 + rules[EDGE_LAYERS[f.layer]] / 2
-                for column in columns for f in column.features)
+    right = margin[1] + max(column.x + f.x1 + edge_keep(f.layer, rules)
+                            for column in columns for f in column.features)
     sites = math.ceil(right / tech.site_width - 1e-6)
     return round(sites * tech.site_width, 4)
 
@@ -882,7 +932,7 @@ def extend_pins(cell: Cell, columns: list[Column], pads: list[Pad], width: float
                 continue
             for track in li1_tracks(tech, width):
                 low, high = min(x0, track - li_half), max(x1, track + li_half)
-                if low < space / 2 - EPS or high > width - space / 2 + EPS:
+                if low < space - EPS or high > width - space + EPS:
                     continue
                 if all(o1 + space <= low + EPS or o0 - space >= high - EPS
                        or oy1 + space <= span[0] + EPS or oy0 - space >= span[1] - EPS
@@ -940,24 +990,54 @@ def pin_rooms(cell: Cell, columns: list[Column], pads: list[Pad]) -> dict[str, l
 
 
 def make_plan(cell: Cell, tech, channels: set[str] = frozenset()) -> Plan:
-    channels, reaches = set(channels), set()
+    """The first plan that keeps the edge band and gives every pin a track,
+    taking an empty site at the left side, the right side or both only when
+    no plan does without."""
+    site = tech.site_width
+    first = None
+    for margin in ((0.0, 0.0), (site, 0.0), (0.0, site), (site, site)):
+        try:
+            return plan_with_margin(cell, tech, set(channels), margin)
+        except MarginNeeded as refusal:
+            first = first or refusal
+    raise first
+
+
+class MarginNeeded(LayoutRefused):
+    """A plan that reaches into the edge band or leaves a pin without a track."""
+
+
+def plan_with_margin(cell: Cell, tech, channels: set[str], margin: tuple[float, float]) -> Plan:
+    reaches, added = set(), False
     for _ in range(4 * len(cell.columns) + 1):
         try:
-            return plan_once(cell, tech, channels, reaches)
+            plan = plan_once(cell, tech, channels, reaches, margin)
         except PinReach as short:
             plan = short.plan
             tried = channels | reaches
             room = next((key for key in pin_rooms(cell, plan[0], plan[1])[short.net] if key not in tried), None)
             if room is None:
-                raise LayoutRefused(f"{cell.name}: pin {short.net} can't reach an li1 track in the band") from None
+                raise MarginNeeded(f"{cell.name}: pin {short.net} can't reach an li1 track in the band") from None
             if room.startswith("strip:"):
                 channels.add(room)
             else:
                 reaches.add(room)
-    raise LayoutRefused(f"{cell.name}: pins still without a track after {4 * len(cell.columns)} plans")
+            added = True
+            continue
+        except LayoutRefused as refusal:
+            # a room taken for a pin can make the plan impossible, which a
+            # margin may avoid, while the caller's own channels stand
+            if added:
+                raise MarginNeeded(str(refusal)) from None
+            raise
+        keep = reach(tech, "hvtp")
+        if any(x0 < keep - EPS or x1 > plan.width - keep + EPS for x0, _, x1, _ in plan.hvtp):
+            raise MarginNeeded(f"{cell.name}: hvtp within {keep:g} um of a side edge")
+        return plan
+    raise MarginNeeded(f"{cell.name}: pins still without a track after {4 * len(cell.columns)} plans")
 
 
-def plan_once(cell: Cell, tech, channels: set[str], reaches: set[str]) -> Plan:
+def plan_once(cell: Cell, tech, channels: set[str], reaches: set[str], margin=(0.0, 0.0)) -> Plan:
     columns = read_columns(cell)
     check_devices(cell, columns)
     mark_segments(cell, columns, tech)
@@ -969,7 +1049,9 @@ def plan_once(cell: Cell, tech, channels: set[str], reaches: set[str]) -> Plan:
     for column in columns:
         column.features = column_features(cell, column, pads, tech, reaches)
     check_pads(cell, columns, pads, tech)
-    width = place(cell, columns, tech)
+    width = place(cell, columns, tech, margin)
+    if tighten_reaches(columns, tech):
+        width = place(cell, columns, tech, margin)
 
     straps = [(column.index, row) for column in columns if not column.is_gate
               and getattr(column.item, "strap", False) for row in ROWS if column.nets[row] == RAIL[row]]

@@ -235,6 +235,53 @@ refused with one line naming the cell and the column, device or net, before
 any view of that cell is written. The size tables are written by `python -m
 undel.sizes --report-only` into `build/sizes/` at the start of every build.
 
+### 3.5 Edge band and hs neighbours
+
+Every logic cell draws the same shapes near its side edges, so that it can
+be placed beside any hs cell, in either flip, without a width or spacing
+error across the junction. Within each layer's largest width or spacing rule
+of a side edge, the band holds the shapes below and nothing else. The band
+is symmetric, so a flipped cell shows the same band.
+
+| Layer | Reach from the side | Shapes in the band                                   |
+|-------|---------------------|------------------------------------------------------|
+| nwell | 1.27 um (nwell.2a)  | y = 1.66 to 3.52 um, 0.19 um past the side           |
+| nsdm  | 0.38 um (nsdm.1)    | y = -0.19 to 1.66 um                                 |
+| psdm  | 0.38 um (psdm.1)    | y = 1.66 to 3.52 um                                  |
+| npc   | 0.27 um (npc.2)     | y = 0.94 to 1.93 um                                  |
+| hvtp  | 0.38 um (hvtp.2)    | none                                                 |
+| li1   | 0.17 um (li.3)      | the rails only, 0.17 um wide on y = 0 and 3.33 um    |
+
+The npc band runs from the lower pad row's npc to the upper one's. Every hs
+npc that meets a side edge of the platform's GDS lies inside it or at least
+0.27 um below it. Measured the same way, the earlier full-width band at
+y = 1.22 to 1.59 um left npc necks down to 0.18 um beside 59 sides of 51 hs
+cells. A diffusion
+contact of an outer column keeps 0.09 um from the band's npc (licon.4). li1
+keeps its whole spacing from the sides, so no pin can use the outermost li1
+track of a cell. A pin's pad is therefore placed on a contact column between
+its gates where one is free, and a cell whose pins or hvtp still reach into
+the band takes an empty site at a side. The delay cells put the output column
+of their input and output inverters outermost for the same reason. No cell
+of the library needed the extra site. The back end refuses a drawing whose
+band differs from the template's (`undel/layout/band.py`).
+
+The tap cell is the exception. A tap of one site has its tap implants and
+the li1 of its taps inside the band's reach, as the kit's taps do, and a tap
+that held the band would need three sites. `tests/test_edge_band.py` keeps
+the tap's case as a listed miss.
+
+`python -m undel.neighbours` reads the platform's hs LEF for every core cell
+and the hs GDS for its shapes, and measures each cell side against every
+distinct Undel edge (the band and the tap's edge). For each rule of the table
+it finds the hs side that leaves the least width or the least space across
+the junction, reading each layer as far as its rule reaches, and it stops
+with one line when any hs side breaks a rule. The cells it finds are the
+abutment neighbours that `signoff/undel.toml` includes from the generated
+`signoff/abuts.toml`. The script also counts the side-by-side junctions of a
+sign-off run, 2n² + n(4k + 1) for n row cells and k neighbours, and stops
+when the list would take a run past 500.
+
 ## 4 Characterisation
 
 Every logic cell is characterised at the two corners below, on the netlist

@@ -18,10 +18,10 @@ The table below gives the timing at the end of the flow against the 5 ns clock.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack | 0.995 ns |
+| Worst setup slack | 0.996 ns |
 | Total negative setup slack | 0.000 ns |
-| Worst hold slack | 1.408 ns |
-| Highest clock frequency | 253.2 MHz |
+| Worst hold slack | 1.407 ns |
+| Highest clock frequency | 249.8 MHz |
 | Slew limit violations | 0 |
 | Capacitance limit violations | 0 |
 
@@ -29,8 +29,8 @@ The worst path of each kind is listed below.
 
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
-| setup | clk | clk_out[0] | 3.01 ns | 4.00 ns | 0.99 ns |
-| hold | clk | clkn_out[3] | 0.41 ns | -1.00 ns | 1.41 ns |
+| setup | clk | clk_out[0] | 3.00 ns | 4.00 ns | 1.00 ns |
+| hold | clk | clkn_out[0] | 0.41 ns | -1.00 ns | 1.41 ns |
 
 ### 1.1 Divider chain
 
@@ -45,16 +45,16 @@ that edge's time.
 
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
-| setup | u_divide_0/Q | clk_div[0] | 0.78 ns | 4.00 ns | 3.22 ns |
-| hold | u_divide_0/Q | clk_div[0] | 5.77 ns | 4.00 ns | 1.77 ns |
-| unconstrained | u_divide_0/Q | u_divide_1/CLK | 0.78 ns | none | none |
-| setup | u_divide_1/Q | clk_div[1] | 1.13 ns | 4.00 ns | 2.87 ns |
+| setup | u_divide_0/Q | clk_div[0] | 0.79 ns | 4.00 ns | 3.21 ns |
+| hold | u_divide_0/Q | clk_div[0] | 5.76 ns | 4.00 ns | 1.76 ns |
+| unconstrained | u_divide_0/Q | u_divide_1/CLK | 0.79 ns | none | none |
+| setup | u_divide_1/Q | clk_div[1] | 1.15 ns | 4.00 ns | 2.85 ns |
 | hold | u_divide_1/Q | clk_div[1] | 11.12 ns | 9.00 ns | 2.12 ns |
-| unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.13 ns | none | none |
-| setup | u_divide_2/Q | clk_div[2] | 1.43 ns | 4.00 ns | 2.57 ns |
-| hold | u_divide_2/Q | clk_div[2] | 21.43 ns | 19.00 ns | 2.43 ns |
+| unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.15 ns | none | none |
+| setup | u_divide_2/Q | clk_div[2] | 1.46 ns | 4.00 ns | 2.54 ns |
+| hold | u_divide_2/Q | clk_div[2] | 21.44 ns | 19.00 ns | 2.44 ns |
 | recovery | reset_b | u_divide_0 | 3.50 ns | 5.42 ns | 1.92 ns |
-| removal | reset_b | u_divide_2 | 3.50 ns | 1.19 ns | 2.31 ns |
+| removal | reset_b | u_divide_2 | 3.50 ns | 1.21 ns | 2.29 ns |
 
 ## 2 Area
 
@@ -74,10 +74,10 @@ The routed block holds the cells below, read from its final DEF.
 
 | Cell | Count |
 |---|---|
-| sky130_fd_sc_hs__fill_1 | 37 |
-| sky130_fd_sc_hs__fill_2 | 23 |
-| sky130_fd_sc_hs__fill_4 | 13 |
-| sky130_fd_sc_hs__fill_8 | 14 |
+| sky130_fd_sc_hs__fill_1 | 19 |
+| sky130_fd_sc_hs__fill_2 | 20 |
+| sky130_fd_sc_hs__fill_4 | 11 |
+| sky130_fd_sc_hs__fill_8 | 18 |
 | undel__clkbuf_4 | 31 |
 | undel__div2_1 | 3 |
 | undel__dly2_1 | 1 |
