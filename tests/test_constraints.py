@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -310,6 +311,57 @@ def test_session_whose_ngspice_stops(tmp_path, monkeypatch):
     deck.write_text("* stand-in\n.end\n")
     with pytest.raises(CharError, match="ngspice stopped"):
         Session(deck, tmp_path / "session.log")
+
+
+def stand_in_ngspice(tmp_path, monkeypatch, script):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+
+
+def constraints_errors(tmp_path, capfd):
+    """Lines the constraint command prints on its way out."""
+    from undel.char.__main__ import main
+    status = main(["--config", str(ROOT / "signoff/undel.toml"), "--sizing", str(ROOT / "spec/sizing.toml"),
+                   "constraints", "undel__div2_1", "--corner", "tt",
+                   "--netlist", str(ROOT / "cells/undel__div2_1/undel__div2_1.cdl"),
+                   "--folder", str(tmp_path / "tt")])
+    captured = capfd.readouterr()
+    assert status == 1
+    assert captured.out == ""
+    return captured.err.splitlines()
+
+
+def test_ngspice_gone_before_first_command(tmp_path, monkeypatch, capfd):
+    # The session's process is waited for before it is handed over, so the
+    # first write meets a pipe with no reader
+    from undel.char import session
+    started = []
+
+    class Exited(subprocess.Popen):
+        def __init__(self, *args, **kwargs):
+            super().__init__(*args, **kwargs)
+            self.wait()
+            started.append(self)
+
+    stand_in_ngspice(tmp_path, monkeypatch, "exit 1")
+    monkeypatch.setattr(session.subprocess, "Popen", Exited)
+    assert constraints_errors(tmp_path, capfd) == [
+        "undel.char: undel__div2_1 at tt: ngspice stopped before 'set num_threads=1'"]
+    assert [process.returncode for process in started] == [1]
+    assert started[0].stdin.closed and started[0].stdout.closed
+
+
+def test_ngspice_gone_during_reply(tmp_path, monkeypatch, capfd):
+    # The stand-in reads the first line, which exists only once the whole
+    # first command is in the pipe, and exits without a reply
+    read = tmp_path / "read.txt"
+    stand_in_ngspice(tmp_path, monkeypatch, f'read line\nprintf "%s\\n" "$line" > {read}\nexit 1')
+    assert constraints_errors(tmp_path, capfd) == [
+        "undel.char: undel__div2_1 at tt: ngspice stopped during 'set num_threads=1'"]
+    assert read.read_text() == "set num_threads=1\n"
 
 
 def test_session_replies_per_command(tmp_path):

@@ -33,8 +33,14 @@ class Session:
             ["stdbuf", "-o0", "ngspice", "-p", deck.name], cwd=deck.parent,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             text=True, bufsize=1)
-        self.process.stdin.write(f"set {MARKER_VARIABLE}={MARKER}\n")
-        self.command("set num_threads=1")
+
+        # The marker goes out with the first command, so that an ngspice which
+        # has already exited ends in CharError as on any later command
+        try:
+            self.command(f"set num_threads=1\nset {MARKER_VARIABLE}={MARKER}")
+        except CharError:
+            self.close()
+            raise
 
     def command(self, text: str) -> list[str]:
         """Sends lines and returns ngspice's reply to them."""
@@ -56,10 +62,16 @@ class Session:
             reply.append(line)
 
     def close(self) -> None:
+        # Closing flushes what a broken pipe left in the buffer and raises
+        # again, but the pipe is closed all the same
         try:
             self.process.stdin.write("quit\n")
+        except BrokenPipeError:
+            pass
+        try:
             self.process.stdin.close()
         except BrokenPipeError:
             pass
         self.process.wait()
+        self.process.stdout.close()
         self.transcript.close()
