@@ -104,10 +104,8 @@ build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
 
 # Magic extracts from the committed schematics, so run update-views after a
 # change of sizes and before trusting the tables
-$(EXTRACTED): $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFIG)
-	@mkdir -p build/extracted
-	signoff extract $(CONFIG) $(CELLS) > build/extracted/extract.log 2>&1 \
-	    || { tail -5 build/extracted/extract.log >&2; exit 1; }
+$(EXTRACTED): $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFIG) scripts/extract.sh
+	scripts/extract.sh $(CONFIG) $(@D) $(CELLS)
 	touch $@
 
 # One ngspice session for each cell and corner, each in its own folder, and
