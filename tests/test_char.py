@@ -7,6 +7,7 @@ import json
 import math
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -400,6 +401,22 @@ def test_combinational_library_has_no_flop_groups():
     text = liberty_text(TT, [(inv, fake_result(), 4.7952)])
     assert '"undel_power_7"' not in text and "clock" not in text and "ff (" not in text
     assert text.count("power_lut_template") == 1 and text.count("internal_power") == 1
+
+
+def test_footprint_is_written_only_where_the_cell_has_one():
+    from liberty.parser import parse_liberty
+    inv = cells.resolved("undel__inv_2", ROOT / "spec/sizing.toml")
+    plain = parse_liberty(liberty_text(TT, [(inv, fake_result(), 4.7952)]))
+    assert plain.get_groups("cell", "undel__inv_2")[0]["cell_footprint"] is None
+    marked = parse_liberty(liberty_text(TT, [(replace(inv, footprint="DLY"), fake_result(), 4.7952)]))
+    assert marked.get_groups("cell", "undel__inv_2")[0]["cell_footprint"] == "DLY"
+
+
+def test_delay_cells_carry_the_hold_footprint():
+    footprints = {name: cells.get(name).footprint for name in cells.CELLS}
+    assert footprints == {"undel__inv_2": "", "undel__clkbuf_4": "", "undel__dly2_1": "DLY",
+                          "undel__dly4_1": "DLY", "undel__div2_1": "", "undel__tap_1": ""}
+    assert cells.resolved("undel__dly4_1", ROOT / "spec/sizing.toml").footprint == "DLY"
 
 
 def test_logic_cell_without_result_fails():

@@ -96,6 +96,7 @@ class Cell:
     lef_class: str = "CORE"
     settle_ns: float = 0.0       # characterisation waits this much longer after each edge
     flop: dict[str, str] = field(default_factory=dict)   # Liberty ff group: clocked_on, next_state, clear
+    footprint: str = ""          # Liberty cell_footprint, none when empty
 
     def port(self, name: str) -> Port:
         for port in self.ports:
@@ -148,7 +149,7 @@ class Cell:
                                   device.source, device.body, width, length, device.fingers))
         return Cell(self.name, list(self.ports), devices, list(self.columns),
                     dict(self.function), self.size_names, self.role, self.lef_class,
-                    self.settle_ns, dict(self.flop))
+                    self.settle_ns, dict(self.flop), self.footprint)
 
     def check(self) -> None:
         """Consistency of ports, devices and columns."""

@@ -44,6 +44,11 @@ def stacked_inverter(tag, input_net, output_net, depth, wn, wp, length, pfet="pf
     return devices, columns
 
 
+# OpenROAD's hold repair takes only buffers whose footprint contains DEL,
+# DLY or dlygate, so both delay cells carry DLY
+DELAY_FOOTPRINT = "DLY"
+
+
 def delay_chain(name, depth, settle_ns):
     """Input inverter, two stacked long-channel stages, output inverter."""
     first, first_columns = inverter("0", "A", "a_b", 1, "wn_in", "wp_in")
@@ -59,4 +64,5 @@ def delay_chain(name, depth, settle_ns):
         function={"X": "A"},
         size_names=("wn_in", "wp_in", "wn_d1", "wp_d1", "wn_d2", "wp_d2", "l_d", "wn_out", "wp_out"),
         settle_ns=settle_ns,
+        footprint=DELAY_FOOTPRINT,
     )

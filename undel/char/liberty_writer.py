@@ -135,10 +135,11 @@ def logic_cell(cell: Cell, result: dict, area: float) -> Group:
     index_1, index_2 = result["index_1"], result["index_2"]
     leakage = result["leakage"]
 
-    group = Group("cell", [text(cell.name)], attributes=[
-        attribute("area", num(area)),
-        attribute("cell_leakage_power", num(sum(item["value"] for item in leakage) / len(leakage))),
-    ])
+    group = Group("cell", [text(cell.name)], attributes=[attribute("area", num(area))])
+    if cell.footprint:
+        group.attributes.append(attribute("cell_footprint", text(cell.footprint)))
+    group.attributes.append(
+        attribute("cell_leakage_power", num(sum(item["value"] for item in leakage) / len(leakage))))
     for item in leakage:
         group.groups.append(Group("leakage_power", [], attributes=[
             attribute("value", num(item["value"])),

@@ -407,7 +407,47 @@ its LEF/DEF layers with the keys of an older KLayout, so `undel.block` writes
 a copy in `build/block/` with the reader options of the flow's sky130hd file,
 which has the same layer map.
 
-## 6 Files
+## 6 Use in an OpenROAD-flow-scripts design
+
+The cells are placed in a design on the sky130hs platform by adding their LEF
+(`cells/*/*.lef`) to ADDITIONAL_LEFS and the tt Liberty
+(`lib/undel__tt_025C_1v80.lib`) to ADDITIONAL_LIBS in the design's
+`config.mk`. The delay cells undel__dly2_1 and undel__dly4_1 carry the
+Liberty `cell_footprint` DLY. OpenROAD's hold repair takes only buffers whose
+footprint contains DEL, DLY or dlygate, so it can take the delay cells.
+
+OpenROAD's resizer drops buffers from its list by footprint only when one
+footprint holds more than half of the usable buffers. That is the case for
+the hs tt Liberty alone (7 of 13 are buf), but not with the Undel file read
+as well (7 of 15). The port buffer must therefore be named in `config.mk`,
+because buffer_ports otherwise takes the weakest cell of the list, which is
+undel__dly2_1:
+
+```make
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hs__buf_1
+```
+
+sky130_fd_sc_hs__buf_1 is the cell the flow takes on hs alone.
+`tests/test_openroad_cells.py` runs the installed OpenROAD on three hs flops
+with a hold race, both tt Liberty files and both LEF sets, and gives the
+choices below.
+
+| Step                                      | With the footprint                 | Without it                       |
+|-------------------------------------------|------------------------------------|----------------------------------|
+| buffer_ports with BUFFER_PORTS_ARGS above | 2 sky130_fd_sc_hs__buf_1           | 2 sky130_fd_sc_hs__buf_1         |
+| repair_timing -hold                       | 1 undel__dly4_1                    | 4 sky130_fd_sc_hs__dlygate4sd3_1 |
+| buffer list of repair_design              | 10 cells, undel__dly2_1 among them | the same 10 cells                |
+
+The buffer list of repair_design holds sky130_fd_sc_hs__buf_4, buf_16,
+bufbuf_8 and bufbuf_16, the hs delay cells dlygate4sd1_1, dlygate4sd2_1,
+dlygate4sd3_1, dlymetal6s4s_1 and dlymetal6s6s_1, and undel__dly2_1, so
+repair_design may insert delay cells as data buffers in a design that reads
+both libraries. No attribute of the Undel Liberty keeps a delay cell off this
+list and leaves it to hold repair, because `dont_use` removes a cell from
+both. The case stands as a listed miss
+(`test_buffer_list_holds_no_undel_delay_cell`).
+
+## 7 Files
 
 The repository is laid out as follows.
 
