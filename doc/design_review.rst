@@ -12,12 +12,13 @@ Undel design review
 
 Undel generates, sizes and characterises clock-path standard cells for
 SKY130, drawn on the 3.33 um row of sky130_fd_sc_hs. The design follows
-Undel architecture, revision 4. Before design work started, that plan and
+Undel architecture, revision 5. Before design work started, that plan and
 the customer's requirements were put through a design review (Design review
 of the architecture), which worked concrete failing cases through the plan
 and recomputed its budgets. Revision 2 took the fixes of DR-01 to DR-11,
-a review of revision 3 added DR-12 to DR-16, and a review of revision 4
-added DR-17 to DR-21. No requirement was eased.
+a review of revision 3 added DR-12 to DR-16, a review of revision 4 added
+DR-17 to DR-21, and a review of revision 5 added DR-22 to DR-25. No
+requirement was eased.
 
 The findings were found by reading. The design review records that the
 figures of DR-05, DR-07, DR-08, DR-10 and DR-12 were also checked on this
@@ -649,14 +650,21 @@ the test or run that now covers each.
    * - DR-23
      - No Liberty attribute both keeps the delay cells off OpenROAD's port
        buffers and lets its hold repair take them.
-     - DELAY_ROW
-     - DELAY_STATUS
+     - The delay cells carry the Liberty footprint DLY.
+       ``tests/test_openroad_cells.py`` runs the installed OpenROAD on three
+       hs flops with a hold race, both tt Liberty files and both LEF sets.
+       buffer_ports with ``-buffer_cell`` takes sky130_fd_sc_hs__buf_1, hold
+       repair takes undel__dly4_1, and on a copy of the Undel Liberty
+       without the footprint it takes sky130_fd_sc_hs__dlygate4sd3_1
+       instead. repair_design's buffer list still holds undel__dly2_1, which
+       the README's user section states.
+     - closed for hold repair and port buffers; repair_design is a listed
+       miss
    * - DR-24
      - The flexcell configuration has no routed block, and the budget rows
        of pytest and the flexcell step were short.
-     - The budget table of the plan holds the new rows. pytest's time on
-       2 cores is measured in the closing note of part 5e. The flexcell
-       block lands with part 6.
+     - The budget table of Undel architecture, section 16, holds the new
+       rows. The flexcell block lands with part 6.
      - open for part 6
    * - DR-25
      - A flexcell variant could pass its own sign-off and break the

@@ -183,12 +183,15 @@ def test_net_the_router_cannot_place(tmp_path, capsys, probe_cell):
 
 
 def test_strap_that_cuts_a_pin(tmp_path, capsys, probe_cell, monkeypatch):
-    # a strap drawn over the output column's full height leaves pin Y no crossing
+    # a strap drawn the full height of the li1 track nearest the output
+    # column leaves pin Y no crossing, and pin A's track clear
     real = gdstk_backend.strap_shapes
 
     def cutting(plan, tech):
         column = next(column for column in plan.columns if not column.is_gate and column.nets["n"] == "Y")
-        return real(plan, tech) + [("met1", column.x - 0.1, 0.3, column.x + 0.1, 3.0)]
+        steps = round((column.x - tech.li1_offset) / tech.li1_pitch)
+        track = tech.li1_offset + steps * tech.li1_pitch
+        return real(plan, tech) + [("met1", track - 0.05, 0.3, track + 0.05, 3.0)]
     monkeypatch.setattr(gdstk_backend, "strap_shapes", cutting)
     line = refused_build(tmp_path, capsys, "undel__probe",
                          probe_cell("undel__probe", lambda: probe_inverter(strap=True)))

@@ -28,11 +28,8 @@ WINDOW_NS = 3.0
 RAMP_NS = 0.1 / 0.6
 
 # The figures differ by 10 % between a rising and a falling Q, so a swapped
-# edge or a factor of 2 lands outside this. The characteriser ends the
-# release 0.5 ns after its ramp, where the cell still draws 0.7 fJ, so that
-# row takes more.
+# edge or a factor of 2 lands outside this
 TOLERANCE = 0.03
-TOLERANCE_RELEASE = 0.06
 
 DECK = """* divider energies, second simulation
 .lib "{models}" tt
@@ -112,7 +109,7 @@ def test_sequence_reaches_each_state(measured):
     ("fall_q",   "Q",       "CLK",     "fall_power", TOLERANCE),
     ("clear",    "Q",       "RESET_B", "fall_power", TOLERANCE),
     ("fall_clk", "CLK",     None,      "fall_power", TOLERANCE),
-    ("release",  "RESET_B", None,      "rise_power", TOLERANCE_RELEASE),
+    ("release",  "RESET_B", None,      "rise_power", TOLERANCE),
 ])
 def test_liberty_energy_matches_second_simulation(measured, name, pin, related, table, tolerance):
     assert power_value(CELL, pin, related, table) == pytest.approx(measured[name], rel=tolerance)

@@ -3,6 +3,8 @@
 # One edge band in every row cell and flip
 # ------------------------------------------------------------------------------
 
+import functools
+
 import gdstk
 import pytest
 
@@ -18,12 +20,19 @@ TECH = load_tech()
 LOGIC = ["undel__inv_2", "undel__clkbuf_4", "undel__dly2_1", "undel__dly4_1", "undel__div2_1"]
 
 
-def drawn(name):
+@functools.cache
+def drawing(name):
     library = draw(cells.get(name).resolve(load_sizes(name)), TECH)
     cell = library.top_level()[0]
     areaid = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == TECH.layers["areaid_sc"]]
     (x0, _), (x1, _) = areaid[0].bounding_box()
     return cell, round(x1 - x0, 4)
+
+
+def drawn(name):
+    """A copy of the cell's drawing, which a test may add to."""
+    cell, width = drawing(name)
+    return cell.copy(cell.name), width
 
 
 def flipped(cell: gdstk.Cell, width: float) -> gdstk.Cell:

@@ -141,12 +141,12 @@ def test_point_runs_the_sequence_on_the_window():
     ramp = window.ramp_ns * 1e-9
     starts = [start * 1e-9 for start in event_starts(window)]
 
-    # the ramp and the settle time for the release and the falling CLK,
-    # 0.05 ns a fF more for each edge that moves Q, and 1.5 ns more for the
-    # clear
+    # the ramp and the settle time for the falling CLK, 2.5 ns more for the
+    # release, 0.05 ns a fF more for each edge that moves Q, and 1.5 ns more
+    # for the clear
     short = window.ramp_ns + 0.5
     moving = short + 0.05 * 5.0
-    lengths = [short, moving, short, moving, short, moving, short, moving + 1.5]
+    lengths = [short + 2.5, moving, short, moving, short, moving, short, moving + 1.5]
     assert starts == pytest.approx([(START_NS + sum(lengths[:k])) * 1e-9 for k in range(8)])
     assert flat(clear) == pytest.approx(flat([(0, 0), (starts[0], 0), (starts[0] + ramp, 1.8),
                                               (starts[7], 1.8), (starts[7] + ramp, 0)]))
@@ -391,13 +391,14 @@ def test_energy_capacitance_and_leakage_by_hand(divider):
     assert point(clear, "fall_power") == pytest.approx(hand * 1e12, rel=1e-9)
 
     # falling CLK and RESET_B release at 0.1 ns and 10 fF, the falls
-    # averaged, each over the ramp and the settle time
+    # averaged, each over the ramp and the settle time, the release 2.5 ns
+    # longer
     short = 0.1 / 0.6 + 0.5
     falls = [-logged("clock_fall_1", 2, 3, "supply") * vdd - leaked("!CLK&RESET_B&Q") * vdd * short * 1e-9,
              -logged("clock_fall_2", 2, 3, "supply") * vdd - leaked("!CLK&RESET_B&!Q") * vdd * short * 1e-9]
     inputs = result["inputs"]
     assert inputs["CLK"]["fall_power"][2] == pytest.approx(sum(falls) / 2 * 1e12, rel=1e-9)
-    release = -logged("release", 2, 3, "supply") * vdd - leaked("!CLK&RESET_B&!Q") * vdd * short * 1e-9
+    release = -logged("release", 2, 3, "supply") * vdd - leaked("!CLK&RESET_B&!Q") * vdd * (short + 2.5) * 1e-9
     assert inputs["RESET_B"]["rise_power"][2] == pytest.approx(release * 1e12, rel=1e-9)
     assert "rise_power" not in inputs["CLK"] and "fall_power" not in inputs["RESET_B"]
 

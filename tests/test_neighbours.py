@@ -202,49 +202,45 @@ def test_run_past_500_junctions_fails(tmp_path, capsys):
 # Bad input
 # ==============================================================================
 
+def refused(tmp_path, capsys, gds, lef) -> list[str]:
+    """stderr of a run that must stop with nothing written."""
+    out = tmp_path / "abuts.toml"
+    status = neighbours.main([str(undel_standin(tmp_path)), "--out", str(out), "--gds", str(gds),
+                              "--lef", str(lef)])
+    assert status == 1 and not out.exists()
+    return capsys.readouterr().err.strip().splitlines()
+
+
 def test_unreadable_gds_fails_with_one_line(tmp_path, capsys):
     gds, lef = hs_standin(tmp_path, {"sky130_fd_sc_hs__standin_1": []})
     gds.write_bytes(b"this is not a stream file\n")
-    status = neighbours.main([str(undel_standin(tmp_path)), "--out", str(tmp_path / "abuts.toml"),
-                              "--gds", str(gds), "--lef", str(lef)])
-    error = capsys.readouterr().err.strip().splitlines()
-    assert status == 1 and not (tmp_path / "abuts.toml").exists()
+    error = refused(tmp_path, capsys, gds, lef)
     assert len(error) == 1 and error[0].startswith(f"undel.neighbours: {gds}: can't be read as GDS")
 
 
 def test_missing_gds_fails_with_one_line(tmp_path, capsys):
     _, lef = hs_standin(tmp_path, {"sky130_fd_sc_hs__standin_1": []})
-    status = neighbours.main([str(undel_standin(tmp_path)), "--out", str(tmp_path / "abuts.toml"),
-                              "--gds", str(tmp_path / "absent.gds"), "--lef", str(lef)])
-    error = capsys.readouterr().err.strip().splitlines()
-    assert status == 1 and len(error) == 1 and "absent.gds: can't be read as GDS" in error[0]
+    error = refused(tmp_path, capsys, tmp_path / "absent.gds", lef)
+    assert len(error) == 1 and "absent.gds: can't be read as GDS" in error[0]
 
 
 def test_lef_without_hs_core_cell_fails(tmp_path, capsys):
     gds, lef = hs_standin(tmp_path, {"sky130_fd_sc_hs__standin_1": []})
     lef.write_text(lef.read_text().replace("CLASS CORE", "CLASS BLOCK"))
-    status = neighbours.main([str(undel_standin(tmp_path)), "--out", str(tmp_path / "abuts.toml"),
-                              "--gds", str(gds), "--lef", str(lef)])
-    error = capsys.readouterr().err.strip().splitlines()
-    assert status == 1 and error == [f"undel.neighbours: {lef}: no hs core cell"]
+    assert refused(tmp_path, capsys, gds, lef) == [f"undel.neighbours: {lef}: no hs core cell"]
 
 
 def test_gds_without_the_lef_cells_fails(tmp_path, capsys):
     gds, lef = hs_standin(tmp_path, {"sky130_fd_sc_hs__standin_1": []})
     lef.write_text(lef.read_text().replace("standin_1", "elsewhere_1"))
-    status = neighbours.main([str(undel_standin(tmp_path)), "--out", str(tmp_path / "abuts.toml"),
-                              "--gds", str(gds), "--lef", str(lef)])
-    error = capsys.readouterr().err.strip().splitlines()
-    assert status == 1
-    assert error == ["undel.neighbours: sky130_fd_sc_hs__elsewhere_1 is in the hs LEF but not in the hs GDS"]
+    assert refused(tmp_path, capsys, gds, lef) == [
+        "undel.neighbours: sky130_fd_sc_hs__elsewhere_1 is in the hs LEF but not in the hs GDS"]
 
 
 def test_missing_lef_fails(tmp_path, capsys):
     gds, _ = hs_standin(tmp_path, {"sky130_fd_sc_hs__standin_1": []})
-    status = neighbours.main([str(undel_standin(tmp_path)), "--out", str(tmp_path / "abuts.toml"),
-                              "--gds", str(gds), "--lef", str(tmp_path / "absent.lef")])
-    error = capsys.readouterr().err.strip().splitlines()
-    assert status == 1 and len(error) == 1 and "absent.lef: can't be read" in error[0]
+    error = refused(tmp_path, capsys, gds, tmp_path / "absent.lef")
+    assert len(error) == 1 and "absent.lef: can't be read" in error[0]
 
 
 # ==============================================================================

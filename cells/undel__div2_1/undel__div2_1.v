@@ -28,7 +28,7 @@ module undel__div2_1 (CLK, RESET_B, Q, VGND, VNB, VPB, VPWR);
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: IQN)) = (0.246, 0.237);
+        (posedge CLK => (Q +: IQN)) = (0.247, 0.237);
         (negedge RESET_B => (Q +: RESET_B)) = 0.261;
     endspecify
 endmodule

@@ -40,6 +40,11 @@ SETTLE_NS_PER_FF = 0.05
 # feedback before Q moves, so it waits this much longer
 CLEAR_SETTLE_NS = 1.5
 
+# After RESET_B rises the cell draws supply current for nanoseconds while the
+# reset inverter's output and the slave's inner nodes settle, though Q stays,
+# so the release waits this much longer and its energy is not cut short
+RELEASE_SETTLE_NS = 2.5
+
 # Load of the point whose CLK fall and RESET_B release energies go in the
 # input pins' tables, which have no load index
 INPUT_POWER_LOAD = CAPACITANCE_POINT[1]
@@ -150,6 +155,8 @@ def changes_q(event: Event) -> bool:
 def event_ns(window: Window, event: Event) -> float:
     """Length of an event: an edge that leaves Q still has no load to wait for."""
     still = window.ramp_ns + SETTLE_NS + window.settle_ns
+    if event.name == "release":
+        return still + RELEASE_SETTLE_NS
     if not changes_q(event):
         return still
     moving = still + SETTLE_NS_PER_FF * window.load_ff / window.drive

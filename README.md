@@ -29,8 +29,8 @@ HOME to an empty folder. Each cell at each corner is characterised by its
 own make target in its own folder (`build/char/CORNER/CELL/`), and the
 divider's constraint searches by one more for each corner
 (`build/constraints/CORNER/undel__div2_1/`), so they run in parallel. `make update-views` copies freshly built views over the
-committed ones in `cells/`, `lib/`, `benches/`, `signoff/targets.toml` and
-`block/README.md` after a deliberate change.
+committed ones in `cells/`, `lib/`, `benches/`, `signoff/targets.toml`,
+`signoff/abuts.toml` and `block/README.md` after a deliberate change.
 
 ## 2 Tools
 
@@ -38,7 +38,7 @@ The flow uses the tools below, as installed on the `chip` machine.
 
 | Tool             | Use                                                                  |
 |------------------|----------------------------------------------------------------------|
-| Python 3.11      | generator, with gdstk, numpy, liberty-parser and pytest pinned in `pyproject.toml` |
+| Python 3.11      | generator, with gdstk, klayout (for `undel.neighbours`), numpy, liberty-parser and pytest pinned in `pyproject.toml` |
 | Magic            | LEF abstracts (`scripts/lef.tcl`), with the kit's `sky130A.magicrc`  |
 | ngspice          | characterisation, one session and one thread for each cell and corner, and one more for the divider's constraint searches, driven through a pipe with coreutils' `stdbuf` |
 | Icarus Verilog   | tests of the Verilog models (`iverilog`, `vvp`)                      |
@@ -84,8 +84,8 @@ signoff/undel.toml` on the committed views, at 0.1 ns input transition.
 
 | Cell            | Stages and fingers | Load  | Target at tt | Rise, fall at tt   | Slower edge at ss |
 |-----------------|--------------------|-------|--------------|--------------------|-------------------|
-| undel__inv_2    | 1 stage, 3 fingers | 10 fF | 70 ps        | 66.2 ps, 60.1 ps   | 80.9 ps           |
-| undel__clkbuf_4 | 2 and 4 fingers    | 40 fF | 170 ps       | 156.4 ps, 156.1 ps | 205.3 ps          |
+| undel__inv_2    | 1 stage, 3 fingers | 10 fF | 70 ps        | 66.2 ps, 60.1 ps   | 81.0 ps           |
+| undel__clkbuf_4 | 2 and 4 fingers    | 40 fF | 170 ps       | 156.7 ps, 156.4 ps | 205.7 ps          |
 
 Two fingers of undel__inv_2 missed 70 ps even with strapped sources (74.5 ps),
 so the cell takes a third finger and 4 sites, one more than hs inv_2. In
@@ -110,11 +110,16 @@ The figures below come from the same run at 0.1 ns input transition and 5 fF.
 
 | Cell          | Stack depth | Channel length | Window at tt (faster, slower edge) | Measured at tt (fast, slow) | Slower edge at ss |
 |---------------|-------------|----------------|------------------------------------|-----------------------------|-------------------|
-| undel__dly2_1 | 2           | 0.27 um        | at least 500 ps, at most 650 ps    | 581.9 ps, 606.7 ps          | 926.7 ps          |
-| undel__dly4_1 | 2           | 0.49 um        | at least 1000 ps, at most 1300 ps  | 1160.5 ps, 1192.2 ps        | 1914.0 ps         |
+| undel__dly2_1 | 2           | 0.27 um        | at least 500 ps, at most 650 ps    | 593.6 ps, 623.9 ps          | 953.3 ps          |
+| undel__dly4_1 | 2           | 0.49 um        | at least 1000 ps, at most 1300 ps  | 1175.3 ps, 1218.7 ps        | 1955.8 ps         |
 
-The step from DLY2 to DLY4 was 578.6 ps on the nearer edge at tt and
-893.9 ps at ss, against a limit of 1 ps, the resolution of the bench's time
+The input and output inverters of both cells put their output column
+outermost, because the edge band leaves no pin on a cell's outer li1 track
+(section 3.5). That lengthened the wires of a_b and X and added 12 to 27 ps
+to each figure at tt against the drawing with the rail columns outermost.
+
+The step from DLY2 to DLY4 was 581.7 ps on the nearer edge at tt and
+899.5 ps at ss, against a limit of 1 ps, the resolution of the bench's time
 step. A planted fault, `tests/faults/dly4_inner_node_cut.patch`, drops the
 li1 trunk that joins the two delay stages of undel__dly4_1, and the sign-off
 run must catch it in lvs.
@@ -168,24 +173,28 @@ The table below gives the named sizes, in um, from `spec/sizing.toml`.
 | output inverter                           | wn_q 0.64    | wp_q 1.20    |
 
 The figures below are from characterisation of the extracted layout in the
-run of `make update-views` for the second drawing, at 0.1 ns input
+run of `make update-views` for the edge band of section 3.5, at 0.1 ns input
 transition and 5 fF. The target at tt is 250 ps on the slower edge of CLK to
 Q, and at ss 2.5 times that. RESET_B to Q has a target of its own, 300 ps at
 tt and 2.5 times that at ss, taken at the slower CLK level.
 
 | Corner | CLK to Q rise | CLK to Q fall | RESET_B to Q | CLK capacitance | RESET_B capacitance |
 |--------|---------------|---------------|--------------|-----------------|---------------------|
-| tt     | 239 ps        | 241 ps        | 260 ps       | 6.07 fF         | 7.17 fF             |
-| ss     | 339 ps        | 339 ps        | 337 ps       | 5.94 fF         | 7.04 fF             |
+| tt     | 247 ps        | 237 ps        | 261 ps       | 6.06 fF         | 7.10 fF             |
+| ss     | 350 ps        | 332 ps        | 340 ps       | 5.92 fF         | 6.98 fF             |
 
 RESET_B to Q is given with CLK low, the slower clock level. With CLK high the
 NAND also pulls s1 up through the open slave gate, so the clear is faster.
 
-Internal energy at tt, from the same tables, is 57.8 fJ for a rising CLK
-that raises Q, 53.0 fJ for one that lowers Q and 66.6 fJ for a falling CLK,
-so one input clock cycle takes 122.0 fJ on average, and 8.1 fJ more for a
+Internal energy at tt, from the same tables, is 60.5 fJ for a rising CLK
+that raises Q, 53.0 fJ for one that lowers Q and 68.8 fJ for a falling CLK,
+so one input clock cycle takes 125.5 fJ on average, and 8.1 fJ more for a
 5 fF load on Q. The first drawing took 104.3 fJ, and most of the rise comes
-from the second finger of each clock inverter.
+from the second finger of each clock inverter. The edge band moved the CLK
+pad from the outer rail column to the rail column that the two clock
+inverters share, which took 8 ps of CLK to Q rise and 3.5 fJ a cycle
+against the second drawing as first landed (239 ps, 122.0 fJ) and kept the
+cell in 24 sites, where the CLK pad on the outer column needed 25.
 
 ### 3.4 Layout back end
 
@@ -315,7 +324,8 @@ gives the clear arc, indexed by the RESET_B transition. The energy of a
 rising CLK goes in Q's tables for CLK, that of a falling CLK in pin CLK and
 that of the release in pin RESET_B, so each event is counted once. An edge
 that leaves Q still is given the ramp and 0.5 ns, with no wait for the load,
-an edge that moves Q 0.05 ns a fF more, and the reader checks that Q is
+the release 2.5 ns more because the cell draws current for nanoseconds after
+it, an edge that moves Q 0.05 ns a fF more, and the reader checks that Q is
 within 1 % of its rail at the end of every window. The transient's step is
 bounded at 10 ps, because the corners of the stimulus are breakpoints at
 which ngspice steps finely through each ramp.
@@ -324,9 +334,10 @@ Leakage is taken in each of the six states of CLK, RESET_B and Q, held for
 writes nothing for that corner, when reset never clears Q, Q does not
 toggle on a rising CLK or any event ends with Q away from a rail. Sign-off re-simulates the divider's delays but not its
 pin energies, so `tests/test_div2_energy.py` compares them at 0.1 ns and
-5 fF with a second simulation of its own stimulus, within 3 % (6 % for the
-release of RESET_B, whose window in the characteriser ends while the cell
-still draws 0.7 fJ).
+5 fF with a second simulation of its own stimulus, within 3 %. With the
+release window at the ramp and 0.5 ns, the characteriser's RESET_B release
+energy was 6.4 % short of the second simulation's (7.65 against 8.17 fJ at
+tt), and with 2.5 ns more it is 8.16 fJ.
 
 ### 4.1 Divider constraints
 
@@ -467,14 +478,15 @@ OpenROAD's resizer drops buffers from its list by footprint only when one
 footprint holds more than half of the usable buffers. That is the case for
 the hs tt Liberty alone (7 of 13 are buf), but not with the Undel file read
 as well (7 of 15). The port buffer must therefore be named in `config.mk`,
-because buffer_ports otherwise takes the weakest cell of the list, which is
-undel__dly2_1:
+because buffer_ports otherwise takes undel__dly2_1, as it did for every port
+of the flow's gcd design with the library added (Undel architecture, section
+12.1):
 
 ```make
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hs__buf_1
 ```
 
-sky130_fd_sc_hs__buf_1 is the cell the flow takes on hs alone.
+sky130_fd_sc_hs__buf_1 is the smallest hs buffer.
 `tests/test_openroad_cells.py` runs the installed OpenROAD on three hs flops
 with a hold race, both tt Liberty files and both LEF sets, and gives the
 choices below.
