@@ -283,33 +283,65 @@ def test_failed_measure_is_none():
 # min_period through the period bench's deck
 # ------------------------------------------------------------------------------
 
-def period_counts(folder: Path, widths: Widths) -> dict[str, periodbench.Count]:
+def period_counts(folder: Path, variants: dict[str, Widths]) -> dict[str, dict[str, periodbench.Count]]:
+    """Counts of each duty of each variant of the CLK widths. The first
+    variant runs the bench's deck as written, and each later one alters its
+    clocks and runs again in the same session, so the kit's models load once."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f'* tt models\n.lib "{models()}" tt\n.temp 25\n')
     ports = periodbench.subckt_ports(netlist())
-    items = periodbench.duties(widths)
-    deck = periodbench.deck_text(items, "tt", VDD, header, NETLIST, ports)
-    waves = periodbench.read_waves(periodbench.simulate(folder, deck), [duty.name for duty in items])
-    return {duty.name: periodbench.count(waves[duty.name], duty.period_ns, VDD) for duty in items}
+    items = {variant: periodbench.duties(widths) for variant, widths in variants.items()}
+    first, *later = items
+    names = [duty.name for duty in items[first]]
+    vectors = " ".join(f"v(clk_{name}) v(q_{name})" for name in names)
+    step = f"{periodbench.MAX_STEP_NS * 1e-9:.6g}"
+
+    runs = []
+    for variant in later:
+        assert [duty.name for duty in items[variant]] == names, items[variant]
+        for duty in items[variant]:
+            points = periodbench.ramps(periodbench.clock_edges(duty), VDD)
+            runs.append(f"alter @vclk_{duty.name}[pwl] = [ "
+                        + " ".join(f"{time * 1e-9:.12g} {level:.6g}" for time, level in points) + " ]")
+        runs += [f"tran {step} {periodbench.stop_ns(items[variant]) * 1e-9:.12g} 0 {step}",
+                 f"wrdata {variant}_{periodbench.WAVES} {vectors}"]
+    deck = periodbench.deck_text(items[first], "tt", VDD, header, NETLIST, ports)
+    assert deck.count("\n.endc\n") == 1, "the bench's deck has no single .endc"
+    deck = deck.replace("\n.endc\n", "\n" + "".join(f"{line}\n" for line in runs) + ".endc\n")
+
+    waves = {first: periodbench.simulate(folder, deck)}
+    waves |= {variant: folder / f"{variant}_{periodbench.WAVES}" for variant in later}
+    counts = {}
+    for variant, path in waves.items():
+        found = periodbench.read_waves(path, names)
+        counts[variant] = {duty.name: periodbench.count(found[duty.name], duty.period_ns, VDD)
+                           for duty in items[variant]}
+    return counts
 
 
-def test_min_period_at_liberty_value_toggles(tmp_path):
-    counts = period_counts(tmp_path, clock_widths(LIBRARY))
-    for name, found in counts.items():
+# Widths taken against the falling edge swap the high and low phases
+@pytest.fixture(scope="module")
+def period_runs(tmp_path_factory):
+    widths = clock_widths(LIBRARY)
+    variants = {"value": widths,
+                "half": Widths(widths.period_ns / 2, widths.high_ns / 2, widths.low_ns / 2),
+                "swapped": Widths(widths.period_ns, widths.low_ns, widths.high_ns)}
+    return period_counts(tmp_path_factory.mktemp("period"), variants)
+
+
+def test_min_period_at_liberty_value_toggles(period_runs):
+    for name, found in period_runs["value"].items():
         assert (found.rises, found.toggles) == (periodbench.CYCLES, periodbench.CYCLES), f"{name}: {found}"
 
 
-def test_half_min_period_misses(tmp_path):
-    widths = clock_widths(LIBRARY)
-    counts = period_counts(tmp_path, Widths(widths.period_ns / 2, widths.high_ns / 2, widths.low_ns / 2))
+def test_half_min_period_misses(period_runs):
+    counts = period_runs["half"]
     assert all(found.rises == periodbench.CYCLES for found in counts.values())
     assert any(found.toggles < found.rises for found in counts.values()), counts
 
 
-def test_min_period_against_falling_clock_misses(tmp_path):
-    # Widths taken against the falling edge swap the high and low phases
-    widths = clock_widths(LIBRARY)
-    counts = period_counts(tmp_path, Widths(widths.period_ns, widths.low_ns, widths.high_ns))
+def test_min_period_against_falling_clock_misses(period_runs):
+    counts = period_runs["swapped"]
     assert all(found.rises == periodbench.CYCLES for found in counts.values())
     assert any(found.toggles < found.rises for found in counts.values()), counts

@@ -104,10 +104,18 @@ def pin_block(text, name):
 # Written abstracts
 # ==============================================================================
 
-def test_core_cell(tmp_path):
-    gds = draw(tmp_path / "probe.gds")
-    lef = tmp_path / "probe.lef"
-    code, output = run_script(tmp_path, "undel__probe_1", gds, lef)
+# One run of the script on the probe cell, read by the tests below
+@pytest.fixture(scope="module")
+def probe_lef(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("probe")
+    gds = draw(folder / "probe.gds")
+    lef = folder / "probe.lef"
+    code, output = run_script(folder, "undel__probe_1", gds, lef)
+    return folder, code, output, lef
+
+
+def test_core_cell(probe_lef):
+    folder, code, output, lef = probe_lef
     assert code == 0, output
     text = lef.read_text()
 
@@ -122,13 +130,12 @@ def test_core_cell(tmp_path):
     for name, use in (("VGND", "GROUND"), ("VNB", "GROUND"), ("VPB", "POWER"), ("VPWR", "POWER")):
         assert "DIRECTION INOUT ;" in pin_block(text, name)
         assert f"USE {use} ;" in pin_block(text, name)
-    assert not list(tmp_path.glob("*.tmp"))
+    assert not list(folder.glob("*.tmp"))
 
 
-def test_wells_have_no_geometry(tmp_path):
-    gds = draw(tmp_path / "probe.gds")
-    lef = tmp_path / "probe.lef"
-    assert run_script(tmp_path, "undel__probe_1", gds, lef)[0] == 0
+def test_wells_have_no_geometry(probe_lef):
+    _, code, output, lef = probe_lef
+    assert code == 0, output
     text = lef.read_text()
     assert "LAYER nwell" not in text and "LAYER pwell" not in text
     assert "NOWIREEXTENSIONATPIN" not in text
