@@ -32,13 +32,18 @@ divider's constraint searches by one more for each corner
 committed ones in `cells/`, `lib/`, `benches/`, `signoff/targets.toml`,
 `signoff/abuts.toml` and `block/README.md` after a deliberate change.
 
+The pytest suite runs on one pytest-xdist worker for each core, and each test
+module runs whole on one worker, so that a simulation shared by its tests
+runs once. The modules with the longest simulations are handed out first
+(`tests/conftest.py`). `-n 0` runs the suite in one process.
+
 ## 2 Tools
 
 The flow uses the tools below, as installed on the `chip` machine.
 
 | Tool             | Use                                                                  |
 |------------------|----------------------------------------------------------------------|
-| Python 3.11      | generator, with gdstk, klayout (for `undel.neighbours`), numpy, liberty-parser and pytest pinned in `pyproject.toml` |
+| Python 3.11      | generator, with gdstk, klayout (for `undel.neighbours`), numpy, liberty-parser, pytest and pytest-xdist pinned in `pyproject.toml` |
 | Magic            | LEF abstracts (`scripts/lef.tcl`), with the kit's `sky130A.magicrc`  |
 | ngspice          | characterisation, one session and one thread for each cell and corner, and one more for the divider's constraint searches, driven through a pipe with coreutils' `stdbuf` |
 | Icarus Verilog   | tests of the Verilog models (`iverilog`, `vvp`)                      |
