@@ -683,8 +683,12 @@ the test or run that now covers each.
    * - C5-2
      - pytest took 385 s on 2 cores against a 6-minute budget before the
        grid of part 8.
-     - PYTEST_ROW
-     - PYTEST_STATUS
+     - The simulations of min_period's second simulation run in one ngspice
+       session, two LEF script tests read one Magic run, and the suite runs
+       on one pytest-xdist worker a core with each module whole on one
+       worker. On 2 cores with every test of part 5e added, pytest took
+       354 s in one run before the close of part 5e, against 270 s.
+     - open, on the pending list
    * - C5-3
      - A layout that failed extraction showed only "Error 1", because the
        recipe cut the line naming the mismatch, and the old done marker and

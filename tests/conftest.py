@@ -20,6 +20,8 @@ LONGEST_FIRST = (
     "test_delaybench.py",
     "test_div2_clear_sim.py",
     "test_lef_script.py",
+    "test_openroad_cells.py",
+    "test_neighbours.py",
 )
 
 
