@@ -145,3 +145,18 @@ def test_contact_under_the_band_npc_is_refused(monkeypatch):
 
     rules["edge_npc_bottom"] = round(top + TECH.rules["licon_npc_space"], 3)
     gdstk_backend.check_npc_contacts(plan.cell, plan, tech)
+
+
+@pytest.mark.parametrize("piece, expected", [
+    ((0.94, 1.31, 0.53, 0.9), (0.94, 1.31, 0.0, 0.9)),
+    ((1.56, 1.93, 1.5, 2.345), (1.56, 1.93, 1.5, 2.88)),
+    ((0.94, 1.31, 0.54, 0.9), (0.94, 1.31, 0.54, 0.9)),
+])
+def test_pad_npc_near_a_side_runs_out_to_the_band(piece, expected):
+    # a piece that starts under 0.27 + 0.27 um from a side is joined to the band
+    assert gdstk_backend.edge_npc("undel__probe", [piece], 2.88, TECH) == [expected]
+
+
+def test_pad_npc_outside_the_band_near_a_side_is_refused():
+    with pytest.raises(LayoutRefused, match="undel__probe: npc of a pad at x = 0.3 um leaves"):
+        gdstk_backend.edge_npc("undel__probe", [(0.9, 1.31, 0.3, 0.8)], 2.88, TECH)

@@ -213,7 +213,7 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
             npc.append((row.licon[0] - rules["npc_licon_enclosure"], row.licon[1] + rules["npc_licon_enclosure"],
                         x - half - rules["npc_licon_enclosure"], x + half + rules["npc_licon_enclosure"]))
     canvas.rect("npc", 0, NPC_BAND[0], width, NPC_BAND[1])
-    for y0, y1, x0, x1 in edge_npc(merged_npc(npc[1:], rules), width, tech):
+    for y0, y1, x0, x1 in edge_npc(cell.name, merged_npc(npc[1:], rules), width, tech):
         canvas.rect("npc", x0, y0, x1, y1)
     for x0, y0, x1, y1 in band_shapes(tech)["npc"]:
         canvas.rect("npc", x0, y0, x1, y1)
@@ -278,7 +278,7 @@ def draw_logic(cell: Cell, tech) -> gdstk.Library:
     return library
 
 
-def edge_npc(pieces: list[tuple], width: float, tech) -> list[tuple]:
+def edge_npc(name: str, pieces: list[tuple], width: float, tech) -> list[tuple]:
     """Split-pad npc near a side, run out to the band so that no gap is left."""
     rules = tech.rules
     bottom, top = rules["edge_npc_bottom"], rules["edge_npc_top"]
@@ -287,7 +287,7 @@ def edge_npc(pieces: list[tuple], width: float, tech) -> list[tuple]:
     for y0, y1, x0, x1 in pieces:
         if x0 < near - 1e-9 or x1 > width - near + 1e-9:
             if y0 < bottom - 1e-9 or y1 > top + 1e-9:
-                raise LayoutRefused(f"npc of a pad at x = {x0:g} um leaves the edge band's npc")
+                raise LayoutRefused(f"{name}: npc of a pad at x = {x0:g} um leaves the edge band's npc")
             x0 = 0.0 if x0 < near - 1e-9 else x0
             x1 = width if x1 > width - near + 1e-9 else x1
         joined.append((y0, y1, x0, x1))
