@@ -687,7 +687,8 @@ the test or run that now covers each.
        session, two LEF script tests read one Magic run, and the suite runs
        on one pytest-xdist worker a core with each module whole on one
        worker. On 2 cores with every test of part 5e added, pytest took
-       354 s in one run before the close of part 5e, against 270 s.
+       310 to 313 s in three runs of ``.ci/run`` on fresh clones, against
+       270 s.
      - open, on the pending list
    * - C5-3
      - A layout that failed extraction showed only "Error 1", because the

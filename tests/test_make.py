@@ -28,8 +28,19 @@ def copy(tmp_path):
     return tmp_path
 
 
+# pytest runs under make test, whose level, flags and job server must not
+# reach the make that a test starts
+PARENT_MAKE = ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES")
+
+
+def own_environment(**changes) -> dict:
+    env = {key: value for key, value in os.environ.items() if key not in PARENT_MAKE}
+    env.update(changes)
+    return env
+
+
 def make(folder, **changes):
-    env = dict(os.environ)
+    env = own_environment()
     for key, value in changes.items():
         if value is None:
             env.pop(key, None)
@@ -116,7 +127,7 @@ def extract(folder, lines, status, after=""):
 
     # The layouts are taken as built, because only the extraction is judged
     layouts = [f"-obuild/gds/{cell}.gds" for cell in library_cells(folder)]
-    env = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}")
+    env = own_environment(PATH=f"{bin_folder}:{os.environ['PATH']}")
     return subprocess.run(["make", *layouts, "build/extracted/done"], cwd=folder, env=env,
                           capture_output=True, text=True)
 
