@@ -194,8 +194,8 @@ def undel_profiles(paths: list[Path], tech) -> dict[str, dict[str, db.Region]]:
 def choose(profiles, hs_layout: db.Layout, hs_cells: dict[str, float], tech) -> list[Choice]:
     """For each rule and profile, the hs edge that leaves the least distance.
 
-    Ties go to the cell whose name sorts first. Every distance under the
-    rule is returned too, as a breach.
+    Ties go to the cell whose name sorts first. A distance under the rule
+    stops the search with the first such edge and the count of all of them.
     """
     best: dict[tuple, Choice] = {}
     breaches = []
