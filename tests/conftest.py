@@ -19,6 +19,7 @@ LONGEST_FIRST = (
     "test_flop_char.py",
     "test_delaybench.py",
     "test_div2_clear_sim.py",
+    "test_div2_settled_ss.py",
     "test_lef_script.py",
     "test_openroad_cells.py",
     "test_neighbours.py",
