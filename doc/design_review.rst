@@ -583,8 +583,9 @@ test that holds the delay bench to the Liberty tables within 2 ps.
 
 The review of revision 5 found DR-22 to DR-25, which concern the library
 beside hs cells and the flexcell back end and land with later parts. It
-also traced two cases of the divider's second drawing and found them sound.
-They are given in the table below with the test or run that now covers each.
+also traced two cases of the divider's second drawing and found them sound,
+and R5-3 is a defect of the divider's ss tables found later. They are given
+in the table below with the test or run that now covers each.
 
 .. list-table::
    :header-rows: 1
@@ -614,6 +615,12 @@ They are given in the table below with the test or run that now covers each.
        stopped at each level and Q at each state on the extracted netlist,
        and finds a copy without the slave feedback dynamic. Sign-off logic
        compares the extracted cell with its Verilog model at tt and ss.
+     - closed
+   * - R5-3
+     - The ss tables took the clear and CLK rise 2 0.5 ns after a CLK fall,
+       before s1 settled, up to 12 % fast.
+     - Each edge waits 2 ns more. ``tests/test_div2_settled_ss.py``
+       re-simulates three settled ss points.
      - closed
 
 8 Cases of the review of revision 5 on use beside hs cells and CI

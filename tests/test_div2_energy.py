@@ -19,11 +19,12 @@ CELL = "undel__div2_1"
 VDD = 1.8
 LOAD_FF = 5.0
 
-# The first two rising CLK edges raise and lower Q, the first falling edge
-# leaves it, and the clear comes with CLK low after a third rise. The clock
-# has its own 6 ns half period and every window is 3 ns long, unlike the
-# characteriser's.
-EDGE_NS = {"release": 1.0, "rise_q": 6.0, "fall_clk": 12.0, "fall_q": 18.0, "clear": 38.0}
+# The first two rising CLK edges raise and lower Q, the falling edge after
+# each leaves Q high and then low, and the clear comes with CLK low after a
+# third rise. The clock has its own 6 ns half period and every window is
+# 3 ns long, unlike the characteriser's.
+EDGE_NS = {"release": 1.0, "rise_q": 6.0, "fall_clk": 12.0, "fall_q": 18.0, "fall_clk_low": 24.0,
+           "clear": 38.0}
 WINDOW_NS = 3.0
 RAMP_NS = 0.1 / 0.6
 
@@ -75,6 +76,9 @@ def energies(output: str) -> dict[str, float]:
         except ValueError:
             raise AssertionError(f"ngspice printed {name} as {values[name]!r}") from None
     found["rise_q"] -= LOAD_FF * VDD ** 2
+
+    # pin CLK holds the mean of a falling CLK with Q high and with Q low
+    found["fall_clk_mean"] = (found["fall_clk"] + found["fall_clk_low"]) / 2
     return found
 
 
@@ -102,13 +106,14 @@ def measured(tmp_path_factory):
 def test_sequence_reaches_each_state(measured):
     assert measured["rise_q_q"] > 0.99 * VDD and measured["fall_clk_q"] > 0.99 * VDD
     assert measured["fall_q_q"] < 0.01 * VDD and measured["clear_q"] < 0.01 * VDD
+    assert measured["fall_clk_low_q"] < 0.01 * VDD
 
 
 @pytest.mark.parametrize("name, pin, related, table, tolerance", [
     ("rise_q",   "Q",       "CLK",     "rise_power", TOLERANCE),
     ("fall_q",   "Q",       "CLK",     "fall_power", TOLERANCE),
     ("clear",    "Q",       "RESET_B", "fall_power", TOLERANCE),
-    ("fall_clk", "CLK",     None,      "fall_power", TOLERANCE),
+    ("fall_clk_mean", "CLK", None,     "fall_power", TOLERANCE),
     ("release",  "RESET_B", None,      "rise_power", TOLERANCE),
 ])
 def test_liberty_energy_matches_second_simulation(measured, name, pin, related, table, tolerance):
@@ -120,6 +125,14 @@ def test_swapped_q_edges_fall_outside(measured):
     fall = power_value(CELL, "Q", "CLK", "fall_power")
     assert rise != pytest.approx(measured["fall_q"], rel=TOLERANCE)
     assert fall != pytest.approx(measured["rise_q"], rel=TOLERANCE)
+
+
+def test_clk_falls_differ_by_q(measured):
+    # Either fall alone lies outside the tolerance of the mean, so a table of
+    # one state is told from the mean of both
+    mean = power_value(CELL, "CLK", None, "fall_power")
+    for name in ("fall_clk", "fall_clk_low"):
+        assert mean != pytest.approx(measured[name], rel=TOLERANCE), (name, mean, measured[name])
 
 
 def test_missing_measure_fails():

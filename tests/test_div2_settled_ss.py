@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from undel import liberty
-from undel.char.plan import load_corner, model_library
+from undel.char.flop import EDGE_SETTLE_NS
+from undel.char.plan import SETTLE_NS, load_corner, model_library
 from undel.liberty import LibertyError
 
 from divider_sim import measures as printed, run_deck
@@ -40,6 +41,10 @@ SETTLED_NS = 4.0
 # table point once did, to show that the bench tells the two apart
 EARLY_NS = 0.5
 TAIL_NS  = 3.0
+
+# s1 is settled within this of ground when the characteriser's next edge
+# would start after the CLK fall
+S1_SETTLED_V = 0.001
 
 
 @dataclass(frozen=True)
@@ -101,7 +106,8 @@ def edge_pwl(edges: list[tuple[float, float, float]]) -> str:
 
 def edges(case: Case) -> tuple[list, list, float]:
     """Clock and clear edges of one case, and the start of the edge under
-    test. The release and one CLK pulse set Q before it."""
+    test. The release and one CLK pulse set Q before it, and the CLK fall is
+    the edge before the one under test."""
     ramp = case.transition_ns * RAMP_PER_INDEX
     release = 0.5
     rise = release + ramp + SETTLED_NS
@@ -136,11 +142,14 @@ def deck() -> tuple[str, list[str], float]:
                   f"vclear_{case.name} rb_{case.name} 0 {edge_pwl(clear)}",
                   f"cload_{case.name} q_{case.name} 0 {case.load_ff:g}f",
                   f"x{case.name} clk_{case.name} rb_{case.name} q_{case.name} 0 0 vpwr vpwr {CELL}"]
+        fall = clock[1][0]
+        next_edge = fall + case.transition_ns * RAMP_PER_INDEX + SETTLE_NS + EDGE_SETTLE_NS
         measures += [f"meas tran set_{case.name} find v(q_{case.name}) at={start:.6f}n",
+                     f"meas tran s1_{case.name} find v(x{case.name}.s1) at={next_edge:.6f}n",
                      f"meas tran delay_{case.name} trig v({stimulus}) val={half:g} {after} {edge}=1 "
                      f"targ v(q_{case.name}) val={half:g} {after} fall=1",
                      f"meas tran end_{case.name} find v(q_{case.name}) at={start + TAIL_NS - 0.01:.6f}n"]
-        names += [f"{kind}_{case.name}" for kind in ("set", "delay", "end")]
+        names += [f"{kind}_{case.name}" for kind in ("set", "s1", "delay", "end")]
 
     lines += [".control", "set num_threads=1", f"tran {MAX_STEP} {stop:.6f}n 0 {MAX_STEP}",
               *measures, ".endc", ".end", ""]
@@ -182,13 +191,15 @@ def test_q_set_then_cleared(simulated, case):
     assert simulated[f"set_{case.name}"] > 0.99 * VDD and simulated[f"end_{case.name}"] < 0.01 * VDD
 
 
-# A failure here is a listed miss, held to AssertionError
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the ss tables take the clear and CLK rise 2 within 0.5 ns of a CLK fall")
 @pytest.mark.parametrize("case", CASES, ids=[case.name for case in CASES])
 def test_liberty_matches_settled_cell(simulated, case):
     written, found = liberty_delay(LIBRARY, case), simulated[f"delay_{case.name}"]
     assert within(written, found), f"{case.name}: Liberty {written * 1e3:.1f} ps, settled cell {found * 1e3:.1f} ps"
+
+
+@pytest.mark.parametrize("case", CASES, ids=[case.name for case in CASES])
+def test_s1_settles_before_the_next_edge(simulated, case):
+    assert abs(simulated[f"s1_{case.name}"]) < S1_SETTLED_V, simulated[f"s1_{case.name}"]
 
 
 def test_early_clear_is_faster(simulated):

@@ -17,7 +17,7 @@ from liberty.types import Attribute, EscapedString
 from undel import cells
 from undel.cell import Port
 from undel.char import CharError
-from undel.char.flop import (EVENTS, LEAKAGE_STATES, check_sequence, deck, event_starts,
+from undel.char.flop import (EDGE_SETTLE_NS, EVENTS, LEAKAGE_STATES, check_sequence, deck, event_starts,
                              leakage_lines, leakage_power, parse_log, pins_of, point_lines,
                              stop_ns, tables)
 from undel.char.liberty_writer import check_read_back, flop_group, library, liberty_text, row
@@ -141,10 +141,10 @@ def test_point_runs_the_sequence_on_the_window():
     ramp = window.ramp_ns * 1e-9
     starts = [start * 1e-9 for start in event_starts(window)]
 
-    # the ramp and the settle time for the falling CLK, 2.5 ns more for the
+    # the ramp, 0.5 ns and 2 ns for the falling CLK, 2.5 ns more for the
     # release, 0.05 ns a fF more for each edge that moves Q, and 1.5 ns more
     # for the clear
-    short = window.ramp_ns + 0.5
+    short = window.ramp_ns + 0.5 + 2.0
     moving = short + 0.05 * 5.0
     lengths = [short + 2.5, moving, short, moving, short, moving, short, moving + 1.5]
     assert starts == pytest.approx([(START_NS + sum(lengths[:k])) * 1e-9 for k in range(8)])
@@ -374,14 +374,14 @@ def test_energy_capacitance_and_leakage_by_hand(divider):
     result = judge(GOOD, divider)
     clock, clear = result["arcs"]
     vdd = 1.8
-    half = 0.1 / 0.6 + 0.5 + 0.05 * 5.0
+    half = 0.1 / 0.6 + 0.5 + EDGE_SETTLE_NS + 0.05 * 5.0
 
     # Q rises on CLK at 0.1 ns and 5 fF: supply charge times VDD, less the
     # leakage of CLK&RESET_B&Q over the window and the load's C V^2
     hand = (-logged("clock_rise_1", 2, 2, "supply") * vdd
             - leaked("CLK&RESET_B&Q") * vdd * half * 1e-9 - 5e-15 * vdd ** 2)
     assert point(clock, "rise_power") == pytest.approx(hand * 1e12, rel=1e-9)
-    assert point(clock, "rise_power") == pytest.approx(0.02492, abs=1e-5)
+    assert point(clock, "rise_power") == pytest.approx(0.02491, abs=1e-5)
 
     # Q falls on CLK and on RESET_B, with no load term, the clear with CLK
     # low and 1.5 ns longer
@@ -391,9 +391,9 @@ def test_energy_capacitance_and_leakage_by_hand(divider):
     assert point(clear, "fall_power") == pytest.approx(hand * 1e12, rel=1e-9)
 
     # falling CLK and RESET_B release at 0.1 ns and 10 fF, the falls
-    # averaged, each over the ramp and the settle time, the release 2.5 ns
+    # averaged, each over the ramp and the settle times, the release 2.5 ns
     # longer
-    short = 0.1 / 0.6 + 0.5
+    short = 0.1 / 0.6 + 0.5 + EDGE_SETTLE_NS
     falls = [-logged("clock_fall_1", 2, 3, "supply") * vdd - leaked("!CLK&RESET_B&Q") * vdd * short * 1e-9,
              -logged("clock_fall_2", 2, 3, "supply") * vdd - leaked("!CLK&RESET_B&!Q") * vdd * short * 1e-9]
     inputs = result["inputs"]

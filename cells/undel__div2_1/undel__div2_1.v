@@ -29,7 +29,7 @@ module undel__div2_1 (CLK, RESET_B, Q, VGND, VNB, VPB, VPWR);
 
     specify
         (posedge CLK => (Q +: IQN)) = (0.247, 0.237);
-        (negedge RESET_B => (Q +: RESET_B)) = 0.261;
+        (negedge RESET_B => (Q +: RESET_B)) = 0.263;
     endspecify
 endmodule
 

@@ -31,6 +31,11 @@ LEAKAGE_SETTLED_SHARE = 0.01
 # which a bound of a twentieth of the fastest ramp made six times longer.
 MAX_STEP_NS = 0.01
 
+# After a CLK fall the master's gate shares m1 with s1, which the slave's
+# feedback pulls back through three series nfets. That takes about 2 ns at
+# ss, so every edge waits this much longer before the next one starts.
+EDGE_SETTLE_NS = 2.0
+
 # At ss with 120 fF and a 1.5 ns ramp this gives 9.0 ns, where the delay
 # and transition of the ss tables put Q within 1 % of its rail after about
 # 6.4 ns. The reader checks that level at the end of every window.
@@ -154,7 +159,7 @@ def changes_q(event: Event) -> bool:
 
 def event_ns(window: Window, event: Event) -> float:
     """Length of an event: an edge that leaves Q still has no load to wait for."""
-    still = window.ramp_ns + SETTLE_NS + window.settle_ns
+    still = window.ramp_ns + SETTLE_NS + EDGE_SETTLE_NS + window.settle_ns
     if event.name == "release":
         return still + RELEASE_SETTLE_NS
     if not changes_q(event):

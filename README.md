@@ -178,28 +178,26 @@ The table below gives the named sizes, in um, from `spec/sizing.toml`.
 | output inverter                           | wn_q 0.64    | wp_q 1.20    |
 
 The figures below are from characterisation of the extracted layout in the
-run of `make update-views` for the edge band of section 3.5, at 0.1 ns input
-transition and 5 fF. The target at tt is 250 ps on the slower edge of CLK to
+run of `make update-views` for the settled divider stimulus of section 4, at
+0.1 ns input transition and 5 fF. The target at tt is 250 ps on the slower edge of CLK to
 Q, and at ss 2.5 times that. RESET_B to Q has a target of its own, 300 ps at
 tt and 2.5 times that at ss, taken at the slower CLK level.
 
 | Corner | CLK to Q rise | CLK to Q fall | RESET_B to Q | CLK capacitance | RESET_B capacitance |
 |--------|---------------|---------------|--------------|-----------------|---------------------|
-| tt     | 247 ps        | 237 ps        | 261 ps       | 6.06 fF         | 7.10 fF             |
-| ss     | 350 ps        | 332 ps        | 340 ps       | 5.92 fF         | 6.98 fF             |
+| tt     | 247 ps        | 237 ps        | 263 ps       | 6.06 fF         | 7.11 fF             |
+| ss     | 350 ps        | 339 ps        | 358 ps       | 5.93 fF         | 6.99 fF             |
 
 RESET_B to Q is given with CLK low, the slower clock level. With CLK high the
 NAND also pulls s1 up through the open slave gate, so the clear is faster.
 
-Internal energy at tt, from the same tables, is 60.5 fJ for a rising CLK
-that raises Q, 53.0 fJ for one that lowers Q and 68.8 fJ for a falling CLK,
-so one input clock cycle takes 125.5 fJ on average, and 8.1 fJ more for a
-5 fF load on Q. The first drawing took 104.3 fJ, and most of the rise comes
-from the second finger of each clock inverter. The edge band moved the CLK
-pad from the outer rail column to the rail column that the two clock
-inverters share, which took 8 ps of CLK to Q rise and 3.5 fJ a cycle
-against the second drawing as first landed (239 ps, 122.0 fJ) and kept the
-cell in 24 sites, where the CLK pad on the outer column needed 25.
+Internal energy at tt, from the same tables, is 60.6 fJ for a rising CLK
+that raises Q, 52.8 fJ for one that lowers Q and 71.5 fJ for a falling CLK
+(the mean of a fall with Q high and one with Q low), so one input clock
+cycle takes 128.2 fJ on average, and 8.1 fJ more for a 5 fF load on Q. The
+CLK pad sits on the rail column that the two clock inverters share, because
+the edge band keeps li1 0.17 um from the sides. With the pad on the outer
+column the cell needed 25 sites.
 
 ### 3.4 Layout back end
 
@@ -327,10 +325,13 @@ RESET_B falls at the end, each edge a ramp of the point's transition. The
 first two rising edges give CLK to Q rising and falling, and the last edge
 gives the clear arc, indexed by the RESET_B transition. The energy of a
 rising CLK goes in Q's tables for CLK, that of a falling CLK in pin CLK and
-that of the release in pin RESET_B, so each event is counted once. An edge
-that leaves Q still is given the ramp and 0.5 ns, with no wait for the load,
-the release 2.5 ns more because the cell draws current for nanoseconds after
-it, an edge that moves Q 0.05 ns a fF more, and the reader checks that Q is
+that of the release in pin RESET_B, so each event is counted once. Every
+edge is given the ramp and 2.5 ns before the next one, so that each edge
+starts from a settled cell. After a CLK fall the master's transmission gate
+shares m1 with s1, and the slave's feedback pulls s1 back through three
+series nfets, which takes about 2 ns at ss. The release is given 2.5 ns more
+because the cell draws current for nanoseconds after it, an edge that moves
+Q 0.05 ns a fF more and the clear 1.5 ns more. The reader checks that Q is
 within 1 % of its rail at the end of every window. The transient's step is
 bounded at 10 ps, because the corners of the stimulus are breakpoints at
 which ngspice steps finely through each ramp.
@@ -339,10 +340,12 @@ Leakage is taken in each of the six states of CLK, RESET_B and Q, held for
 writes nothing for that corner, when reset never clears Q, Q does not
 toggle on a rising CLK or any event ends with Q away from a rail. Sign-off re-simulates the divider's delays but not its
 pin energies, so `tests/test_div2_energy.py` compares them at 0.1 ns and
-5 fF with a second simulation of its own stimulus, within 3 %. With the
-release window at the ramp and 0.5 ns, the characteriser's RESET_B release
-energy was 6.4 % short of the second simulation's (7.65 against 8.17 fJ at
-tt), and with 2.5 ns more it is 8.16 fJ.
+5 fF with a second simulation of its own stimulus, within 3 %.
+`tests/test_div2_settled_ss.py` holds the ss clear at 0.01 ns and 0.5 fF and
+at 0.1 ns and 5 fF, and CLK to Q fall at 0.01 ns and 0.5 fF, to a second
+simulation in which every edge comes 4 ns after the one before, within 5 %
+or 2 ps. The same test checks that s1 is within 1 mV of ground at the
+moment the characteriser's next edge would start after a CLK fall.
 
 ### 4.1 Divider constraints
 

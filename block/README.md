@@ -46,10 +46,10 @@ that edge's time.
 | Check | Startpoint | Endpoint | Arrival | Required | Slack |
 |---|---|---|---|---|---|
 | setup | u_divide_0/Q | clk_div[0] | 0.79 ns | 4.00 ns | 3.21 ns |
-| hold | u_divide_0/Q | clk_div[0] | 5.76 ns | 4.00 ns | 1.76 ns |
+| hold | u_divide_0/Q | clk_div[0] | 5.77 ns | 4.00 ns | 1.77 ns |
 | unconstrained | u_divide_0/Q | u_divide_1/CLK | 0.79 ns | none | none |
 | setup | u_divide_1/Q | clk_div[1] | 1.15 ns | 4.00 ns | 2.85 ns |
-| hold | u_divide_1/Q | clk_div[1] | 11.12 ns | 9.00 ns | 2.12 ns |
+| hold | u_divide_1/Q | clk_div[1] | 11.13 ns | 9.00 ns | 2.13 ns |
 | unconstrained | u_divide_1/Q | u_divide_2/CLK | 1.15 ns | none | none |
 | setup | u_divide_2/Q | clk_div[2] | 1.46 ns | 4.00 ns | 2.54 ns |
 | hold | u_divide_2/Q | clk_div[2] | 21.44 ns | 19.00 ns | 2.44 ns |

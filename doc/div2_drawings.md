@@ -45,28 +45,30 @@ fingers.
 ## 2 Results
 
 The figures below are from characterisation of the extracted layout in the
-run of `make update-views` for the edge band (README, section 3.5), at 0.1 ns
-input transition and 5 fF on Q. The band keeps li1 0.17 um from the sides,
-so the CLK pad moved from the outer rail column to the rail column that the
-two clock inverters share. As first landed, with the pad outside, the
-drawing gave 239 / 241 ps at tt and 122.0 fJ a cycle. The targets are
+run of `make update-views` for the settled divider stimulus (README,
+section 4), at 0.1 ns input transition and 5 fF on Q. The edge band (README,
+section 3.5) keeps li1 0.17 um from the sides, so the CLK pad moved from the
+outer rail column to the rail column that the two clock inverters share. As
+first landed, with the pad outside, the drawing gave 239 / 241 ps at tt and
+122.0 fJ a cycle. Those figures and the first drawing's column were taken
+when an edge that left Q still was given only its ramp and 0.5 ns, which
+cut off part of the energy of a falling CLK. The targets are
 250 ps on the slower edge of CLK to Q and 300 ps
 for RESET_B to Q at the slower CLK level, at tt, and 2.5 times each at ss.
 
 | Figure                                | tt           | ss           | First drawing, tt |
 |---------------------------------------|--------------|--------------|-------------------|
-| CLK to Q, rise / fall                 | 247 / 237 ps | 350 / 332 ps | 283 / 267 ps      |
-| RESET_B to Q, CLK low (Liberty arc)   | 261 ps       | 340 ps       | 728 ps            |
-| Internal energy per input clock cycle | 125.5 fJ     | 97.3 fJ      | 104.3 fJ          |
-| CLK capacitance                       | 6.06 fF      | 5.92 fF      | 3.07 fF           |
-| RESET_B capacitance                   | 7.10 fF      | 6.98 fF      | 4.17 fF           |
+| CLK to Q, rise / fall                 | 247 / 237 ps | 350 / 339 ps | 283 / 267 ps      |
+| RESET_B to Q, CLK low (Liberty arc)   | 263 ps       | 358 ps       | 728 ps            |
+| Internal energy per input clock cycle | 128.2 fJ     | 102.7 fJ     | 104.3 fJ          |
+| CLK capacitance                       | 6.06 fF      | 5.93 fF      | 3.07 fF           |
+| RESET_B capacitance                   | 7.11 fF      | 6.99 fF      | 4.17 fF           |
 | Area                                  | 38.36 um2    |              | 36.76 um2         |
 
 The energy per input clock cycle is the mean of the Liberty's CLK rise
 energies for a rising and a falling Q plus the CLK fall energy, at 0.1 ns
 and 5 fF, with the load's own C V^2 left out. The faster CLK to Q is paid
-for in clock inverter fingers, which double the CLK capacitance and add a
-sixth to the energy of a cycle.
+for in clock inverter fingers, which double the CLK capacitance.
 
 ## 3 Method of the drawings tried
 
