@@ -36,7 +36,7 @@ MAX_STEP_NS = 0.01
 # ss, so every edge waits this much longer before the next one starts.
 EDGE_SETTLE_NS = 2.0
 
-# At ss with 120 fF and a 1.5 ns ramp this gives 9.0 ns, where the delay
+# At ss with 120 fF and a 1.5 ns ramp this gives 11.0 ns, where the delay
 # and transition of the ss tables put Q within 1 % of its rail after about
 # 6.4 ns. The reader checks that level at the end of every window.
 SETTLE_NS_PER_FF = 0.05
