@@ -391,28 +391,30 @@ searched from the sum of the written CLK widths.
 
 The table below gives the boundaries and the written values at the 0.1 ns
 point, from the constraint searches of the run of `make update-views` for the
-second drawing. The full tables are in the Liberty files.
+settled divider stimulus of section 4, which wrote the Liberty files in
+`lib/`. The full tables are in those files.
 
 | Constraint | tt boundary | tt written | ss boundary | ss written |
 |---|---|---|---|---|
-| recovery_rising | 25.1 ps | 27.1 ps | 91.3 ps | 93.3 ps |
-| removal_rising | 52.5 ps | 54.5 ps | 67.6 ps | 69.6 ps |
-| CLK high pulse | 206.0 ps | 208.0 ps | 309.6 ps | 311.6 ps |
-| CLK low pulse | 302.4 ps | 304.4 ps | 490.1 ps | 492.1 ps |
-| RESET_B low pulse, CLK low | 297.0 ps | 299.0 ps | 369.0 ps | 371.0 ps |
-| RESET_B low pulse, CLK high | 205.8 ps | 207.8 ps | 244.5 ps | 246.5 ps |
-| min_period | 793.1 ps | 795.1 ps | 1167.1 ps | 1169.1 ps |
+| recovery_rising | 28.9 ps | 30.9 ps | 108.2 ps | 110.2 ps |
+| removal_rising | 53.0 ps | 55.0 ps | 67.8 ps | 69.8 ps |
+| CLK high pulse | 211.5 ps | 213.5 ps | 319.2 ps | 321.2 ps |
+| CLK low pulse | 322.1 ps | 324.1 ps | 522.0 ps | 524.0 ps |
+| RESET_B low pulse, CLK low | 298.5 ps | 300.5 ps | 371.6 ps | 373.6 ps |
+| RESET_B low pulse, CLK high | 206.2 ps | 208.2 ps | 244.4 ps | 246.4 ps |
+| min_period | 809.9 ps | 811.9 ps | 1185.5 ps | 1187.5 ps |
 
-min_period is set by toggling, not by the pulse widths, whose sum is 512.4 ps
-at tt: below 793.1 ps at least one rise of the case toggles Q more than 2 ps
-later than the same rise at a 2 ns period. The bench
+min_period is set by toggling, not by the pulse widths, whose written sum is
+537.6 ps at tt: below 809.9 ps at least one rise of the case toggles Q more
+than 2 ps later than the same rise at a 2 ns period. The bench
 `undel.periodbench` (rows in `signoff/period.toml`) runs the divider at the
 committed min_period for 16 cycles at each duty extreme at tt and ss and
 counts the toggles. `tests/test_div2_constraint_sim.py` checks the recovery at
 0.1 ns and min_period against second simulations with their own stimulus.
 
-With a slow clock the recovery is large: 526 and 552 ps at tt for RESET_B
-transitions of 0.01 and 0.1 ns with 1.5 ns on CLK, where the first drawing
+With a slow clock the recovery is large: boundaries of 536.4 and 562.7 ps at
+tt in the same run, for RESET_B transitions of 0.01 and 0.1 ns with 1.5 ns on
+CLK, where the first drawing
 had -154 and -131 ps. In a probe of the extracted cell at tt with 10 fF on Q,
 CLK to Q grew by 1.1 ps with RESET_B released 600 ps before the clock's 50 %
 point and by 4.6 ps at 400 ps, and a copy of the netlist without the clear
