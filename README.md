@@ -414,12 +414,11 @@ counts the toggles. `tests/test_div2_constraint_sim.py` checks the recovery at
 
 With a slow clock the recovery is large: boundaries of 536.4 and 562.7 ps at
 tt in the same run, for RESET_B transitions of 0.01 and 0.1 ns with 1.5 ns on
-CLK, where the first drawing
-had -154 and -131 ps. In a probe of the extracted cell at tt with 10 fF on Q,
-CLK to Q grew by 1.1 ps with RESET_B released 600 ps before the clock's 50 %
-point and by 4.6 ps at 400 ps, and a copy of the netlist without the clear
-pfet gave the same growth, so the 2 ps push-out rule sets these points. The
-growth was not traced further.
+CLK, where the first drawing had -154 and -131 ps. In a probe of the extracted
+cell at tt with 10 fF on Q, CLK to Q grew by 1.1 ps with RESET_B released 600
+ps before the clock's 50 % point and by 4.6 ps at 400 ps, and a copy of the
+netlist without the clear pfet gave the same growth, so the 2 ps push-out rule
+sets these points. The growth was not traced further.
 
 The CLK pulse widths are a `min_pulse_width` timing group from CLK to itself,
 which sign-off simulates. OpenSTA of the flow's OpenROAD does not return from
