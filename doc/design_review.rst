@@ -694,9 +694,11 @@ the test or run that now covers each.
        session, two LEF script tests read one Magic run, and the suite runs
        on one pytest-xdist worker a core with each module whole on one
        worker. On 2 cores with every test of part 5e added, pytest took
-       310 to 313 s in three runs of ``.ci/run`` on fresh clones, against
-       270 s.
-     - open, on the pending list
+       271 to 313 s in runs of ``.ci/run`` on fresh clones, against 270 s.
+       With the divider's settled ss bench added it took 209.5 to 211.9 s
+       in four such runs side by side, on a host where the constraint
+       searches took 117 s against 172 s in the earlier runs.
+     - closed
    * - C5-3
      - A layout that failed extraction showed only "Error 1", because the
        recipe cut the line naming the mismatch, and the old done marker and
